@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each failure met during design is kept here with its cause and its fix, newest last.
+
+Stacked diodes on long units had no CTAT slope
+----------------------------------------------
+
+A stack of four 2.5 um by 10 um NMOS units reached 0.42 V of VGS1 at 0.55 uA, but it sits near its
+zero-TC point (-0.03 mV/K), and a single 1 um by 10 um device solved to VGS1 = 0.29 V in the
+loop. The cause is the kit's reverse short-channel effect, which lowers the threshold of long
+NMOS to about 0.2 V. M1 and the M2 units are therefore stacks of 0.3 um units, whose threshold
+keeps VGS1 near 0.38 V in weak inversion with a clear negative slope.
+
+Twenty short units left too much of the length draw
+---------------------------------------------------
+
+The kit draws 2 nm of length for each instance, whatever its area. A stack of twenty 0.13 um
+units added 0.83% to the diode current, against the 0.2% allowed. The stack is 60 units of
+5.67 um by 0.3 um (0.19%), and the netlist is typed out by ``spice/pv_core.py``.
+
+Strong injector latched the loop on a slow ramp
+-----------------------------------------------
+
+With a 0.3 um by 2 um injector (2 to 7 uA), the 1 ms ramp at slow_cold drove PG to about 0 V
+at a supply near 0.7 V. The core and amplifier then held a second state with PG at 0.09 V,
+VB - VA at 201 mV and 39 uA drawn. ``settle`` at slow_cold showed it (``dvab_mv`` = 201). The
+injector is now a thick-oxide device 10 um long, which sinks 0.2 to 0.7 uA, and every start
+completes.
+
+Long LV pull-up drew current after release
+------------------------------------------
+
+A stack of long LV PMOS as the pull-up of the sensing inverter drew 29 to 45 nA after release
+at fast_hot, because VDD - VTOP leaves it 0.5 to 0.6 V of VSG. A single thick-oxide PMOS of
+0.15 um by 10 um brings the start-up block to about 4 nA there (``istart_na``).
+
+One short sense NMOS mismatched too much
+----------------------------------------
+
+A single 0.3 um by 0.13 um sense NMOS had about 20 mV of threshold sigma, which moved the
+release point by several percent. Four 1.2 um by 0.13 um units in series keep the same W/L
+with 16 times the gate area.
+
+Plain folded cascode fell short of 60 dB
+----------------------------------------
+
+The first amplifier, a plain folded cascode, gave 60 to 62 dB at tt and 54 dB at fast_hot. The
+kit's NMOS has an Early voltage of only 1.5 to 5 V at 0.2 to 0.8 V of VDS, almost whatever its
+length. Each cascode now has a common-source booster on its folding node, which also sets the
+folding-node level.
+
+Gate leakage on PG lowered the gain
+-----------------------------------
+
+With the boosters the gain fell from about 80 dB to 69 dB at tt and 61 dB at fast_hot. Gate
+tunnelling of the PMOS gates on PG (M10 to M12 and the tail) loads the output like 220 Mohm at
+tt and 90 Mohm at fast_hot, which was confirmed by replacing those gates with ideal capacitors in
+a scratch bench. The pair current was raised until the gain met 60 dB at fast_hot. The margin
+there is only 1.1 dB.
+
+Sink bias from PG latched the loop at slow_cold
+-----------------------------------------------
+
+With the folding sinks biased from a PG-mirror leg, the whole reference had a second DC state at
+slow_cold with PG at 26 mV, 32 uA drawn and VB - VA at 141 mV. The high input level cut the
+pair off, and the sinks, still biased, pulled the output low. It showed as VREF near VDD in the
+0.8 V sweeps of ``tc`` and ``line`` at slow_cold. The sink bias now comes from the tail through
+one finger on each input, so the sinks stop when the pair is cut off, and the state is gone at
+the three corners.
+
+Narrow bias legs broke the current ratios
+-----------------------------------------
+
+Bias legs 0.75 to 1 um wide drifted against the wider fingers they were ratioed to, and the
+amplifier drew more than 2 uA. Every ratioed device now uses the same finger width.

@@ -1,0 +1,1 @@
+"""Powvane design scripts."""

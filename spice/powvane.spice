@@ -1,0 +1,20 @@
+* Powvane voltage reference
+.include pv_core.spice
+.include pv_amp.spice
+.include pv_startup.spice
+.include pv_select.spice
+
+.subckt powvane VDD VSS RSEL VREF
+
+* core and output mirror
+Xcore VDD VSS PG VA VB VAT VBT VTAP VTOP pv_core
+
+* error amplifier, INP on the VB tap
+Xamp VDD VSS VBT VAT PG PG pv_amp
+
+* start-up
+Xstart VDD VSS PG VTOP pv_startup
+
+* range selector
+Xselect VDD VSS RSEL VTAP VTOP VREF pv_select
+.ends

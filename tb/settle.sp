@@ -1,0 +1,39 @@
+* Powvane start-up and settling after a supply ramp
+.include ../spice/powvane.spice
+
+* supply ramp through 1 ohm
+.param ramp_us=10 rsel=0
+Vsup vsup 0 pwl(0 0 {ramp_us*1u} {vdd})
+Rsup vsup vdd 1
+
+* RSEL held at one rail through 10 kohm
+Rlow rsel 0 {10k + rsel*1e12}
+Rhigh rsel vdd {10k + (1-rsel)*1e12}
+
+* macro blocks, wired as in the top cell so that the start-up currents can be probed
+Xcore vdd 0 pg va vb vat vbt vtap vtop pv_core
+Xamp vdd 0 vbt vat pg pg pv_amp
+Xstart vdd 0 pg vtop pv_startup
+Xselect vdd 0 rsel vtap vtop vref pv_select
+.probe i(Xstart,1) i(Xstart,3)
+
+* load
+Cload vref 0 2p
+
+* run to 400 us after the end of the ramp
+.tran 0.5u {(ramp_us + 400)*1u} 0 1u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(vtop) v(va) v(vb) xstart:vdd#branch xstart:pg#branch
+
+run
+let vref = v(vref)
+let inj = xstart:pg#branch
+let vtop = v(vtop)
+let start = xstart:vdd#branch
+let dvab = v(vb) - v(va)
+wrdata settle.dat vref inj vtop start dvab
+.endc
+.end

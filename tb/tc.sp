@@ -1,0 +1,43 @@
+* Powvane output over temperature
+.include ../spice/powvane.spice
+
+* supply through 1 ohm
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+
+* RSEL through 10 kohm to either rail
+Rlow rsel 0 10k
+Rhigh rsel vdd 1e12
+
+* macro blocks, wired as in the top cell so that the injector current can be probed
+Xcore vdd 0 pg va vb vat vbt vtap vtop pv_core
+Xamp vdd 0 vbt vat pg pg pv_amp
+Xstart vdd 0 pg vtop pv_startup
+Xselect vdd 0 rsel vtap vtop vref pv_select
+.probe i(Xstart,3)
+
+* load
+Cload vref 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(xcore.n2) xstart:pg#branch
+
+* sweep the 0.5 V range
+dc temp -40 105 5
+let vref05 = v(vref)
+let vds2 = v(xcore.n2)
+let inj = xstart:pg#branch
+
+* sweep the 0.8 V range
+alter Rlow 1e12
+alter Rhigh 10k
+dc temp -40 105 5
+let vref08 = v(vref)
+let vref05 = dc1.vref05
+let vds2 = dc1.vds2
+let inj = dc1.inj
+wrdata tc.dat vref05 vref08 vds2 inj
+.endc
+.end

@@ -1,0 +1,157 @@
+"""Bench figures from waveform files."""
+
+import pathlib
+
+import pytest
+
+from powvane import measure
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def figures(capsys):
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            printed[name] = float(value)
+    return printed
+
+
+def test_box_tc_known_answer():
+    # 2 mV over 145 C about a mean of 0.5 V
+    tc = measure.box_tc_ppm([-40, 27, 105], [0.499, 0.500, 0.501])
+    assert tc == pytest.approx(0.002 / (0.5 * 145) * 1e6, rel=1e-9)
+
+
+def test_box_tc_same_in_both_orders():
+    rising = measure.box_tc_ppm([-40, 27, 105], [0.499, 0.500, 0.503])
+    falling = measure.box_tc_ppm([105, 27, -40], [0.503, 0.500, 0.499])
+    reversed_values = measure.box_tc_ppm([-40, 27, 105], [0.503, 0.500, 0.499])
+    assert rising == pytest.approx(falling) == pytest.approx(reversed_values)
+    assert rising == pytest.approx(0.004 / (0.500666667 * 145) * 1e6, rel=1e-6)
+
+
+def test_span_in_both_orders():
+    assert measure.span_mv([0.5001, 0.5004, 0.4999]) == pytest.approx(0.5, rel=1e-6)
+    assert measure.span_mv([0.4999, 0.5004, 0.5001]) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_tc_bench(capsys):
+    measure.main(["tc", "--dir", str(CASES / "tc_good")])
+    printed = figures(capsys)
+    mean = (0.499 + 0.5 + 0.501 + 0.5005) / 4
+    assert printed["tc05_ppm"] == pytest.approx(0.002 / (mean * 145) * 1e6, rel=1e-4)
+    # hottest point is the third row, not the last
+    thermal = 1.380649e-23 * 378.15 / 1.602176634e-19
+    assert printed["vds2_vt"] == pytest.approx(0.13 / thermal, rel=1e-4)
+    assert printed["tc_inj_na"] == pytest.approx(0.3, rel=1e-4)
+
+
+def test_tc_stuck_point_fails():
+    with pytest.raises(SystemExit, match="leaves 15% of nominal"):
+        measure.main(["tc", "--dir", str(CASES / "tc_stuck")])
+
+
+def test_line_bench(capsys):
+    measure.main(["line", "--dir", str(CASES / "line_good")])
+    printed = figures(capsys)
+    assert printed["dvref05_mv"] == pytest.approx(0.5, rel=1e-4)
+    assert printed["dvref08_mv"] == pytest.approx(2.0, rel=1e-4)
+
+
+def test_settle_time_from_below():
+    times = [0, 1e-6, 2e-6, 3e-6, 4e-6]
+    values = [0.0, 0.4, 0.49, 0.499, 0.5]
+    # enters 0.495 V between 2 us (0.49 V) and 3 us (0.499 V)
+    assert measure.settle_time(times, values, 0.0, 0.01) == pytest.approx(2e-6 + 1e-6 * 0.005 / 0.009, rel=1e-6)
+
+
+def test_settle_time_from_above_and_start_offset():
+    times = [0, 1e-6, 2e-6, 3e-6, 4e-6]
+    values = [0.6, 0.6, 0.51, 0.5, 0.5]
+    # enters 0.505 V halfway between 2 us and 3 us, 1.5 us after the start
+    assert measure.settle_time(times, values, 1e-6, 0.01) == pytest.approx(1.5e-6, rel=1e-6)
+
+
+def test_settle_bench_prints_time_and_release(capsys):
+    measure.main(["settle", "--dir", str(CASES / "settle_good"), "--ramp-us", "10", "--rsel", "0"])
+    printed = figures(capsys)
+    # the injector falls below 10 nA between 10 us and 20 us, where VTOP is 0.32 to 0.48 V
+    assert printed["release_frac"] == pytest.approx((0.32 + 0.16 * (1e-6 - 10e-9) / 1e-6) / 0.8, rel=1e-4)
+    assert printed["inj_na"] == pytest.approx(0.2, rel=1e-4)
+    assert printed["istart_na"] == pytest.approx(3.0, rel=1e-4)
+    # 1% of 0.5 V is entered between 50 us and 100 us
+    entry = 50e-6 + 50e-6 * 0.045 / 0.046
+    assert printed["settle_us"] == pytest.approx((entry - 10e-6) * 1e6, rel=1e-4)
+
+
+def test_settle_withheld_on_partial_start(capsys):
+    measure.main(["settle", "--dir", str(CASES / "settle_partial"), "--ramp-us", "10", "--rsel", "0"])
+    printed = figures(capsys)
+    assert "settle_us" not in printed
+    assert printed["inj_na"] == pytest.approx(4.0, rel=1e-4)
+
+
+def test_loop_margins(capsys):
+    measure.main(["loop", "--dir", str(CASES / "loop_good")])
+    printed = figures(capsys)
+    assert printed["pm_deg"] == pytest.approx(60.0, rel=1e-6)
+    assert printed["ugf_hz"] == pytest.approx(1e5, rel=1e-6)
+    assert printed["gain_db"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_release_of_an_idle_injector_is_none():
+    assert measure.release_fraction([0, 1], [0, 0], [0, 0.8], 10e-9) is None
+
+
+def test_release_that_never_happens_fails():
+    with pytest.raises(measure.MeasureError, match="never released"):
+        measure.release_fraction([0, 1, 2], [0, 1e-6, 1e-6], [0, 0.4, 0.8], 10e-9)
+
+
+def test_release_takes_the_last_fall():
+    # the injector fires twice, and the second fall at 0.6 of final counts
+    times = [0, 1, 2, 3, 4, 5]
+    injector = [1e-6, 0, 1e-6, 1e-6, 0, 0]
+    sensed = [0.1, 0.2, 0.3, 0.48, 0.48, 0.8]
+    assert measure.release_fraction(times, injector, sensed, 10e-9) == pytest.approx(0.48 / 0.8, rel=1e-6)
+
+
+def test_missing_file_fails():
+    with pytest.raises(SystemExit, match="no such waveform file"):
+        measure.main(["loop", "--dir", str(CASES / "tc_good")])
+
+
+def test_garbled_file_names_line():
+    with pytest.raises(SystemExit, match=r"tc.dat:3: not a number"):
+        measure.main(["tc", "--dir", str(CASES / "garbled")])
+
+
+def test_settle_needs_ramp_and_rsel(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RAMP_US", raising=False)
+    monkeypatch.delenv("SIGNOFF_RSEL", raising=False)
+    with pytest.raises(SystemExit, match="ramp time and RSEL are not set"):
+        measure.main(["settle", "--dir", str(CASES / "settle_good")])
+
+
+def test_settle_on_the_high_range_judges_against_0_8_volt(capsys):
+    measure.main(["settle", "--dir", str(CASES / "settle_good"), "--ramp-us", "10", "--rsel", "1"])
+    assert "settle_us" not in figures(capsys)
+
+
+def test_late_step_gives_late_settling():
+    # a step at the very end counts from the last point outside the band
+    assert measure.settle_time([0, 1, 2, 3], [0.5, 0.5, 0.5, 0.6], 0.0, 0.01) == pytest.approx(2.0 + 0.094 / 0.1, rel=1e-6)
+
+
+def test_settle_reads_ramp_and_rsel_from_the_environment(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RAMP_US", "10.0")
+    monkeypatch.setenv("SIGNOFF_RSEL", "0.0")
+    measure.main(["settle", "--dir", str(CASES / "settle_good")])
+    assert figures(capsys)["settle_us"] == pytest.approx((50e-6 + 50e-6 * 0.045 / 0.046 - 10e-6) * 1e6, rel=1e-4)
+
+
+def test_settle_refuses_an_rsel_between_levels():
+    with pytest.raises(SystemExit, match="RSEL must be 0 or 1"):
+        measure.main(["settle", "--dir", str(CASES / "settle_good"), "--ramp-us", "10", "--rsel", "0.5"])
