@@ -3,35 +3,71 @@
 PYTHON ?= python3
 CONFIG := signoff/powvane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := vref tc line settle loop
+BENCHES := vref tc line settle loop headroom injector startup
 CORNERS := tt slow_cold fast_hot
 RSEL ?= 0
 SEEDS ?= 40
 JOBS ?= 8
 
-.PHONY: netlist tables typ corners mc test pytest signoff layout model datasheet clean
+.PHONY: netlist gds png tables typ corners crossings steps mc test pytest signoff layout model datasheet clean
 
 # core netlist from its sizes
 netlist:
 	$(PYTHON) spice/pv_core.py
+
+# drawn core
+gds:
+	$(PYTHON) layout/pv_core.py
+
+# picture of the drawn core for the README
+png: gds
+	$(PYTHON) layout/plot.py
 
 # gm/ID tables at tt and 27 C
 tables:
 	$(PYTHON) -m powvane.tables --out build/tables
 
 # whole reference at typical, one range, from a 10 us ramp
-typ:
+typ: gds
 	signoff sim $(CONFIG) settle --corner tt --at rsel=$(RSEL) --at ramp_us=10
 	signoff sim $(CONFIG) vref --corner tt --samples 0
 
 # every bench at every corner, without mismatch
-corners:
+corners: gds
 	for corner in $(CORNERS); do \
 		signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner $$corner --samples 0 || exit 1; \
 	done
 
+# shortest benches at the crossings, outside CI
+CROSSINGS := ss_hot_low ss_hot_high ff_cold_low ff_cold_high sf_cold sf_hot fs_cold fs_hot ss_bcs_cold ff_wcs_hot
+crossings: gds
+	mkdir -p build/crossings
+	missed=0; \
+	for corner in $(CROSSINGS); do \
+		signoff sim -j $(JOBS) tb/crossings.toml vref tc line loop injector startup headroom --corner $$corner --samples 0 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || missed=1; \
+		signoff sim -j $(JOBS) tb/crossings.toml settle --corner $$corner --samples 0 --at ramp_us=10,1000 --at rsel=0,1 \
+			--out build/crossings/$$corner.settle >> build/crossings/$$corner.log 2>&1 || missed=1; \
+		cat build/crossings/$$corner.log; \
+	done; \
+	if [ $$missed -ne 0 ]; then echo "make crossings: a row was missed or a run failed at some crossing, see above"; fi
+	cd build/crossings && cat $(addsuffix .log,$(CROSSINGS)) > all.log
+	$(PYTHON) -m powvane.crossings build/crossings/all.log $(CROSSINGS)
+
+# tc and vref at tt with R1 and R2 each one unit longer, on the schematic
+STEPS := base:15:20 r1_16:16:20 r2_21:15:21
+steps:
+	for step in $(STEPS); do \
+		name=$${step%%:*}; units=$${step#*:}; \
+		mkdir -p build/steps/$$name; \
+		cp spice/pv_amp.spice spice/pv_startup.spice spice/pv_select.spice build/steps/$$name/; \
+		$(PYTHON) spice/pv_core.py --r1-units $${units%%:*} --r2-units $${units#*:} --out build/steps/$$name/pv_core.spice; \
+		signoff sim -j $(JOBS) -D step=$$name tb/steps.toml vref tc --corner tt --samples 0 \
+			--out build/steps/$$name/run || exit 1; \
+	done
+
 # mismatch of the output at typical
-mc:
+mc: gds
 	signoff sim -j $(JOBS) $(CONFIG) vref --corner tt --samples $(SEEDS)
 
 # unit tests, then sign-off of every configuration
@@ -40,14 +76,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: gds
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-layout:
-	@echo "make layout: the drawn core is not built yet (see signoff/pending)"; exit 1
+# draw, extract and re-simulate the core at typical
+layout: gds
+	signoff extract signoff/pv_core.toml pv_core
+	signoff sim -j $(JOBS) $(CONFIG) vref tc --corner tt --samples 0
 
 model:
 	@echo "make model: the Verilog-A model is not built yet (see signoff/pending)"; exit 1

@@ -74,3 +74,31 @@ Narrow bias legs broke the current ratios
 
 Bias legs 0.75 to 1 um wide drifted against the wider fingers they were ratioed to, and the
 amplifier drew more than 2 uA. Every ratioed device now uses the same finger width.
+
+M12 left saturation at ss and 105 C
+-----------------------------------
+
+At the ss, 105 C crossing and 1.08 V, VTOP is 0.87 V and M12 (then 16 um by 10 um in two
+fingers) kept only 12 mV of VSD above its Vdsat of 0.19 V. Its current fell by 1.4% between
+1.08 V and 1.14 V of supply, and ``line08`` came to 10.85 mV against the limit of 10 mV. The
+mirror is now 32 um by 10 um in four fingers for each of M10 to M12, which halves the current
+density and lowers Vdsat, and ``line08`` there is 6.56 mV. The amplifier's tail and booster
+legs on PG were doubled with it, so that their currents did not halve.
+
+Folding sinks at the edge of saturation at fast_hot
+---------------------------------------------------
+
+The operating-point bench showed the folding sinks only 31 mV above their Vdsat at fast_hot
+and 1.08 V, because the boosters held the folding nodes near 0.22 V there. The boosters are
+now 0.25 um wide instead of 0.5 um, which raises their VGS and the folding nodes, and the sinks
+keep 70 mV.
+
+DC sweeps restarted in a wrong state
+------------------------------------
+
+The DC sweeps of ``line`` and ``tc`` solve their first point from nothing. At slow_cold
+``line`` found VREF at 0.585 V on the 0.5 V range at 1.08 V, at sf and -40 C VREF08 came out
+30 mV low at 1.08 V, and with R2 one unit longer ``tc`` started at 0.674 V on the 0.8 V range
+at -40 C. A transient from a supply ramp reached the right state in each case. ``line`` now
+runs as a slow supply ramp in a transient (1.08 V to 1.32 V over 1 ms on the 0.5 V range and
+back on the 0.8 V range), and ``tc`` sweeps outwards from a solved point at 25 C on each range.

@@ -49,13 +49,6 @@ def box_tc_ppm(temperatures, values):
     return (max(values) - min(values)) / (mean * span) * 1e6
 
 
-def span_mv(values):
-    """Largest minus smallest value, in mV."""
-    if not values:
-        raise MeasureError("no values")
-    return (max(values) - min(values)) * 1e3
-
-
 def within(value, nominal, share):
     """True when value lies within share of nominal."""
     return abs(value - nominal) <= share * abs(nominal)
@@ -115,13 +108,54 @@ def loop_margins(frequencies, gain_db, phase_deg):
     raise MeasureError("the loop gain never falls to unity in the swept band")
 
 
+def ascending(path, vtop, *columns, floor=1e-3):
+    """Return the columns ordered by rising VTOP, from the last point below floor.
+
+    Below the floor VTOP is leakage and may drift either way. Above it VTOP must rise through the sweep.
+    """
+    if vtop[-1] < vtop[0]:
+        vtop, columns = vtop[::-1], [column[::-1] for column in columns]
+    start = max((index for index, value in enumerate(vtop) if value < floor), default=0)
+    vtop, columns = vtop[start:], [column[start:] for column in columns]
+    if len(vtop) < 2 or not all(later > earlier for earlier, later in zip(vtop, vtop[1:])):
+        raise MeasureError(f"{path}: VTOP does not rise through the sweep above {floor * 1e3:g} mV")
+    return (vtop, *columns)
+
+
+def first_passing(vtop, values, level, falling):
+    """Lowest VTOP at which values pass level, downwards when falling, else upwards, or None."""
+    for index in range(1, len(vtop)):
+        before, after = values[index - 1], values[index]
+        if (before > level >= after) if falling else (before < level <= after):
+            share = (before - level) / (before - after)
+            return vtop[index - 1] + share * (vtop[index] - vtop[index - 1])
+    return None
+
+
+def startup_window(vtop_v, trip_v, drive_v):
+    """Return (trip share, drive share, release margin) of the corner's own VTOP."""
+    if vtop_v <= 0:
+        raise MeasureError(f"the closed-loop VTOP is {vtop_v} V, not positive")
+    trip_frac = trip_v / vtop_v
+    drive_frac = drive_v / vtop_v
+    return trip_frac, drive_frac, trip_frac - drive_frac
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def join_sweeps(cold, hot, scale="temp-sweep"):
+    """Join two sweeps that run outwards from one solved point into one set of columns."""
+    if cold[scale][0] != hot[scale][0]:
+        raise MeasureError(f"the sweeps start at {cold[scale][0]} and {hot[scale][0]}, not at one solved point")
+    return {name: cold[name][::-1] + hot[name][1:] for name in cold}
+
+
 def run_tc(folder):
     """tc bench: box TC on both ranges and VDS of M2 over VT when hot."""
-    data = read_wrdata(folder / "tc.dat", ["temp-sweep", "vref05", "vref08", "vds2", "inj"])
+    names = ["temp-sweep", "vref05", "vref08", "vds2", "inj"]
+    data = join_sweeps(read_wrdata(folder / "tc_cold.dat", names), read_wrdata(folder / "tc_hot.dat", names))
     temps = data["temp-sweep"]
     hot = temps.index(max(temps))
     if not all(within(v, 0.5, 0.15) for v in data["vref05"]):
@@ -133,15 +167,6 @@ def run_tc(folder):
     thermal = 1.380649e-23 * (temps[hot] + 273.15) / 1.602176634e-19
     figure("vds2_vt", data["vds2"][hot] / thermal)
     figure("tc_inj_na", max(abs(value) for value in data["inj"]) * 1e9)
-
-
-def run_line(folder):
-    """line bench: VREF change over the supply range on both ranges."""
-    for name, nominal in (("05", 0.5), ("08", 0.8)):
-        data = read_wrdata(folder / f"line{name}.dat", ["v-sweep", "vref"])
-        if not all(within(v, nominal, 0.15) for v in data["vref"]):
-            raise MeasureError(f"VREF on the {nominal} V range leaves 15% of nominal in the sweep")
-        figure(f"dvref{name}_mv", span_mv(data["vref"]))
 
 
 def run_settle(folder, ramp_end, nominal):
@@ -165,6 +190,41 @@ def run_settle(folder, ramp_end, nominal):
     figure("settle_us", settle_time(data["time"], data["vref"], ramp_end, 0.01) * 1e6)
 
 
+def run_startup(folder, nominal, drive_mv):
+    """startup bench: trip point and loop drive point as shares of the closed-loop VTOP."""
+    closed_path = folder / "closed.dat"
+    closed = read_wrdata(closed_path, ["vtop", "dvab", "inj", "vref"], least=1)
+    vtop_v, dvab, injector, vref = (closed[name][0] for name in ("vtop", "dvab", "inj", "vref"))
+    if abs(injector) > 0.5e-9 or abs(dvab) > 3e-3 or not within(vref, nominal, 0.15):
+        raise MeasureError(f"{closed_path}:2: the closed-loop operating point is not a complete start "
+                           f"(VREF {vref:.4g} V, VB - VA {dvab * 1e3:.4g} mV, injector {injector * 1e9:.4g} nA)")
+
+    # the loop raises the current while VBT is below VAT
+    sweep_path = folder / "sweep.dat"
+    sweep = read_wrdata(sweep_path, ["v-sweep", "vtop", "drive", "inj"])
+    vtop, drive, injector = ascending(sweep_path, sweep["vtop"], sweep["drive"], sweep["inj"])
+    if vtop[-1] < vtop_v:
+        raise MeasureError(f"{sweep_path}: the sweep ends at VTOP = {vtop[-1]:.4g} V, below the operating point")
+    if injector[0] <= 10e-9:
+        raise MeasureError(f"{sweep_path}: the injector carries at most 10 nA at the lowest VTOP")
+    if drive[0] <= -drive_mv * 1e-3:
+        raise MeasureError(f"{sweep_path}: the drive already exceeds {drive_mv} mV at the lowest VTOP")
+    trip_v = first_passing(vtop, injector, 10e-9, falling=True)
+    if trip_v is None:
+        raise MeasureError(f"{sweep_path}: the injector never falls to 10 nA")
+    drive_v = first_passing(vtop, drive, -drive_mv * 1e-3, falling=True)
+    if drive_v is None or drive_v > vtop_v:
+        raise MeasureError(f"{sweep_path}: the loop's drive never exceeds {drive_mv} mV below the operating point")
+
+    trip_frac, drive_frac, margin = startup_window(vtop_v, trip_v, drive_v)
+    figure("vtop_v", vtop_v)
+    figure("trip_v", trip_v)
+    figure("drive_v", drive_v)
+    figure("trip_frac", trip_frac)
+    figure("drive_frac", drive_frac)
+    figure("release_margin", margin)
+
+
 def run_loop(folder):
     """loop bench: phase margin, unity-gain frequency and low-frequency loop gain."""
     data = read_wrdata(folder / "loop.dat", ["frequency", "gain", "phase"])
@@ -176,7 +236,7 @@ def run_loop(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its waveform files.")
-    parser.add_argument("bench", choices=["tc", "line", "settle", "loop"])
+    parser.add_argument("bench", choices=["tc", "settle", "loop", "startup"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--ramp-us", type=float, default=os.environ.get("SIGNOFF_RAMP_US"))
     parser.add_argument("--rsel", type=float, default=os.environ.get("SIGNOFF_RSEL"))
@@ -185,14 +245,14 @@ def main(argv=None):
     try:
         if args.bench == "tc":
             run_tc(folder)
-        elif args.bench == "line":
-            run_line(folder)
         elif args.bench == "settle":
             if args.ramp_us is None or args.rsel is None:
                 raise MeasureError("the ramp time and RSEL are not set (SIGNOFF_RAMP_US, SIGNOFF_RSEL)")
             if float(args.rsel) not in (0.0, 1.0):
                 raise MeasureError(f"RSEL must be 0 or 1, not {args.rsel}")
             run_settle(folder, float(args.ramp_us) * 1e-6, 0.8 if float(args.rsel) else 0.5)
+        elif args.bench == "startup":
+            run_startup(folder, 0.5, 2.0)
         else:
             run_loop(folder)
     except MeasureError as error:

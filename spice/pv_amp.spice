@@ -2,7 +2,7 @@
 .subckt pv_amp VDD VSS INP INN OUT PG
 
 * mirror the tail from PG
-XTAIL common PG VDD VDD sg13_lv_pmos w=18u l=10u ng=9 $ nine 2 um fingers at 1/8 of the M10 density, each a unit of about 0.17 uA
+XTAIL common PG VDD VDD sg13_lv_pmos w=36u l=10u ng=18 $ eighteen 2 um fingers at 1/16 of the M10 density, each pair of fingers a unit of about 0.17 uA
 
 * sense the inputs
 XPAIR_P fold_p INP common common sg13_lv_pmos w=40u l=3u ng=8 $ 120 um2 for 0.2 mV of threshold sigma, weak inversion for gm and a low VSG at slow_cold
@@ -29,12 +29,12 @@ XCASCODE_N OUT boost_n fold_n VSS sg13_lv_nmos w=4u l=2u $ same as XCASCODE_P
 * Boost each cascode with a common-source NMOS on its folding node, because the
 * kit's NMOS has an Early voltage of only 2 to 4 V near 0.4 V of VDS and a plain
 * cascode leaves the gain near 60 dB.
-XBOOST_LEG_P boost_p PG VDD VDD sg13_lv_pmos w=0.5u l=10u $ about 50 nA, not matched
-XBOOST_P1 boost_p fold_p boost_p1 VSS sg13_lv_nmos w=0.5u l=10u $ its VGS sets the folding node near 0.29 V at tt and 0.22 V at fast_hot
-XBOOST_P2 boost_p1 fold_p VSS VSS sg13_lv_nmos w=0.5u l=10u $ second half of a 20 um long booster
-XBOOST_LEG_N boost_n PG VDD VDD sg13_lv_pmos w=0.5u l=10u $ same as XBOOST_LEG_P
-XBOOST_N1 boost_n fold_n boost_n1 VSS sg13_lv_nmos w=0.5u l=10u $ same as XBOOST_P1
-XBOOST_N2 boost_n1 fold_n VSS VSS sg13_lv_nmos w=0.5u l=10u $ same as XBOOST_P2
+XBOOST_LEG_P boost_p PG VDD VDD sg13_lv_pmos w=1u l=10u $ about 50 nA, not matched
+XBOOST_P1 boost_p fold_p boost_p1 VSS sg13_lv_nmos w=0.25u l=10u $ 0.25 um raises its VGS, so the folding node keeps the sinks 70 mV above Vdsat at fast_hot
+XBOOST_P2 boost_p1 fold_p VSS VSS sg13_lv_nmos w=0.25u l=10u $ second half of a 20 um long booster
+XBOOST_LEG_N boost_n PG VDD VDD sg13_lv_pmos w=1u l=10u $ same as XBOOST_LEG_P
+XBOOST_N1 boost_n fold_n boost_n1 VSS sg13_lv_nmos w=0.25u l=10u $ same as XBOOST_P1
+XBOOST_N2 boost_n1 fold_n VSS VSS sg13_lv_nmos w=0.25u l=10u $ same as XBOOST_P2
 
 * load with a PMOS mirror
 XLOAD_P mirror mirror VDD VDD sg13_lv_pmos w=1u l=10u $ half a unit left over from the sinks, near the M10 density so the mirror sits at the PG level

@@ -8,13 +8,12 @@ import pathlib
 DIODE = "sg13_lv_nmos w=5.67u l=0.3u"
 DIODE_UNITS = 60
 DIODE_AREA_UM2 = 5.67 * 0.3 * DIODE_UNITS
-MIRROR = "sg13_lv_pmos w=16u l=10u ng=2"
+MIRROR = "sg13_lv_pmos w=32u l=10u ng=4"
 RESISTOR = "rppd w=1u l=77.6u b=0"
 R1_UNITS = 15
 R2_UNITS = 20
 R2_TAP_UNITS = 16
 R3_GROUP_UNITS = 4
-WIRE_LOADS_FF = {"VA": 30, "VB": 30, "PG": 40, "VTOP": 20}
 
 
 def stack(lines, name, top, label, reason):
@@ -43,7 +42,7 @@ def series_nodes(prefix, top, bottom, count, taps=None):
     return [top] + inner + [bottom]
 
 
-def netlist():
+def netlist(r1_units=R1_UNITS, r2_units=R2_UNITS):
     lines = [
         "* Powvane core",
         "* Typed out by spice/pv_core.py, so change the sizes there and run 'make netlist'.",
@@ -51,7 +50,7 @@ def netlist():
         ".subckt pv_core VDD VSS PG VA VB VAT VBT VTAP VTOP",
         "",
         "* branch and output mirror",
-        f"XM10 VA PG VDD VDD {MIRROR} $ 160 um2 for matching, gm/ID near 15 keeps VSD above Vdsat at 1.08 V",
+        f"XM10 VA PG VDD VDD {MIRROR} $ W/L of 3.2 keeps M12 out of triode at 1.08 V and ss, 105 C, where 1.6 lost 11 mV of line",
         f"XM11 VB PG VDD VDD {MIRROR} $ same as M10",
         f"XM12 VTOP PG VDD VDD {MIRROR} $ same as M10",
         "",
@@ -65,13 +64,13 @@ def netlist():
 
     lines.append("* PTAT resistor")
     lines.append("* Every resistor is the same rppd unit of 20 kohm, so the ratios hold over process and temperature.")
-    chain(lines, "R1", series_nodes("r1", "VB", "N2", R1_UNITS), f"{R1_UNITS} units of 20 kohm set the PTAT share")
+    chain(lines, "R1", series_nodes("r1", "VB", "N2", r1_units), f"{r1_units} units of 20 kohm set the PTAT share")
     lines.append("")
 
     for side, top, tap in (("A", "VA", "VAT"), ("B", "VB", "VBT")):
         lines.append(f"* CTAT resistor on {top}")
-        reason = f"{R2_UNITS} units, {tap} at {R2_TAP_UNITS} units from VSS" if side == "A" else "same as R2A"
-        nodes = series_nodes(f"r2{side.lower()}", top, "VSS", R2_UNITS, {R2_UNITS - R2_TAP_UNITS: tap})
+        reason = f"{r2_units} units, {tap} at {R2_TAP_UNITS} units from VSS" if side == "A" else "same as R2A"
+        nodes = series_nodes(f"r2{side.lower()}", top, "VSS", r2_units, {r2_units - R2_TAP_UNITS: tap})
         chain(lines, f"R2{side}", nodes, reason)
         lines.append("")
 
@@ -82,18 +81,18 @@ def netlist():
     chain(lines, "R3", nodes, f"8 groups of {R3_GROUP_UNITS} units, 400 kohm below VTAP for 0.5 V at 1.25 uA")
     lines.append("")
 
-    lines.append("* wire loads")
-    for net, value in WIRE_LOADS_FF.items():
-        lines.append(f"Cwire{net.lower()} {net} VSS {value}f $ estimated wire load")
-    lines += ["", ".ends"]
+    lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description="Type out the core netlist.")
     parser.add_argument("--out", default=str(pathlib.Path(__file__).with_suffix(".spice")))
+    parser.add_argument("--r1-units", type=int, default=R1_UNITS, help="units of R1, to step it")
+    parser.add_argument("--r2-units", type=int, default=R2_UNITS, help="units of R2A and R2B, to step them")
     args = parser.parse_args()
-    pathlib.Path(args.out).write_text(netlist())
+    pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(args.out).write_text(netlist(args.r1_units, args.r2_units))
     print(f"pv_core.py: wrote {args.out}")
 
 

@@ -4,9 +4,9 @@
 .subckt pv_core VDD VSS PG VA VB VAT VBT VTAP VTOP
 
 * branch and output mirror
-XM10 VA PG VDD VDD sg13_lv_pmos w=16u l=10u ng=2 $ 160 um2 for matching, gm/ID near 15 keeps VSD above Vdsat at 1.08 V
-XM11 VB PG VDD VDD sg13_lv_pmos w=16u l=10u ng=2 $ same as M10
-XM12 VTOP PG VDD VDD sg13_lv_pmos w=16u l=10u ng=2 $ same as M10
+XM10 VA PG VDD VDD sg13_lv_pmos w=32u l=10u ng=4 $ W/L of 3.2 keeps M12 out of triode at 1.08 V and ss, 105 C, where 1.6 lost 11 mV of line
+XM11 VB PG VDD VDD sg13_lv_pmos w=32u l=10u ng=4 $ same as M10
+XM12 VTOP PG VDD VDD sg13_lv_pmos w=32u l=10u ng=4 $ same as M10
 
 * Short units are stacked because a long channel's threshold is too low to keep VGS1 above 0.37 V
 * in weak inversion. The stack also averages the per-instance length draw of the mismatch model.
@@ -664,11 +664,5 @@ XR3_29 r3_28 r3_29 VSS rppd w=1u l=77.6u b=0
 XR3_30 r3_29 r3_30 VSS rppd w=1u l=77.6u b=0
 XR3_31 r3_30 r3_31 VSS rppd w=1u l=77.6u b=0
 XR3_32 r3_31 VSS VSS rppd w=1u l=77.6u b=0
-
-* wire loads
-Cwireva VA VSS 30f $ estimated wire load
-Cwirevb VB VSS 30f $ estimated wire load
-Cwirepg PG VSS 40f $ estimated wire load
-Cwirevtop VTOP VSS 20f $ estimated wire load
 
 .ends

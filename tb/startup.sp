@@ -1,31 +1,45 @@
-* Start-up injector at zero core current and its trip point
+* Powvane start-up trip point against the loop's own drive
 .include ../spice/powvane.spice
 
 * supply through 1 ohm
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 
-* VTOP from the core's R3 (640 kohm), and PG held at mid-supply
-Vtop vdrive 0 0
-Rtop vdrive vtop 640k
-Vpg pg 0 {vdd/2}
+* core alone, loop open at PG, which a source holds below VDD
+Vopen vdd pg_open 0
+Xopen vdd 0 pg_open va_open vb_open vat_open vbt_open vtap_open vtop_open pv_core
 
-* start-up block alone
-Xstart vdd 0 pg vtop pv_startup
+* start-up block alone on that VTOP, PG held at mid-supply
+Vpg pg_held 0 {vdd/2}
+Xsense vdd 0 pg_held vtop_open pv_startup
+
+* whole macro, closed loop, RSEL low through 10 kohm
+* The injector is fed through a 0 V source so that its current can be read at the operating point.
+Rlow rsel 0 10k
+Vinj pg pg_inj 0
+Xcore vdd 0 pg va vb vat vbt vtap vtop pv_core
+Xamp vdd 0 vbt vat pg pg pv_amp
+Xstart vdd 0 pg_inj vtop pv_startup
+Xselect vdd 0 rsel vtap vtop vref pv_select
+Cload vref 0 2p
 
 .control
-save v(vtop) i(Vpg)
+set wr_singlescale
+set wr_vecnames
+save v(vtop) v(va) v(vb) v(vref) i(Vinj) v(vtop_open) v(vat_open) v(vbt_open) i(Vpg)
 
-* zero core current
+* zero core current, and the closed loop at its operating point
 op
-let inj_zero_ua = -1e6*i(Vpg)
-echo "inj_zero_ua = $&inj_zero_ua"
+let dvab = v(vb) - v(va)
+let inj = i(Vinj)
+let vref = v(vref)
+wrdata closed.dat dvab inj vref
 
-* sweep VTOP up to find where the injector lets go
-dc Vtop 0 1 0.005
+* sweep PG down through the open core, for the drive and the injector against VTOP
+dc Vopen 0 0.8 1m
+let vtop = v(vtop_open)
+let drive = v(vbt_open) - v(vat_open)
 let inj = -i(Vpg)
-meas dc trip_v when inj=10n fall=1
-let trip_frac = trip_v/0.8
-echo "trip_frac = $&trip_frac"
+wrdata sweep.dat vtop drive inj
 .endc
 .end

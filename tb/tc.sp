@@ -24,20 +24,32 @@ set wr_singlescale
 set wr_vecnames
 save v(vref) v(xcore.n2) xstart:pg#branch
 
-* sweep the 0.5 V range
-dc temp -40 105 5
+* Sweep outwards from 25 C on each range, because a sweep that starts from
+* no solution at -40 C fails to converge at ff with wcs passives and 1.32 V.
+* 0.5 V range, hot then cold
+dc temp 25 105 5
+let vref05 = v(vref)
+let vds2 = v(xcore.n2)
+let inj = xstart:pg#branch
+dc temp 25 -40 -5
 let vref05 = v(vref)
 let vds2 = v(xcore.n2)
 let inj = xstart:pg#branch
 
-* sweep the 0.8 V range
+* 0.8 V range, hot then cold
 alter Rlow 1e12
 alter Rhigh 10k
-dc temp -40 105 5
+dc temp 25 105 5
 let vref08 = v(vref)
 let vref05 = dc1.vref05
 let vds2 = dc1.vds2
 let inj = dc1.inj
-wrdata tc.dat vref05 vref08 vds2 inj
+wrdata tc_hot.dat vref05 vref08 vds2 inj
+dc temp 25 -40 -5
+let vref08 = v(vref)
+let vref05 = dc2.vref05
+let vds2 = dc2.vds2
+let inj = dc2.inj
+wrdata tc_cold.dat vref05 vref08 vds2 inj
 .endc
 .end

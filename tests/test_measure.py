@@ -32,15 +32,28 @@ def test_box_tc_same_in_both_orders():
     assert rising == pytest.approx(0.004 / (0.500666667 * 145) * 1e6, rel=1e-6)
 
 
-def test_span_in_both_orders():
-    assert measure.span_mv([0.5001, 0.5004, 0.4999]) == pytest.approx(0.5, rel=1e-6)
-    assert measure.span_mv([0.4999, 0.5004, 0.5001]) == pytest.approx(0.5, rel=1e-6)
+def test_sweeps_join_at_their_common_start():
+    names = ["temp-sweep", "vref05"]
+    cold = {"temp-sweep": [25, -15, -40], "vref05": [0.500, 0.4995, 0.499]}
+    hot = {"temp-sweep": [25, 65, 105], "vref05": [0.500, 0.5006, 0.501]}
+    joined = measure.join_sweeps(cold, hot)
+    assert joined["temp-sweep"] == [-40, -15, 25, 65, 105]
+    assert joined["vref05"] == [0.499, 0.4995, 0.500, 0.5006, 0.501]
+    assert list(joined) == names
+
+
+def test_sweeps_from_two_starts_fail():
+    cold = {"temp-sweep": [25, -40], "vref05": [0.500, 0.499]}
+    hot = {"temp-sweep": [27, 105], "vref05": [0.500, 0.501]}
+    with pytest.raises(measure.MeasureError, match="not at one solved point"):
+        measure.join_sweeps(cold, hot)
 
 
 def test_tc_bench(capsys):
     measure.main(["tc", "--dir", str(CASES / "tc_good")])
     printed = figures(capsys)
     mean = (0.499 + 0.5 + 0.501 + 0.5005) / 4
+    # 25 C starts both sweeps and counts once
     assert printed["tc05_ppm"] == pytest.approx(0.002 / (mean * 145) * 1e6, rel=1e-4)
     # hottest point is the third row, not the last
     thermal = 1.380649e-23 * 378.15 / 1.602176634e-19
@@ -51,13 +64,6 @@ def test_tc_bench(capsys):
 def test_tc_stuck_point_fails():
     with pytest.raises(SystemExit, match="leaves 15% of nominal"):
         measure.main(["tc", "--dir", str(CASES / "tc_stuck")])
-
-
-def test_line_bench(capsys):
-    measure.main(["line", "--dir", str(CASES / "line_good")])
-    printed = figures(capsys)
-    assert printed["dvref05_mv"] == pytest.approx(0.5, rel=1e-4)
-    assert printed["dvref08_mv"] == pytest.approx(2.0, rel=1e-4)
 
 
 def test_settle_time_from_below():
@@ -124,7 +130,7 @@ def test_missing_file_fails():
 
 
 def test_garbled_file_names_line():
-    with pytest.raises(SystemExit, match=r"tc.dat:3: not a number"):
+    with pytest.raises(SystemExit, match=r"tc_cold.dat:3: not a number"):
         measure.main(["tc", "--dir", str(CASES / "garbled")])
 
 
@@ -155,3 +161,10 @@ def test_settle_reads_ramp_and_rsel_from_the_environment(monkeypatch, capsys):
 def test_settle_refuses_an_rsel_between_levels():
     with pytest.raises(SystemExit, match="RSEL must be 0 or 1"):
         measure.main(["settle", "--dir", str(CASES / "settle_good"), "--ramp-us", "10", "--rsel", "0.5"])
+
+
+def test_tc_without_the_hot_sweep_fails(tmp_path):
+    print("running tc with the cold sweep alone")
+    (tmp_path / "tc_cold.dat").write_text((CASES / "tc_good/tc_cold.dat").read_text())
+    with pytest.raises(SystemExit, match="tc_hot.dat: no such waveform file"):
+        measure.main(["tc", "--dir", str(tmp_path)])

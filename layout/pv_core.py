@@ -1,0 +1,521 @@
+#!/usr/bin/env python3
+"""Draws the Powvane core."""
+
+import argparse
+import pathlib
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# layers of the kit, as its PCells draw them
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+SALBLOCK = (28, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+HEATRES = (52, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+
+GRID = 0.005
+
+# contacts and vias
+CUT = 0.16
+CUT_PITCH = 0.36
+CUT_IN_ACTIV = 0.07
+CUT_TO_GATE = 0.11
+VIA = 0.19
+WIRE = 0.3
+TRACK = 0.4
+TRACK_PITCH = 0.9
+
+# diode stacks
+STACK_WIDTH = 5.67
+STACK_GATES = 60
+GATE_LENGTH = 0.3
+GATE_PITCH = 0.55
+GATE_OVERHANG = 0.18
+STACK_PITCH = 7.0
+TIE_WIDTH = 0.78
+
+# Column of stacks, top to bottom. A dummy strip is the poly of a stack without
+# its active strip, so it draws no device that LVS would have to drop.
+STACK_COLUMN = ["dummy", "M2A", "M2B", "M2C", "M2D", "M1", "M2E", "M2F", "M2G", "M2H", "dummy"]
+STACK_DRAIN = {"M1": "VA", "M2A": "N2", "M2B": "N2", "M2C": "N2", "M2D": "N2",
+               "M2E": "N2", "M2F": "N2", "M2G": "N2", "M2H": "N2"}
+
+# output mirror
+MIRROR_WIDTH = 8.0
+MIRROR_LENGTH = 10.0
+ISLAND_SPACE = 0.6
+MIRROR_GATES = {"A": "PG", "B": "PG", "C": "PG", "dummy": "VDD"}
+
+# Mirror row, left to right, as islands of diffusion net, gate, diffusion net...
+# A B C C B A shares only sources, so each drain ends an island, and the end
+# dummies stand on islands of their own with every terminal on VDD.
+MIRROR_ROW = [
+    ["VDD", "dummy", "VDD"],
+    ["VA", "A", "VDD", "B", "VB"],
+    ["VDD", "C", "VTOP", "C", "VDD"],
+    ["VB", "B", "VDD", "A", "VA"],
+    ["VA", "A", "VDD", "B", "VB"],
+    ["VDD", "C", "VTOP", "C", "VDD"],
+    ["VB", "B", "VDD", "A", "VA"],
+    ["VDD", "dummy", "VDD"],
+]
+MIRROR_DRAINS = ["VA", "VB", "VTOP"]
+
+# resistor units, as the kit's rppd cell draws them
+UNIT_WIDTH = 1.0
+UNIT_LENGTH = 77.6
+UNIT_PITCH = 2.0
+HEAD = 0.43
+
+# Resistor units, left to right: a palindrome about its centre unit, which belongs to R1.
+UNIT_ORDER = """
+    dummy R3  R2A R2B R1  R3  R2A R2B R3  R1
+    R3  R2A R2B R3  R1  R3  R2A R2B R3  R2A
+    R2B R3  R1  R3  R2A R2B R3  R1  R2A R3
+    R2B R3  R2A R2B R3  R1  R3  R2A R2B R3
+    R1  R2A R2B R3  R1  R3  R2B R2A R1  R3
+    R2B R2A R3  R1  R3  R2B R2A R3  R2B R3
+    R2A R1  R3  R2B R2A R3  R1  R3  R2B R2A
+    R3  R2B R2A R3  R1  R3  R2B R2A R3  R1
+    R3  R2B R2A R3  R1  R2B R2A R3  dummy
+""".split()
+
+# Each resistor runs from its first unit's end to its last unit's end. Taps are
+# counted in joints from the first end, and R3's tap is counted in groups from VSS.
+R3_GROUP_UNITS = 4
+R3_TAP_GROUPS_FROM_VSS = 5
+RESISTORS = {
+    "R1": {"units": 15, "ends": ("VB", "N2"), "taps": {}},
+    "R2A": {"units": 20, "ends": ("VA", "VSS"), "taps": {4: "VAT"}},
+    "R2B": {"units": 20, "ends": ("VB", "VSS"), "taps": {4: "VBT"}},
+    "R3": {"units": 32, "ends": ("VTOP", "VSS"),
+           "taps": {32 - R3_TAP_GROUPS_FROM_VSS * R3_GROUP_UNITS: "VTAP"}},
+}
+
+# tracks beside the resistor array, nearest first
+TRACKS_ABOVE = ["R1", "R2A", "R2B", "R3", "N2"]
+TRACKS_BELOW = ["R1", "R2A", "R2B", "R3", "VA", "VB", "VTOP", "VSS"]
+
+# vertical wires between the stacks and the array, left to right
+CHANNEL = ["N2", "VA", "VSS", "VB", "VTOP"]
+CHANNEL_PITCH = 1.0
+
+PORTS = ["VDD", "VSS", "PG", "VA", "VB", "VAT", "VBT", "VTAP", "VTOP"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, left, bottom, right, top):
+    cell.add(gdstk.rectangle((snap(left), snap(bottom)), (snap(right), snap(top)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def cut_count(length):
+    return int((length - 2 * CUT_IN_ACTIV - CUT) / CUT_PITCH + 1e-9) + 1
+
+
+def contact_column(cell, centre, bottom, top):
+    count = cut_count(top - bottom)
+    start = (bottom + top - (count - 1) * CUT_PITCH - CUT) / 2
+    for index in range(count):
+        y = start + index * CUT_PITCH
+        box(cell, CONT, centre - CUT / 2, y, centre + CUT / 2, y + CUT)
+
+
+def contact_row(cell, centre, left, right):
+    count = cut_count(right - left)
+    start = (left + right - (count - 1) * CUT_PITCH - CUT) / 2
+    for index in range(count):
+        x = start + index * CUT_PITCH
+        box(cell, CONT, x, centre - CUT / 2, x + CUT, centre + CUT / 2)
+
+
+def via(cell, layer, x, y):
+    box(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def label(cell, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL1_TEXT[0], texttype=METAL1_TEXT[1]))
+
+
+def ptap(cell, left, bottom, right, top):
+    box(cell, ACTIV, left, bottom, right, top)
+    box(cell, PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+    box(cell, METAL1, left, bottom, right, top)
+    if right - left > top - bottom:
+        contact_row(cell, (bottom + top) / 2, left + 0.3, right - 0.3)
+    else:
+        contact_column(cell, (left + right) / 2, bottom + 0.3, top - 0.3)
+
+
+def ntap(cell, left, bottom, right, top):
+    box(cell, ACTIV, left, bottom, right, top)
+    box(cell, METAL1, left, bottom, right, top)
+    if right - left > top - bottom:
+        contact_row(cell, (bottom + top) / 2, left + 0.3, right - 0.3)
+    else:
+        contact_column(cell, (left + right) / 2, bottom + 0.3, top - 0.3)
+
+
+def stack_length():
+    end = CUT_IN_ACTIV + CUT + CUT_TO_GATE
+    return 2 * end + (STACK_GATES - 1) * GATE_PITCH + GATE_LENGTH
+
+
+def poly_comb(cell, bottom):
+    """Draw the gate fingers of one stack joined above the strip, with a finger beyond each end."""
+    end = CUT_IN_ACTIV + CUT + CUT_TO_GATE
+    length = stack_length()
+    top = bottom + STACK_WIDTH + GATE_OVERHANG
+    for index in range(STACK_GATES):
+        x = end + index * GATE_PITCH
+        box(cell, GATPOLY, x, bottom - GATE_OVERHANG, x + GATE_LENGTH, top)
+
+    # Place the end fingers 0.07 um beyond the active edge (Gat.d), so they are no devices.
+    box(cell, GATPOLY, -0.07 - GATE_LENGTH, bottom - GATE_OVERHANG, -0.07, top)
+    box(cell, GATPOLY, length + 0.07, bottom - GATE_OVERHANG, length + 0.07 + GATE_LENGTH, top)
+    box(cell, GATPOLY, -0.07 - GATE_LENGTH, top, length + 0.07 + GATE_LENGTH, top + WIRE)
+    contact_row(cell, top + WIRE / 2, 0.5, length - 0.5)
+    return top
+
+
+def diode_stack(cell, bottom):
+    """Draw one diode-connected stack, source at the left, drain and gates joined at the right."""
+    length = stack_length()
+    box(cell, ACTIV, 0, bottom, length, bottom + STACK_WIDTH)
+    top = poly_comb(cell, bottom)
+    source = CUT_IN_ACTIV + CUT / 2
+    drain = length - CUT_IN_ACTIV - CUT / 2
+    contact_column(cell, source, bottom, bottom + STACK_WIDTH)
+    contact_column(cell, drain, bottom, bottom + STACK_WIDTH)
+    box(cell, METAL1, source - 0.13, bottom + 0.185, source + 0.13, bottom + STACK_WIDTH - 0.185)
+    box(cell, METAL1, drain - 0.13, bottom + 0.185, drain + 0.13, top + WIRE)
+    box(cell, METAL1, 0.45, top, drain + 0.13, top + WIRE)
+    return source, drain
+
+
+def stack_column(column=STACK_COLUMN):
+    """Draw the column of stacks in a ring of substrate ties; return the cell and its pins."""
+    cell = gdstk.Cell("stacks")
+    length = stack_length()
+
+    # Keep the tie columns clear of the end fingers by more than Gat.d and of N+ by pSD's own space.
+    left_tie = -0.54 - TIE_WIDTH
+    right_tie = length + 0.77
+    ring_bottom = -1.2
+    ring_top = (len(column) - 1) * STACK_PITCH + 6.5
+    pins = {"N2": [], "VA": [], "VSS": []}
+
+    for row, name in enumerate(reversed(column)):
+        bottom = row * STACK_PITCH
+        middle = bottom + STACK_WIDTH / 2
+        if name == "dummy":
+            # tie the dummy poly to VSS
+            top = poly_comb(cell, bottom)
+            box(cell, METAL1, left_tie + 0.05, top, length - 0.45, top + WIRE)
+            pins["VSS"].append((right_tie + TIE_WIDTH / 2, middle))
+            continue
+        # source to the left ties, drain out on Metal2
+        source, drain = diode_stack(cell, bottom)
+        box(cell, METAL1, left_tie + 0.05, middle - WIRE / 2, source + 0.13, middle + WIRE / 2)
+        via(cell, VIA1, drain, middle)
+        pins[STACK_DRAIN[name]].append((drain, middle))
+
+    # substrate ties on every side, so that no N+ point is far from one (LU.b)
+    ptap(cell, left_tie, ring_bottom, left_tie + TIE_WIDTH, ring_top + TIE_WIDTH)
+    ptap(cell, right_tie, ring_bottom, right_tie + TIE_WIDTH, ring_top + TIE_WIDTH)
+    ptap(cell, left_tie + TIE_WIDTH, ring_bottom, right_tie, ring_bottom + TIE_WIDTH)
+    ptap(cell, left_tie + TIE_WIDTH, ring_top, right_tie, ring_top + TIE_WIDTH)
+    for x, y in pins["VSS"]:
+        via(cell, VIA1, x, y)
+    pins["label"] = (left_tie + TIE_WIDTH / 2, ring_bottom + TIE_WIDTH / 2)
+    pins["right"] = right_tie + TIE_WIDTH
+    return cell, pins
+
+
+def mirror_row(row=MIRROR_ROW):
+    """Draw the mirror islands in one n-well with a tie ring; return the cell and its pins."""
+    cell = gdstk.Cell("mirror")
+    end = CUT_IN_ACTIV + CUT + CUT_TO_GATE
+    inner = 2 * CUT_TO_GATE + CUT
+    straps = {net: 1.0 + index * (MIRROR_WIDTH - 2.0) / max(1, len(MIRROR_DRAINS) - 1)
+              for index, net in enumerate(MIRROR_DRAINS)}
+    pins = {net: [] for net in MIRROR_DRAINS}
+    ring_gap = 1.6
+    ring_top = MIRROR_WIDTH + 0.9 + ring_gap
+    x = 0.0
+    signal_gates = []
+    columns = []
+
+    for island in row:
+        gates = island[1::2]
+        width = 2 * end + len(gates) * MIRROR_LENGTH + (len(gates) - 1) * inner
+        box(cell, ACTIV, x, 0, x + width, MIRROR_WIDTH)
+        centre = x + CUT_IN_ACTIV + CUT / 2
+        for position, net in enumerate(island[0::2]):
+            columns.append((centre, net))
+            contact_column(cell, centre, 0, MIRROR_WIDTH)
+            top = ring_top + 0.1 if net == "VDD" else MIRROR_WIDTH - 0.09
+            box(cell, METAL1, centre - 0.13, 0.09, centre + 0.13, top)
+            if net in straps:
+                via(cell, VIA1, centre, straps[net])
+                pins[net].append(centre)
+            if position < len(gates):
+                gate = centre + CUT / 2 + CUT_TO_GATE
+                if gates[position] == "dummy":
+                    # Tie the dummy gate to VDD above the active, so every terminal is on VDD.
+                    box(cell, GATPOLY, gate, -GATE_OVERHANG, gate + MIRROR_LENGTH, MIRROR_WIDTH + 0.9)
+                    contact_row(cell, MIRROR_WIDTH + 0.68, gate + 0.3, gate + MIRROR_LENGTH - 0.3)
+                    box(cell, METAL1, gate + 0.2, MIRROR_WIDTH + 0.53, gate + MIRROR_LENGTH - 0.2, ring_top + 0.1)
+                else:
+                    box(cell, GATPOLY, gate, -0.35, gate + MIRROR_LENGTH, MIRROR_WIDTH + GATE_OVERHANG)
+                    signal_gates.append((gate, gate + MIRROR_LENGTH))
+                centre = gate + MIRROR_LENGTH + CUT_TO_GATE + CUT / 2
+        x += width + ISLAND_SPACE
+    width = x - ISLAND_SPACE
+
+    # join the signal gates below the active
+    left, right = signal_gates[0][0], signal_gates[-1][1]
+    box(cell, GATPOLY, left, -0.75, right, -0.35)
+    contact_row(cell, -0.55, left + 0.2, right - 0.2)
+    box(cell, METAL1, left + 0.1, -0.7, right - 0.1, -0.4)
+
+    # implant, n-well and its tie ring
+    box(cell, PSD, -0.3, -1.0, width + 0.3, MIRROR_WIDTH + 1.1)
+    ring_left, ring_right, ring_bottom = -0.3 - ring_gap - TIE_WIDTH, width + 0.3 + ring_gap, -1.0 - ring_gap - TIE_WIDTH
+    ntap(cell, ring_left, ring_bottom, ring_left + TIE_WIDTH, ring_top + TIE_WIDTH)
+    ntap(cell, ring_right, ring_bottom, ring_right + TIE_WIDTH, ring_top + TIE_WIDTH)
+    ntap(cell, ring_left + TIE_WIDTH, ring_bottom, ring_right, ring_bottom + TIE_WIDTH)
+    ntap(cell, ring_left + TIE_WIDTH, ring_top, ring_right, ring_top + TIE_WIDTH)
+    box(cell, NWELL, ring_left - 0.31, ring_bottom - 0.31, ring_right + TIE_WIDTH + 0.31, ring_top + TIE_WIDTH + 0.31)
+
+    pins["straps"] = straps
+    pins["columns"] = columns
+    pins["PG"] = (left + 1.0, -0.55)
+    pins["VDD"] = (ring_left + TIE_WIDTH / 2, ring_bottom + TIE_WIDTH / 2)
+    pins["left"] = ring_left
+    pins["bottom"] = ring_bottom - 0.31
+    pins["width"] = ring_right + TIE_WIDTH + 0.31 - (ring_left - 0.31)
+    return cell, pins
+
+
+def resistor_unit(cell, left):
+    """Draw one rppd unit with the layers of the kit's own cell, body from y = 0."""
+    right = left + UNIT_WIDTH
+    box(cell, POLYRES, left, 0, right, UNIT_LENGTH)
+    box(cell, HEATRES, left, 0, right, UNIT_LENGTH)
+    box(cell, SALBLOCK, left - 0.2, 0, right + 0.2, UNIT_LENGTH)
+    box(cell, PSD, left - 0.18, -HEAD - 0.18, right + 0.18, UNIT_LENGTH + HEAD + 0.18)
+    box(cell, EXTBLOCK, left - 0.18, -HEAD - 0.18, right + 0.18, UNIT_LENGTH + HEAD + 0.18)
+    box(cell, EXTBLOCK, left - 0.2, 0, right + 0.2, UNIT_LENGTH)
+    for bottom, top in ((-HEAD, 0), (UNIT_LENGTH, UNIT_LENGTH + HEAD)):
+        box(cell, GATPOLY, left, bottom, right, top)
+        cut = bottom + 0.07 if bottom < 0 else top - 0.07 - CUT
+        box(cell, CONT, left + 0.07, cut, right - 0.07, cut + CUT)
+        metal = bottom if bottom < 0 else top - WIRE
+        box(cell, METAL1, left + 0.02, metal, right - 0.02, metal + WIRE)
+
+
+def unit_positions(order=UNIT_ORDER):
+    """Return each resistor's unit indices in the row, left to right."""
+    positions = {}
+    for index, name in enumerate(order):
+        positions.setdefault(name, []).append(index)
+    return positions
+
+
+def joints(name):
+    """Return each joint of a resistor as (joint number, side, net or None)."""
+    resistor = RESISTORS[name]
+    return [(number, "above" if number % 2 else "below", resistor["taps"].get(number))
+            for number in range(1, resistor["units"])]
+
+
+def track_y(side, name):
+    body_edge = UNIT_LENGTH + HEAD if side == "above" else -HEAD
+    tracks = TRACKS_ABOVE if side == "above" else TRACKS_BELOW
+    step = TRACK_PITCH if side == "above" else -TRACK_PITCH
+    return body_edge + step * (tracks.index(name) + 1) + (0.4 if side == "above" else -0.4)
+
+
+def stub(cell, x, side, to_y):
+    """Join a unit's head to a track at to_y with Metal1 and a via."""
+    if side == "above":
+        box(cell, METAL1, x - WIRE / 2, UNIT_LENGTH + HEAD - WIRE, x + WIRE / 2, to_y + 0.2)
+    else:
+        box(cell, METAL1, x - WIRE / 2, to_y - 0.2, x + WIRE / 2, -HEAD + WIRE)
+    via(cell, VIA1, x, to_y)
+
+
+def track(cell, y, left, right):
+    box(cell, METAL2, left - 0.2, y - TRACK / 2, right + 0.2, y + TRACK / 2)
+
+
+def resistor_array(order=UNIT_ORDER):
+    """Draw the resistor units side by side and join them; return the cell and its pins."""
+    cell = gdstk.Cell("resistors")
+    centres = [index * UNIT_PITCH + UNIT_WIDTH / 2 for index in range(len(order))]
+    for index in range(len(order)):
+        resistor_unit(cell, index * UNIT_PITCH)
+    positions = unit_positions(order)
+    bottom_end = track_y("below", TRACKS_BELOW[-1]) - 1.5
+    terminals = {}
+    taps = {}
+
+    for name, resistor in RESISTORS.items():
+        units = [centres[index] for index in positions[name]]
+        for number, side, tap in joints(name):
+            y = track_y(side, name)
+            stub(cell, units[number - 1], side, y)
+            stub(cell, units[number], side, y)
+            track(cell, y, units[number - 1], units[number])
+            if tap:
+                # Take the tap between two units, clear of every unit's own stub.
+                x = units[number - 1] + UNIT_PITCH / 2
+                via(cell, VIA1, x, y)
+                box(cell, METAL1, x - WIRE / 2, bottom_end, x + WIRE / 2, y + 0.2)
+                taps[tap] = (x, bottom_end + 0.3)
+        first, last = resistor["ends"]
+        last_side = "above" if resistor["units"] % 2 else "below"
+        for net, x, side in ((first, units[0], "below"), (last, units[-1], last_side)):
+            y = track_y(side, net)
+            stub(cell, x, side, y)
+            terminals.setdefault(net, []).append((x, y))
+
+    # Tie both heads of each dummy unit to VSS beside it, so LVS drops it.
+    for index, name in enumerate(order):
+        if name != "dummy":
+            continue
+        outer = centres[index] + (-1.0 if index == 0 else 1.0) * UNIT_PITCH / 2
+        low, high = sorted((outer, centres[index]))
+        box(cell, METAL1, outer - WIRE / 2, -HEAD, outer + WIRE / 2, UNIT_LENGTH + HEAD)
+        box(cell, METAL1, low - WIRE / 2, -HEAD, high, -HEAD + WIRE)
+        box(cell, METAL1, low - WIRE / 2, UNIT_LENGTH + HEAD - WIRE, high, UNIT_LENGTH + HEAD)
+        y = track_y("below", "VSS")
+        stub(cell, centres[index], "below", y)
+        terminals.setdefault("VSS", []).append((centres[index], y))
+
+    pins = {"terminals": {net: (max(x for x, _ in points), points[0][1]) for net, points in terminals.items()},
+            "taps": taps,
+            "width": len(order) * UNIT_PITCH,
+            "bottom": bottom_end,
+            "top": track_y("above", TRACKS_ABOVE[-1]) + TRACK / 2}
+    return cell, pins
+
+
+def channel_wire(cell, x, ys):
+    """Draw one vertical Metal3 wire at x, joined to Metal2 at every y."""
+    box(cell, METAL3, x - TRACK / 2, min(ys) - 0.2, x + TRACK / 2, max(ys) + 0.2)
+    for y in ys:
+        via(cell, VIA2, x, y)
+
+
+def draw():
+    """Place the mirror, the resistor array and the stacks, and join them; return the library and counts."""
+    library = gdstk.Library("pv_core")
+    top = library.new_cell("pv_core")
+    stacks, stack_pins = stack_column()
+    mirror, mirror_pins = mirror_row()
+    resistors, resistor_pins = resistor_array()
+    for cell in (stacks, mirror, resistors):
+        library.add(cell)
+
+    # stacks at the left, the channel, then the resistor array with the mirror above it
+    array_bottom = 1.0 - resistor_pins["bottom"]
+    stack_origin = (0.54 + TIE_WIDTH + 0.5, array_bottom + 1.0)
+    channel_left = stack_origin[0] + stack_pins["right"] + 1.5
+    array_left = channel_left + len(CHANNEL) * CHANNEL_PITCH + 2.0
+    array_origin = (array_left, array_bottom)
+    mirror_origin = (array_left + (resistor_pins["width"] - mirror_pins["width"]) / 2 - mirror_pins["left"] + 0.31,
+                     array_origin[1] + resistor_pins["top"] + 1.0 - mirror_pins["bottom"])
+    top.add(gdstk.Reference(stacks, stack_origin))
+    top.add(gdstk.Reference(resistors, array_origin))
+    top.add(gdstk.Reference(mirror, mirror_origin))
+    channel = {net: channel_left + index * CHANNEL_PITCH for index, net in enumerate(CHANNEL)}
+    spurs = {net: [] for net in CHANNEL}
+
+    # stacks to the channel
+    for net in ("N2", "VA", "VSS"):
+        for x, y in stack_pins[net]:
+            x, y = x + stack_origin[0], y + stack_origin[1]
+            box(top, METAL2, x - 0.2, y - TRACK / 2, channel[net] + 0.2, y + TRACK / 2)
+            spurs[net].append(y)
+
+    # array terminals to the channel
+    for net, (x, y) in resistor_pins["terminals"].items():
+        x, y = x + array_origin[0], y + array_origin[1]
+        box(top, METAL2, channel[net] - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+        spurs[net].append(y)
+
+    # mirror drains to the channel
+    for net, y in mirror_pins["straps"].items():
+        y += mirror_origin[1]
+        right = max(mirror_pins[net]) + mirror_origin[0]
+        box(top, METAL2, channel[net] - 0.2, y - TRACK / 2, right + 0.2, y + TRACK / 2)
+        spurs[net].append(y)
+
+    for net, ys in spurs.items():
+        channel_wire(top, channel[net], ys)
+
+    top.flatten()
+    for cell in (stacks, mirror, resistors):
+        library.remove(cell)
+
+    # port labels on Metal1
+    places = {
+        "VSS": stack_pins["label"], "VDD": mirror_pins["VDD"], "PG": mirror_pins["PG"],
+    }
+    for net, (x, y) in places.items():
+        origin = stack_origin if net == "VSS" else mirror_origin
+        label(top, net, x + origin[0], y + origin[1])
+    for centre, net in mirror_pins["columns"]:
+        if net in MIRROR_DRAINS and net not in places:
+            label(top, net, centre + mirror_origin[0], mirror_origin[1] + MIRROR_WIDTH / 2)
+            places[net] = (centre, MIRROR_WIDTH / 2)
+    for net, (x, y) in resistor_pins["taps"].items():
+        label(top, net, x + array_origin[0], y + array_origin[1])
+    x, y = stack_pins["N2"][0]
+    label(top, "N2", x + stack_origin[0], y + stack_origin[1])
+
+    counts = {
+        "sg13_lv_nmos": sum(STACK_GATES for name in STACK_COLUMN if name != "dummy"),
+        "sg13_lv_pmos fingers": sum(1 for island in MIRROR_ROW for gate in island[1::2] if gate != "dummy"),
+        "rppd": sum(1 for name in UNIT_ORDER if name != "dummy"),
+        "dummy stack strips": STACK_COLUMN.count("dummy"),
+        "dummy mirror fingers": sum(1 for island in MIRROR_ROW for gate in island[1::2] if gate == "dummy"),
+        "dummy rppd units": UNIT_ORDER.count("dummy"),
+    }
+    return library, counts
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the Powvane core.")
+    parser.add_argument("--out", default=str(ROOT / "build/gds/pv_core.gds"))
+    args = parser.parse_args()
+    library, counts = draw()
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (left, bottom), (right, top) = library.top_level()[0].bounding_box()
+    for name, count in counts.items():
+        print(f"pv_core.py: {name} = {count}")
+    print(f"pv_core.py: area_um2 = {(right - left) * (top - bottom):.0f} ({right - left:.2f} um x {top - bottom:.2f} um)")
+    print(f"pv_core.py: wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
