@@ -34,9 +34,12 @@ typ: gds
 
 # every bench at every corner, without mismatch
 corners: gds
+	missed=0; \
 	for corner in $(CORNERS); do \
-		signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner $$corner --samples 0 || exit 1; \
-	done
+		signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner $$corner --samples 0 \
+			--out build/corners/$$corner || missed=1; \
+	done; \
+	exit $$missed
 
 # shortest benches at the crossings, outside CI
 CROSSINGS := ss_hot_low ss_hot_high ff_cold_low ff_cold_high sf_cold sf_hot fs_cold fs_hot ss_bcs_cold ff_wcs_hot

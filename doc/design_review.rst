@@ -55,35 +55,42 @@ of ``signoff/powvane.toml`` unless it says otherwise.
      - medium
      - ``settle`` prints a time only when the injector carries at most 0.5 nA, VB - VA is
        within 3 mV, the start-up block draws at most 10 nA and VREF is within 15% of nominal.
-     - ``settle``, and the unit tests of the settling measurement. The planted fault that
-       widens the injector is not built yet.
+     - ``settle``, the unit tests of the settling measurement, and the planted fault
+       ``tests/faults/injector_wide.patch`` (the injector 20 times wider), which ``settle``
+       must refuse in ``signoff run``.
    * - R6
      - At slow_cold M12, the amplifier tail and the input pair have little VDS to spare.
      - medium
      - M10 to M12 and the tail on 10 um channels, the input pair in its own n-well at its
        common source, and the amplifier senses taps at 0.8 of R2A and R2B.
-     - ``vref`` prints ``vsd12_v`` at every corner and ``line08`` runs at slow_cold. The
-       operating-point table of headroom at every corner is not built yet.
+     - ``headroom`` prints VDS minus Vdsat of M12, the tail, the input pair, the sinks, the
+       cascodes and the load at 1.08 V at every corner, held by the rows ``m12_saturation``,
+       ``tail_saturation``, ``pair_saturation`` and ``sink_saturation`` (at least 50 mV), and
+       ``make crossings`` runs it at the ten crossings.
    * - R7
      - VREF05 follows the NMOS threshold with a gain of about R3tap/R2, so the process
        corners move it by about ±40 mV and leave M12 with less VSD at slow_cold.
      - medium
      - The process spread is budgeted at ±5% of VREF05 and M12 stays saturated down to
        0.2 V of VSD.
-     - ``vref`` at tt, slow_cold and fast_hot prints ``vref05_v`` and ``vsd12_v``. The sf and
-       fs runs are not built yet.
+     - ``vref`` at tt, slow_cold and fast_hot prints ``vref05_v`` and ``vsd12_v``, and
+       ``make crossings`` runs it at sf and fs at both ends of temperature and at the
+       crossings of transistors against passives (see D7).
    * - R8
      - One 80 kΩ resistor unit is too coarse to centre VREF and zero the TC.
      - medium
      - One rppd unit of about 20 kΩ builds R1, R2A, R2B and R3, and R3 is 8 equal groups
        tapped after the fifth.
-     - ``tc`` and ``vref`` at tt. The sweep of R1 and R2 by one unit is not built yet.
+     - ``tc`` and ``vref`` at tt, and ``make steps``, which runs both with R1 and with R2
+       one unit longer and is recorded in the crossing record. The sweep of the width of M1
+       and the M2 units is not built.
    * - R9
      - A configuration of kind analog can't include the limits of kind models, so the drawn
        core has no locked limits.
      - medium
      - A locked ``pv_core.limits.toml`` of kind analog must come with the layout.
-     - Not built yet, because the core is not drawn.
+     - ``signoff/pv_core.toml`` includes the locked ``pv_core.limits.toml`` and runs DRC,
+       LVS, extraction and ``tc05_core`` on the drawn core.
    * - S1
      - The plan's sensor compares a PG-mirror leg with a scaled copy of M1 on VA. At zero
        current the copy leaks more than the leg, which is off, so the sensor reads released
@@ -91,8 +98,9 @@ of ``signoff/powvane.toml`` unless it says otherwise.
      - high
      - The sensing inverter reads VTOP instead. At zero current VTOP is 0 V, so its output is
        high and the injector is on until VTOP passes the trip point.
-     - ``settle`` for both ramps at every corner. The 40 start-up seeds at fast_hot are not
-       run yet.
+     - ``settle`` for both ramps at every corner, ``startup_on_mismatch`` (the injector's
+       current at zero core current over 40 seeds at fast_hot) and ``settle_mismatch`` (40
+       seeds at slow_cold and fast_hot).
    * - S2
      - After release a PG-mirror leg carries its share of the core current for ever, which no
        row sees.
@@ -101,3 +109,77 @@ of ``signoff/powvane.toml`` unless it says otherwise.
        PMOS has only VDD - VTOP of gate drive.
      - ``vref`` and ``settle`` print the start-up block's whole supply current
        (``istart_na``), and ``settle`` withholds its time above 10 nA.
+
+Review of the design as built
+-----------------------------
+
+The landed design was read again against the same requirements once its three corners were met,
+and worked through at the crossings, under mismatch and with the drawn core in mind. Each finding
+below names the run that covers it. "make crossings" is the record in the crossing document,
+and the figures quoted are from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The start-up released at 44.6% of the corner's own VTOP at slow_cold, before the open
+       loop's own drive (VBT - VAT) could hold the start against the amplifier's offset, and
+       CI ran no start under mismatch, so nothing could fail on it.
+     - high
+     - The sense stack is six thick-oxide NMOS units, which release at 0.607 of VTOP at
+       slow_cold against the 2 mV point at 0.540, and the injector is 12 um long. The release
+       comes after the 2 mV point by at least 0.064 of VTOP and no later than 0.775 of VTOP at
+       every corner and cold crossing.
+     - ``startup`` (``trip_frac``, ``drive_frac``) with the rows ``startup_release_margin``
+       and ``startup_release_late`` at every corner, ``settle_mismatch`` over 40 seeds at
+       slow_cold and fast_hot on the 1 ms ramp, and ``make crossings``.
+   * - D2
+     - The start-up bench divided the trip point by a fixed 0.8 V, which reads 0.481 at
+       slow_cold for a true share of 0.446.
+     - medium
+     - The bench divides by the corner's own VTOP from a closed-loop operating point.
+     - ``startup``, and the unit test of the window with two corners' values.
+   * - D3
+     - Dummy fingers that share a diffusion with VA or N2, and floating dummy strips, survive
+       LVS reduction as extra devices and leak across the signal nodes.
+     - medium
+     - Every dummy is either poly beyond the active edge or has gate, source and drain on one
+       net (VSS in the stacks and resistors, VDD in the mirror).
+     - ``lvs`` of ``signoff/pv_core.toml`` (630 devices matched).
+   * - D4
+     - The specification asks for 0.28 V across the output mirror. VSD12 is VDD - VTOP, which
+       is 0.218 V at slow_cold and 0.192 V at ss, bcs, -40 C, because the untrimmed spread puts
+       VTOP up to 7.8% above nominal.
+     - medium
+     - None within the untrimmed design. M12 is 32 um by 10 um in four fingers, so it stays
+       106 mV above its Vdsat at slow_cold. The miss is listed with its figure.
+     - ``mirror_headroom`` on ``vref.vsd12_v`` at every corner (listed in signoff/pending),
+       ``m12_saturation`` on ``headroom``, and ``make crossings``.
+   * - D5
+     - The DC temperature sweep of ``tc`` started at -40 C from no solution and failed at ff,
+       wcs, 105 C, 1.32 V.
+     - medium
+     - ``tc`` sweeps outwards from a solved point at 25 C on each range, and the measurement
+       joins the two halves.
+     - ``tc`` at every corner, its unit tests, and figures at all ten crossings in
+       ``make crossings``.
+   * - D6
+     - line08 reached 8.2 mV at sf, 105 C, 1.32 V, with little margin to 10 mV.
+     - medium
+     - The mirror is twice as wide at the same length, so M12 stays in saturation at ss and
+       105 C, and ``line`` runs as a slow supply ramp. line08 is at most 6.68 mV at every
+       corner and crossing (ss, bcs, -40 C).
+     - ``line`` at every corner, and ``make crossings``.
+   * - D7
+     - VREF05 leaves 0.45 V to 0.55 V at ff, wcs, 105 C, at ss, bcs, -40 C and at ss, 105 C,
+       1.32 V.
+     - medium
+     - None in the untrimmed design. The misses (0.4384 V, 0.5548 V and 0.5527 V) are listed
+       in signoff/pending and stated as the untrimmed process spread.
+     - ``vref`` in ``make crossings``.

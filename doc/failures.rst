@@ -102,3 +102,28 @@ The DC sweeps of ``line`` and ``tc`` solve their first point from nothing. At sl
 at -40 C. A transient from a supply ramp reached the right state in each case. ``line`` now
 runs as a slow supply ramp in a transient (1.08 V to 1.32 V over 1 ms on the 0.5 V range and
 back on the 0.8 V range), and ``tc`` sweeps outwards from a solved point at 25 C on each range.
+
+Start-up released before the loop could hold the start
+------------------------------------------------------
+
+The start-up's sense stack of short thin-oxide NMOS released the injector at 44.6% of the
+corner's own VTOP at slow_cold, while the open loop's own drive (VBT - VAT) passed 2 mV only
+near 54%. Stacks of 30 to 60 short thin-oxide units still released at only 53% there, since the
+trip moves only about 2% for each doubling of the stack. The stack is now six thick-oxide
+``sg13_hv_nmos`` units of 0.6 um by 0.45 um, whose higher threshold moves the release near 61%
+of VTOP at slow_cold, and ``startup_idle`` stays met.
+
+Late release pulled the loop through zero
+-----------------------------------------
+
+With the later release, a 10 um long injector overshot at slow_cold after a 10 us supply ramp
+with RSEL high, and the core and amplifier then collapsed to zero current and restarted without
+end. The injector is now 12 um long, which lowers its current near the release, and ``settle``
+completes at every corner on both ramps and both ranges.
+
+Metal1 notch in the substrate ring
+----------------------------------
+
+The first drawing of the substrate tie ring left a notch of Metal1 where the ring met a tap
+strip, which the kit's deck flagged under M1.b. The ring is now drawn as four whole tie strips
+that overlap at the corners, and DRC of ``signoff/pv_core.toml`` has no errors.

@@ -36,28 +36,66 @@ Every resistor is the same rppd unit, so the sheet resistance and its temperatur
 
 ## Results
 
-Every figure below comes from the schematic, simulated with the kit's junction areas and estimated wire loads, in the run `signoff run signoff/powvane.toml` of this revision. None comes from an extracted layout or from the model yet. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives).
+The figures below come from the runs `make corners` (every bench at the three corners, no
+mismatch), `make mc SEEDS=40` (vref at tt) and the 40-seed settle runs of the row
+`settle_mismatch`, all on this revision. pv_core is simulated from its extraction by Magic,
+with wiring capacitance, and the amplifier, start-up and selector from their schematics, with
+the kit's junction areas. None comes from the model, which is not built yet. The corners are tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs
+passives). The figures at the ten crossings of process, supply, temperature and passives are in
+doc/crossings.rst.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | VREF, 0.5 V range | 0.495 to 0.505 V at tt, 0.45 to 0.55 V | 0.4998 V | 0.5390 V | 0.4651 V |
-| VREF, 0.8 V range | | 0.7997 V | 0.8624 V | 0.7440 V |
+| VREF, 0.8 V range | | 0.7997 V | 0.8624 V | 0.7441 V |
 | Ratio of the ranges | 1.584 to 1.616 | 1.6000 | 1.6000 | 1.5999 |
-| Box TC, 0.5 V range, -40 to 105 C | 175 ppm/C (60 at tt, stretch) | 34.8 ppm/C | | 60.6 ppm/C (worst) |
-| VREF change, 1.08 to 1.32 V, 0.5 V range | 10 mV | | 3.57 mV (worst) | |
-| VREF change, 1.08 to 1.32 V, 0.8 V range | 10 mV | | 5.71 mV (worst) | |
-| Supply current | 12 uA at tt | 5.58 uA | 5.53 uA | 5.69 uA |
-| Supply current at 105 C, typical | 6 uA (stretch) | 5.50 uA | | |
-| Mismatch sigma over mean of VREF, 40 seeds | 1.67% (3 sigma at most 5%) | 0.78% | | |
-| Settling within 1% after a 10 us or 1 ms ramp | 200 us | | 31.6 us (worst) | |
-| Loop phase margin | 50 deg | 68.0 deg | 63.0 deg | 74.9 deg |
-| Loop unity-gain frequency | | 412 kHz | 556 kHz | 302 kHz |
+| Box TC, 0.5 V range, -40 to 105 C | 175 ppm/C (60 at tt, stretch) | 32.0 ppm/C | 29.3 ppm/C | 62.2 ppm/C |
+| VREF change, 1.08 to 1.32 V, 0.5 V range | 10 mV | 1.87 mV | 3.33 mV | 1.22 mV |
+| VREF change, 1.08 to 1.32 V, 0.8 V range | 10 mV | 2.98 mV | 5.31 mV | 1.94 mV |
+| Supply current | 12 uA at tt | 5.59 uA | 5.54 uA | 5.71 uA |
+| Supply current at 105 C | 6 uA at tt (stretch) | 5.52 uA | | |
+| Mismatch sigma over mean of VREF at tt, 40 seeds | 1.67% (3 sigma at most 5%) | 0.83% (3 sigma 2.5%) | | |
+| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 7.8 us | 17.7 us | 4.3 us |
+| Settling after a 1 ms ramp, 40 seeds, worst | 200 us | | 0 us (40 of 40 start) | 0 us (40 of 40 start) |
+| Loop phase margin | 50 deg | 66.7 deg | 59.5 deg | 75.3 deg |
+| Loop unity-gain frequency | | 322 kHz | 432 kHz | 231 kHz |
+| Loop gain at DC | | 68.3 dB | 76.2 dB | 58.1 dB |
 | VDS of M2 over VT at 105 C | | 6.9 | 8.4 | 5.5 |
-| VSD of M12 | | 0.400 V | 0.218 V | 0.576 V |
-| Start-up block current after release | 10 nA | 0.01 nA | 0.00 nA | 4.28 nA |
-| Injector current at zero core current | at least 0.1 uA | 0.41 uA | 0.18 uA | 0.70 uA |
+| VSD of M12 | 0.28 V (unmet, see below) | 0.400 V | 0.218 V | 0.576 V |
+| M12 above its Vdsat at 1.08 V | 50 mV | 146 mV | 106 mV | 176 mV |
+| Input pair above its Vdsat at 1.08 V | 50 mV | 189 mV | 280 mV | 71 mV |
+| Folding sinks above their Vdsat at 1.08 V | 50 mV | 186 mV | 292 mV | 70 mV |
+| Start-up block current after release | 10 nA | 0.01 nA | 0.00 nA | 4.27 nA |
+| Injector current at zero core current | at least 0.1 uA | 0.33 uA | 0.13 uA | 0.58 uA |
+| Start-up release, share of VTOP | at most 0.85 | 0.672 | 0.607 | 0.636 |
+| Loop's 2 mV point, share of VTOP | below the release | 0.319 | 0.540 | 0.075 |
 
-The Verilog-A model and the drawn core are not built yet, and every open item is listed in signoff/pending with its reason.
+Settling is counted from the end of the supply ramp, so 0 us means that VREF was within 1% when the ramp ended. The rows of 50 mV above Vdsat, the start-up window and VSD12 of 0.28 V are the project's own. The
+last follows the specification's words on the mirror and is unmet at slow_cold, because VSD12 is
+VDD - VTOP and the untrimmed spread lifts VTOP to 0.862 V at ss. It stays listed in
+signoff/pending with that analysis. VREF05 also leaves 0.45 V to 0.55 V at three crossings
+(0.4384 V to 0.5548 V), which is the untrimmed process spread and is listed too.
+
+## Drawn core
+
+![pv_core](doc/pv_core.png)
+
+pv_core is 222.5 um by 108.9 um (24237 um²). The column in the middle holds M1 and the eight M2
+stacks, with M1 at its centre and a dummy strip at each end. The mirror M10 to M12 lies above it
+in one n-well as twelve fingers in the order A B C C B A twice, and the 87 rppd units of R1, R2A,
+R2B and R3 lie to the left in a palindrome order about R1, with dummies at both ends. Every
+dummy is poly beyond the active edge or has gate, source and drain on one net, so LVS drops it.
+`signoff run signoff/pv_core.toml` of this revision gives no DRC violation in the kit's deck
+(density and antenna rules are not run), an LVS match of 630 devices and 9 ports, 1618 fF of
+extracted wiring capacitance, and a box TC (tc05_core) of 32.0 ppm/C at tt, 29.3 ppm/C at
+slow_cold and 62.2 ppm/C at fast_hot on the extracted core.
+
+The project measures two of the kit's rules on the GDS itself (`python3 -m powvane.rules`, the
+bench `rules` of signoff/pv_core.toml): every part of an N+ area outside a well lies within
+20 um of a substrate tie (LU.b), and the spacing beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f
+and TM2.bR). On pv_core the farthest N+ part lies 17.37 um from a tie, and the closest spacing
+beside a wide line is 0.26 um, with no violation of either.
 
 ## Blocks
 
@@ -65,17 +103,17 @@ The Verilog-A model and the drawn core are not built yet, and every open item is
 |---|---|---|
 | Core | spice/pv_core.spice | M1 and eight M2 units as stacks of 60 short NMOS, R1, R2A, R2B, R3 of one rppd unit, mirror M10 to M12 |
 | Amplifier | spice/pv_amp.spice | PMOS input pair with its tail on PG, boosted NMOS cascodes over folding sinks, PMOS mirror load |
-| Start-up | spice/pv_startup.spice | inverter sensing VTOP, thick-oxide NMOS injector on PG |
+| Start-up | spice/pv_startup.spice | inverter sensing VTOP with six thick-oxide NMOS in series, thick-oxide NMOS injector on PG |
 | Output selector | spice/pv_select.spice | RSEL inverter and two CMOS transmission gates |
 | Top | spice/powvane.spice | the four blocks, amplifier output tied to PG |
 
-The core's netlist is typed out by spice/pv_core.py from its sizes (`make netlist`), because its stacks hold 540 transistors. The other block files are hand-written.
+The core's netlist is typed out by spice/pv_core.py from its sizes (`make netlist`), because its stacks hold 540 transistors. The drawn core is made by layout/pv_core.py with gdstk (`make gds`), and the other block files are hand-written.
 
-The amplifier senses taps at 0.8 of R2A and R2B (VAT and VBT), which lowers its input level to about 0.30 V at tt and keeps the input stack inside 1.08 V at slow_cold. The start-up senses VTOP, which is the branch current times R3, so its inverter is on at zero current and lets go near 42% of the nominal current at tt. Once released, its thick-oxide pull-up sees only VDD - VTOP of gate drive and draws a few nA at most.
+The amplifier senses taps at 0.8 of R2A and R2B (VAT and VBT), which lowers its input level to about 0.30 V at tt and keeps the input stack inside 1.08 V at slow_cold. The start-up senses VTOP, which is the branch current times R3, so its inverter is on at zero current. Its thick-oxide sense stack lets go at 0.56 to 0.78 of the corner's own VTOP, always after the point where the open loop's own drive (VAT - VBT) passes 2 mV, so the loop can finish the start against three sigma of amplifier offset. Once released, its thick-oxide pull-up sees only VDD - VTOP of gate drive and draws a few nA at most.
 
 ## Setting up
 
-You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2), Python 3 with pytest, and `signoff`, the sign-off command that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending.
+You need ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2), Python 3 with pytest, gdstk and the klayout module, and `signoff`, the sign-off command that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending.
 
 Run the whole reference at typical on one range (the settle bench on RSEL, then the vref bench):
 
@@ -92,8 +130,19 @@ Run the unit tests and then `signoff run` on every configuration in signoff/ (th
 | `make netlist` | types out spice/pv_core.spice |
 | `make corners` | every bench at tt, slow_cold and fast_hot, without mismatch |
 | `make mc SEEDS=40` | the vref bench at tt over the given number of mismatch seeds |
-| `make layout`, `make model`, `make datasheet` | not built yet, and stop with a message |
+| `make gds` | draws pv_core into build/gds/pv_core.gds |
+| `make png` | draws doc/pv_core.png from the GDS |
+| `make layout` | draws and extracts the core, then runs vref and tc at tt on the extracted netlist |
+| `make crossings JOBS=8` | the shortest benches at the ten crossings, with the tables of doc/crossings.rst (about 25 minutes, outside CI) |
+| `make steps` | vref and tc at tt with R1 and then R2 one unit longer, on the schematic core |
+| `make model`, `make datasheet` | not built yet, and stop with a message |
 
 The benches are plain ngspice decks in tb/. Each feeds VDD through 1 ohm, drives RSEL through 10 kohm and loads VREF with 2 pF. The decks vref and settle set no initial conditions, and take the supply current from a transient. Python in powvane/measure.py turns the waveform files of tc, line, settle and loop into figures, and settle prints its time only when the injector carries at most 0.5 nA, VB - VA is within 3 mV, the start-up block draws at most 10 nA and VREF is within 15% of nominal.
 
-The design review of the plan is kept in doc/design_review.rst and the failures met during design in doc/failures.rst.
+Two planted faults are patches under tests/faults/ that `signoff run` applies to a copy of the
+project. In tests/faults/injector_wide.patch the start-up injector is 20 times wider, and the
+row `settle` must fail. In tests/faults/r3_tap_sixth.patch the drawn R3 is tapped one group too
+high, and LVS of pv_core must fail. The third, a fault that moves a figure of the model, comes
+with the model.
+
+The design review of the plan and of the design as built is kept in doc/design_review.rst, the failures met during design in doc/failures.rst, and the crossing record in doc/crossings.rst.
