@@ -127,3 +127,12 @@ Metal1 notch in the substrate ring
 The first drawing of the substrate tie ring left a notch of Metal1 where the ring met a tap
 strip, which the kit's deck flagged under M1.b. The ring is now drawn as four whole tie strips
 that overlap at the corners, and DRC of ``signoff/pv_core.toml`` has no errors.
+
+Longer step lost the settle run at tt
+-------------------------------------
+
+To shorten CI, the settle bench was tried with its largest step at 1/200 of the ramp (5 us on the
+1 ms ramp). At tt ngspice then stopped with "timestep too small" on node vdd near 630 us into
+the ramp, on both ranges. The largest step is back at 1 us, and the bench is shortened instead by
+ending it 250 us after the ramp, 50 us past the settling limit. The vref bench now switches RSEL
+at 200 us and ends at 400 us.

@@ -20,8 +20,8 @@ Xselect vdd 0 rsel vtap vtop vref pv_select
 * load
 Cload vref 0 2p
 
-* run to 400 us after the end of the ramp
-.tran 0.5u {(ramp_us + 400)*1u} 0 1u
+* run to 250 us after the end of the ramp, 50 us past the settling limit
+.tran 0.5u {(ramp_us + 250)*1u} 0 1u
 
 .control
 set wr_singlescale

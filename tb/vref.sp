@@ -6,8 +6,8 @@
 Vsup vsup 0 pwl(0 0 {ramp_us*1u} {vdd})
 Rsup vsup vdd 1
 
-* RSEL low, then high at 400 us, through 10 kohm with 100 ns edges
-Vsel vsel 0 pwl(0 0 400u 0 400.1u {vdd})
+* RSEL low, then high at 200 us, through 10 kohm with 100 ns edges
+Vsel vsel 0 pwl(0 0 200u 0 200.1u {vdd})
 Rsel vsel rsel 10k
 
 * macro blocks, wired as in the top cell so that the start-up currents can be probed
@@ -22,20 +22,20 @@ Cload vref 0 2p
 
 .control
 save v(vref) v(va) v(vb) v(vtop) v(vdd) i(Vsup) xstart:vdd#branch xstart:pg#branch
-tran 0.5u 800u 0 1u
+tran 0.5u 400u 0 1u
 let vab = v(vb) - v(va)
 let vsd12 = v(vdd) - v(vtop)
 
 * 0.5 V range
-meas tran vref05_v avg v(vref) from=380u to=400u
-meas tran idd_a avg i(Vsup) from=300u to=400u
-meas tran inj_a avg xstart:pg#branch from=380u to=400u
-meas tran istart_a avg xstart:vdd#branch from=380u to=400u
-meas tran dvab_v avg vab from=380u to=400u
-meas tran vsd12_v avg vsd12 from=380u to=400u
+meas tran vref05_v avg v(vref) from=180u to=200u
+meas tran idd_a avg i(Vsup) from=100u to=200u
+meas tran inj_a avg xstart:pg#branch from=180u to=200u
+meas tran istart_a avg xstart:vdd#branch from=180u to=200u
+meas tran dvab_v avg vab from=180u to=200u
+meas tran vsd12_v avg vsd12 from=180u to=200u
 
 * 0.8 V range
-meas tran vref08_v avg v(vref) from=780u to=800u
+meas tran vref08_v avg v(vref) from=380u to=400u
 
 * figures in their units
 let idd_ua = -1e6*idd_a

@@ -9,15 +9,6 @@ from powvane import measure
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
-def figures(capsys):
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            printed[name] = float(value)
-    return printed
-
-
 def test_box_tc_known_answer():
     # 2 mV over 145 C about a mean of 0.5 V
     tc = measure.box_tc_ppm([-40, 27, 105], [0.499, 0.500, 0.501])
@@ -49,9 +40,9 @@ def test_sweeps_from_two_starts_fail():
         measure.join_sweeps(cold, hot)
 
 
-def test_tc_bench(capsys):
+def test_tc_bench(read_figures):
     measure.main(["tc", "--dir", str(CASES / "tc_good")])
-    printed = figures(capsys)
+    printed = read_figures()
     mean = (0.499 + 0.5 + 0.501 + 0.5005) / 4
     # 25 C starts both sweeps and counts once
     assert printed["tc05_ppm"] == pytest.approx(0.002 / (mean * 145) * 1e6, rel=1e-4)
@@ -80,9 +71,9 @@ def test_settle_time_from_above_and_start_offset():
     assert measure.settle_time(times, values, 1e-6, 0.01) == pytest.approx(1.5e-6, rel=1e-6)
 
 
-def test_settle_bench_prints_time_and_release(capsys):
+def test_settle_bench_prints_time_and_release(read_figures):
     measure.main(["settle", "--dir", str(CASES / "settle_good"), "--ramp-us", "10", "--rsel", "0"])
-    printed = figures(capsys)
+    printed = read_figures()
     # the injector falls below 10 nA between 10 us and 20 us, where VTOP is 0.32 to 0.48 V
     assert printed["release_frac"] == pytest.approx((0.32 + 0.16 * (1e-6 - 10e-9) / 1e-6) / 0.8, rel=1e-4)
     assert printed["inj_na"] == pytest.approx(0.2, rel=1e-4)
@@ -92,16 +83,16 @@ def test_settle_bench_prints_time_and_release(capsys):
     assert printed["settle_us"] == pytest.approx((entry - 10e-6) * 1e6, rel=1e-4)
 
 
-def test_settle_withheld_on_partial_start(capsys):
+def test_settle_withheld_on_partial_start(read_figures):
     measure.main(["settle", "--dir", str(CASES / "settle_partial"), "--ramp-us", "10", "--rsel", "0"])
-    printed = figures(capsys)
+    printed = read_figures()
     assert "settle_us" not in printed
     assert printed["inj_na"] == pytest.approx(4.0, rel=1e-4)
 
 
-def test_loop_margins(capsys):
+def test_loop_margins(read_figures):
     measure.main(["loop", "--dir", str(CASES / "loop_good")])
-    printed = figures(capsys)
+    printed = read_figures()
     assert printed["pm_deg"] == pytest.approx(60.0, rel=1e-6)
     assert printed["ugf_hz"] == pytest.approx(1e5, rel=1e-6)
     assert printed["gain_db"] == pytest.approx(60.0, rel=1e-6)
@@ -141,9 +132,9 @@ def test_settle_needs_ramp_and_rsel(monkeypatch):
         measure.main(["settle", "--dir", str(CASES / "settle_good")])
 
 
-def test_settle_on_the_high_range_judges_against_0_8_volt(capsys):
+def test_settle_on_the_high_range_judges_against_0_8_volt(read_figures):
     measure.main(["settle", "--dir", str(CASES / "settle_good"), "--ramp-us", "10", "--rsel", "1"])
-    assert "settle_us" not in figures(capsys)
+    assert "settle_us" not in read_figures()
 
 
 def test_late_step_gives_late_settling():
@@ -151,11 +142,11 @@ def test_late_step_gives_late_settling():
     assert measure.settle_time([0, 1, 2, 3], [0.5, 0.5, 0.5, 0.6], 0.0, 0.01) == pytest.approx(2.0 + 0.094 / 0.1, rel=1e-6)
 
 
-def test_settle_reads_ramp_and_rsel_from_the_environment(monkeypatch, capsys):
+def test_settle_reads_ramp_and_rsel_from_the_environment(monkeypatch, read_figures):
     monkeypatch.setenv("SIGNOFF_RAMP_US", "10.0")
     monkeypatch.setenv("SIGNOFF_RSEL", "0.0")
     measure.main(["settle", "--dir", str(CASES / "settle_good")])
-    assert figures(capsys)["settle_us"] == pytest.approx((50e-6 + 50e-6 * 0.045 / 0.046 - 10e-6) * 1e6, rel=1e-4)
+    assert read_figures()["settle_us"] == pytest.approx((50e-6 + 50e-6 * 0.045 / 0.046 - 10e-6) * 1e6, rel=1e-4)
 
 
 def test_settle_refuses_an_rsel_between_levels():

@@ -9,15 +9,6 @@ from powvane import measure
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
-def figures(capsys):
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            printed[name] = float(value)
-    return printed
-
-
 def test_window_of_two_corners():
     print("scaling one trip point by two corners' VTOP")
     slow = measure.startup_window(0.862, 0.385, 0.466)
@@ -42,10 +33,10 @@ def test_first_passing_takes_the_lowest_vtop():
     assert measure.first_passing(vtop, drive, -0.005, falling=True) is None
 
 
-def test_startup_bench(capsys):
+def test_startup_bench(read_figures):
     print("reading tests/cases/startup_good")
     measure.main(["startup", "--dir", str(CASES / "startup_good")])
-    printed = figures(capsys)
+    printed = read_figures()
     assert printed["vtop_v"] == pytest.approx(0.862, rel=1e-6)
     assert printed["trip_v"] == pytest.approx(0.385, rel=1e-5)
     assert printed["drive_v"] == pytest.approx(0.3, rel=1e-5)
@@ -54,10 +45,10 @@ def test_startup_bench(capsys):
     assert printed["release_margin"] == pytest.approx(0.085 / 0.862, rel=1e-4)
 
 
-def test_startup_bench_reversed_sweep(capsys):
+def test_startup_bench_reversed_sweep(read_figures):
     print("reading tests/cases/startup_reversed, the same sweep run downwards")
     measure.main(["startup", "--dir", str(CASES / "startup_reversed")])
-    printed = figures(capsys)
+    printed = read_figures()
     assert printed["trip_v"] == pytest.approx(0.385, rel=1e-5)
     assert printed["drive_v"] == pytest.approx(0.3, rel=1e-5)
 
