@@ -149,8 +149,9 @@ and the figures quoted are from the extracted core.
      - Dummy fingers that share a diffusion with VA or N2, and floating dummy strips, survive
        LVS reduction as extra devices and leak across the signal nodes.
      - medium
-     - Every dummy is either poly beyond the active edge or has gate, source and drain on one
-       net (VSS in the stacks and resistors, VDD in the mirror).
+     - The dummy strips at the ends of the stack column are poly without active, tied to VSS.
+       The mirror's dummy fingers stand on islands of their own with every terminal on VDD, and
+       both heads of each dummy resistor unit are on VSS.
      - ``lvs`` of ``signoff/pv_core.toml`` (630 devices matched).
    * - D4
      - The specification asks for 0.28 V across the output mirror. VSD12 is VDD - VTOP, which

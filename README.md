@@ -82,11 +82,13 @@ signoff/pending with that analysis. VREF05 also leaves 0.45 V to 0.55 V at three
 
 ![pv_core](doc/pv_core.png)
 
-pv_core is 222.5 um by 108.9 um (24237 um²). The column in the middle holds M1 and the eight M2
-stacks, with M1 at its centre and a dummy strip at each end. The mirror M10 to M12 lies above it
-in one n-well as twelve fingers in the order A B C C B A twice, and the 87 rppd units of R1, R2A,
-R2B and R3 lie to the left in a palindrome order about R1, with dummies at both ends. Every
-dummy is poly beyond the active edge or has gate, source and drain on one net, so LVS drops it.
+pv_core is 222.5 um by 108.9 um (24237 um²). The stack array on the right holds M1 at its
+centre between the eight M2 stacks, with a dummy strip at each end. The mirror M10 to M12 lies above it
+in one n-well as twelve fingers in the order A B C C B A twice, with a dummy finger at each end,
+and the 87 rppd units of R1, R2A, R2B and R3 lie to the left in a palindrome order about R1,
+with dummies at both ends. Every dummy is poly without active or has every terminal on one net,
+so LVS drops it.
+
 `signoff run signoff/pv_core.toml` of this revision gives no DRC violation in the kit's deck
 (density and antenna rules are not run), an LVS match of 630 devices and 9 ports, 1618 fF of
 extracted wiring capacitance, and a box TC (tc05_core) of 32.0 ppm/C at tt, 29.3 ppm/C at
