@@ -79,23 +79,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-# Run the configurations side by side, because the fault runs of powvane leave most cores idle.
 signoff: gds
-	mkdir -p build/logs
-	pids=""; \
 	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		echo "make: signoff run $$config, log in build/logs/signoff-$$name.log"; \
-		signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	failed=0; \
-	for pid in $$pids; do wait $$pid || failed=1; done; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
 		echo "make: signoff run $$config"; \
-		cat build/logs/signoff-$$name.log; \
-	done; \
-	exit $$failed
+		signoff run $$config || exit 1; \
+	done
 
 # draw, extract and re-simulate the core at typical
 layout: gds

@@ -21,6 +21,7 @@ Xselect vdd 0 rsel vtap vtop vref pv_select
 Cload vref 0 2p
 
 * run to 250 us after the end of the ramp, 50 us past the settling limit
+* Keep the largest step at 1 us. At 2 us and 5 us on the 1 ms ramp some runs stopped with a step too small.
 .tran 0.5u {(ramp_us + 250)*1u} 0 1u
 
 .control
