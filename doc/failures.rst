@@ -136,4 +136,6 @@ To shorten CI, the settle bench was tried with its largest step at 1/200 of the 
 the ramp, on both ranges. At 2 us the three corners completed, but seed 19 of 40 at fast_hot
 stopped the same way near 296 us, and 2 us saved little time, because most steps fall where the
 start-up acts. The largest step is back at 1 us, and the bench ends 250 us after the ramp, 50 us
-past the settling limit. The vref bench now switches RSEL at 200 us and ends at 400 us.
+past the settling limit. The vref bench now switches RSEL at 200 us and ends at 400 us. Both
+benches solve with KLU in place of Sparse, which gave the same waveforms to eight digits on a
+settle run at slow_cold in half the time.

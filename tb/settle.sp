@@ -20,6 +20,9 @@ Xselect vdd 0 rsel vtap vtop vref pv_select
 * load
 Cload vref 0 2p
 
+* solve with KLU, which halves the run time against Sparse with the same waveforms
+.options klu
+
 * run to 250 us after the end of the ramp, 50 us past the settling limit
 * Keep the largest step at 1 us. At 2 us and 5 us on the 1 ms ramp some runs stopped with a step too small.
 .tran 0.5u {(ramp_us + 250)*1u} 0 1u

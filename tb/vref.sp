@@ -20,6 +20,9 @@ Xselect vdd 0 rsel vtap vtop vref pv_select
 * load
 Cload vref 0 2p
 
+* solve with KLU, which halves the run time against Sparse with the same waveforms
+.options klu
+
 .control
 save v(vref) v(va) v(vb) v(vtop) v(vdd) i(Vsup) xstart:vdd#branch xstart:pg#branch
 tran 0.5u 400u 0 1u

@@ -39,11 +39,11 @@ Every resistor is the same rppd unit, so the sheet resistance and its temperatur
 The figures below come from runs of `signoff sim` on this revision: `make corners` (every bench
 at the three corners, no mismatch), the settle bench alone at the three corners after its last
 change, `make mc SEEDS=40` (vref at tt) and the 40-seed settle runs of the row `settle_mismatch`
-at slow_cold and fast_hot. pv_core is simulated from its extraction by Magic,
-with wiring capacitance, and the amplifier, start-up and selector from their schematics, with
-the kit's junction areas. None comes from the model, which is not built yet. The corners are tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs
-passives). The figures at the ten crossings of process, supply, temperature and passives are in
+at slow_cold and fast_hot. pv_core is simulated from its extraction by Magic, with wiring
+capacitance, and the amplifier, start-up and selector from their schematics, with the kit's
+junction areas. None comes from the model, which is not built yet. The corners are tt (1.2 V, 27
+C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives).
+The figures at the ten crossings of process, supply, temperature and passives are in
 doc/crossings.rst.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
@@ -72,11 +72,12 @@ doc/crossings.rst.
 | Start-up release, share of VTOP | at most 0.85 | 0.672 | 0.607 | 0.636 |
 | Loop's 2 mV point, share of VTOP | below the release | 0.319 | 0.540 | 0.075 |
 
-Settling is counted from the end of the supply ramp, so 0 us means that VREF was within 1% when the ramp ended. The rows of 50 mV above Vdsat, the start-up window and VSD12 of 0.28 V are the project's own. The
-last follows the specification's words on the mirror and is unmet at slow_cold, because VSD12 is
-VDD - VTOP and the untrimmed spread lifts VTOP to 0.862 V at ss. It stays listed in
-signoff/pending with that analysis. VREF05 also leaves 0.45 V to 0.55 V at three crossings
-(0.4384 V to 0.5548 V), which is the untrimmed process spread and is listed too.
+Settling is counted from the end of the supply ramp, so 0 us means that VREF was within 1% when
+the ramp ended. The rows of 50 mV above Vdsat, the start-up window and VSD12 of 0.28 V are the
+project's own. The last follows the specification's words on the mirror and is unmet at
+slow_cold, because VSD12 is VDD - VTOP and the untrimmed spread lifts VTOP to 0.862 V at ss. It
+stays listed in signoff/pending with that analysis. VREF05 also leaves 0.45 V to 0.55 V at three
+crossings (0.4384 V to 0.5548 V), which is the untrimmed process spread and is listed too.
 
 ## Drawn core
 
