@@ -16,10 +16,12 @@ which runs, for each crossing,
    signoff sim -j 8 tb/crossings.toml vref tc line loop injector startup headroom --corner CROSSING --samples 0
    signoff sim -j 8 tb/crossings.toml settle --corner CROSSING --samples 0 --at ramp_us=10,1000 --at rsel=0,1
 
-and then prints the tables below with ``python3 -m powvane.crossings``. Every figure on this page
-comes from one run of ``make crossings`` on the revision that drew the core. pv_core is simulated
-from its extraction by Magic (the netlist of each run says so), and the amplifier, the start-up
-and the selector from their schematics. signoff prints such mixed runs as "on the schematic".
+and then prints the tables below with ``python3 -m powvane.crossings``. Every figure on this
+page comes from one run of ``make crossings`` on the revision that drew the core, before the
+vref and settle benches were shortened and set to the KLU solver (their figures at the three
+corners did not change in the digits shown). pv_core is simulated from its extraction by Magic
+(the netlist of each run says so), and the amplifier, the start-up and the selector from their
+schematics. signoff prints such mixed runs as "on the schematic".
 
 .. list-table::
    :header-rows: 1

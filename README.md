@@ -37,13 +37,13 @@ Every resistor is the same rppd unit, so the sheet resistance and its temperatur
 ## Results
 
 The figures below come from runs of `signoff sim` on this revision: `make corners` (every bench
-at the three corners, no mismatch), the settle bench alone at the three corners after its last
-change, `make mc SEEDS=40` (vref at tt) and the 40-seed settle runs of the row `settle_mismatch`
-at slow_cold and fast_hot. pv_core is simulated from its extraction by Magic, with wiring
-capacitance, and the amplifier, start-up and selector from their schematics, with the kit's
-junction areas. None comes from the model, which is not built yet. The corners are tt (1.2 V, 27
-C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives).
-The figures at the ten crossings of process, supply, temperature and passives are in
+at the three corners, no mismatch), the settle and vref benches again at the three corners after
+their last change, `make mc SEEDS=40` (vref at tt) and the 40-seed settle runs of the row
+`settle_mismatch` at slow_cold and fast_hot. pv_core is simulated from its extraction by Magic,
+with wiring capacitance, and the amplifier, start-up and selector from their schematics, with
+the kit's junction areas. None comes from the model, which is not built yet. The corners are tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs
+passives). The figures at the ten crossings of process, supply, temperature and passives are in
 doc/crossings.rst.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
