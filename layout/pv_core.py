@@ -152,9 +152,11 @@ def label(cell, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL1_TEXT[0], texttype=METAL1_TEXT[1]))
 
 
-def ptap(cell, left, bottom, right, top):
+def tap(cell, left, bottom, right, top, p_type):
+    """Draw one tie strip, a substrate tie when p_type is set, else a well tie."""
     box(cell, ACTIV, left, bottom, right, top)
-    box(cell, PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+    if p_type:
+        box(cell, PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
     box(cell, METAL1, left, bottom, right, top)
     if right - left > top - bottom:
         contact_row(cell, (bottom + top) / 2, left + 0.3, right - 0.3)
@@ -162,13 +164,12 @@ def ptap(cell, left, bottom, right, top):
         contact_column(cell, (left + right) / 2, bottom + 0.3, top - 0.3)
 
 
-def ntap(cell, left, bottom, right, top):
-    box(cell, ACTIV, left, bottom, right, top)
-    box(cell, METAL1, left, bottom, right, top)
-    if right - left > top - bottom:
-        contact_row(cell, (bottom + top) / 2, left + 0.3, right - 0.3)
-    else:
-        contact_column(cell, (left + right) / 2, bottom + 0.3, top - 0.3)
+def tie_ring(cell, left, right, bottom, top, p_type):
+    """Draw a ring of four tie strips whose lower left corners are at left or right and bottom or top."""
+    tap(cell, left, bottom, left + TIE_WIDTH, top + TIE_WIDTH, p_type)
+    tap(cell, right, bottom, right + TIE_WIDTH, top + TIE_WIDTH, p_type)
+    tap(cell, left + TIE_WIDTH, bottom, right, bottom + TIE_WIDTH, p_type)
+    tap(cell, left + TIE_WIDTH, top, right, top + TIE_WIDTH, p_type)
 
 
 def stack_length():
@@ -236,10 +237,7 @@ def stack_column(column=STACK_COLUMN):
         pins[STACK_DRAIN[name]].append((drain, middle))
 
     # substrate ties on every side, so that no N+ point is far from one (LU.b)
-    ptap(cell, left_tie, ring_bottom, left_tie + TIE_WIDTH, ring_top + TIE_WIDTH)
-    ptap(cell, right_tie, ring_bottom, right_tie + TIE_WIDTH, ring_top + TIE_WIDTH)
-    ptap(cell, left_tie + TIE_WIDTH, ring_bottom, right_tie, ring_bottom + TIE_WIDTH)
-    ptap(cell, left_tie + TIE_WIDTH, ring_top, right_tie, ring_top + TIE_WIDTH)
+    tie_ring(cell, left_tie, right_tie, ring_bottom, ring_top, p_type=True)
     for x, y in pins["VSS"]:
         via(cell, VIA1, x, y)
     pins["label"] = (left_tie + TIE_WIDTH / 2, ring_bottom + TIE_WIDTH / 2)
@@ -297,10 +295,7 @@ def mirror_row(row=MIRROR_ROW):
     # implant, n-well and its tie ring
     box(cell, PSD, -0.3, -1.0, width + 0.3, MIRROR_WIDTH + 1.1)
     ring_left, ring_right, ring_bottom = -0.3 - ring_gap - TIE_WIDTH, width + 0.3 + ring_gap, -1.0 - ring_gap - TIE_WIDTH
-    ntap(cell, ring_left, ring_bottom, ring_left + TIE_WIDTH, ring_top + TIE_WIDTH)
-    ntap(cell, ring_right, ring_bottom, ring_right + TIE_WIDTH, ring_top + TIE_WIDTH)
-    ntap(cell, ring_left + TIE_WIDTH, ring_bottom, ring_right, ring_bottom + TIE_WIDTH)
-    ntap(cell, ring_left + TIE_WIDTH, ring_top, ring_right, ring_top + TIE_WIDTH)
+    tie_ring(cell, ring_left, ring_right, ring_bottom, ring_top, p_type=False)
     box(cell, NWELL, ring_left - 0.31, ring_bottom - 0.31, ring_right + TIE_WIDTH + 0.31, ring_top + TIE_WIDTH + 0.31)
 
     pins["straps"] = straps

@@ -54,6 +54,11 @@ def within(value, nominal, share):
     return abs(value - nominal) <= share * abs(nominal)
 
 
+def loop_started(injector, dvab, vref, nominal):
+    """True when the injector is off (0.5 nA), VB - VA is within 3 mV and VREF within 15% of nominal."""
+    return abs(injector) <= 0.5e-9 and abs(dvab) <= 3e-3 and within(vref, nominal, 0.15)
+
+
 def settle_time(times, values, start, band):
     """Time after start at which values last enter and then stay within band of the final value."""
     final = values[-1]
@@ -183,7 +188,7 @@ def run_settle(folder, ramp_end, nominal):
         print("settle: the injector never exceeded 10 nA, so no release figure is printed", flush=True)
     else:
         figure("release_frac", release)
-    complete = injector <= 0.5e-9 and dvab <= 3e-3 and startup <= 10e-9 and within(data["vref"][-1], nominal, 0.15)
+    complete = loop_started(injector, dvab, data["vref"][-1], nominal) and startup <= 10e-9
     if not complete:
         print("settle: no time printed, because the start is incomplete", flush=True)
         return
@@ -195,7 +200,7 @@ def run_startup(folder, nominal, drive_mv):
     closed_path = folder / "closed.dat"
     closed = read_wrdata(closed_path, ["vtop", "dvab", "inj", "vref"], least=1)
     vtop_v, dvab, injector, vref = (closed[name][0] for name in ("vtop", "dvab", "inj", "vref"))
-    if abs(injector) > 0.5e-9 or abs(dvab) > 3e-3 or not within(vref, nominal, 0.15):
+    if not loop_started(injector, dvab, vref, nominal):
         raise MeasureError(f"{closed_path}:2: the closed-loop operating point is not a complete start "
                            f"(VREF {vref:.4g} V, VB - VA {dvab * 1e3:.4g} mV, injector {injector * 1e9:.4g} nA)")
 

@@ -8,6 +8,8 @@ import sys
 
 import klayout.db as db
 
+from powvane.measure import figure
+
 LAYERS = {
     "Activ": (1, 0),
     "pSD": (14, 0),
@@ -52,10 +54,6 @@ WIDE_RULES = [
 
 class RulesError(Exception):
     """A layout that can't be measured."""
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def read_cell(path, name):

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PORTS = {"vdd": "vdd", "vss": "0", "rsel": "rsel", "vref": "vref"}
-DECKS = ["vref", "tc", "line", "settle", "loop"]
+DECKS = ["vref", "tc", "line", "settle", "loop", "headroom"]
 
 # the loop bench opens PG at the amplifier output on purpose
 BROKEN = {"loop": {"xamp": ["vdd", "0", "vbt", "vat", "out", "pg", "pv_amp"]}}
@@ -31,11 +31,19 @@ def top_cell():
     return {name: [PORTS.get(node, node) for node in nodes] for name, nodes in blocks.items()}
 
 
+def m12_copy():
+    """The headroom bench's copy of M12: M12's size, gate and source, with its own drain."""
+    nodes = instances((ROOT / "spice/pv_core.spice").read_text().splitlines())["xm12"]
+    return {"xcopy": ["drain", "pg", "vdd", "vdd", *nodes[4:]]}
+
+
 @pytest.mark.parametrize("deck", DECKS)
 def test_deck_wires_blocks_as_top_cell(deck):
     print(f"checking tb/{deck}.sp against the top cell")
     expected = top_cell()
     expected.update(BROKEN.get(deck, {}))
+    if deck == "headroom":
+        expected.update(m12_copy())
     found = instances((ROOT / f"tb/{deck}.sp").read_text().splitlines())
     assert found == expected
 
