@@ -9,7 +9,10 @@ RSEL ?= 0
 SEEDS ?= 40
 JOBS ?= 8
 
-.PHONY: netlist gds png tables typ corners crossings steps mc test pytest signoff layout model datasheet clean
+comma := ,
+space := $(subst ,, )
+
+.PHONY: netlist gds png tables typ corners crossings steps widths mc test pytest signoff layout model datasheet clean
 
 # core netlist from its sizes
 netlist:
@@ -69,9 +72,21 @@ steps:
 			--out build/steps/$$name/run || exit 1; \
 	done
 
+# tc and vref at tt with the width of the M1 and M2 units swept, on the schematic
+WIDTHS := 4.5 5.0 5.67 6.3 7.0
+widths:
+	for width in $(WIDTHS); do \
+		name=width_$$width; \
+		mkdir -p build/steps/$$name; \
+		cp spice/pv_amp.spice spice/pv_startup.spice spice/pv_select.spice build/steps/$$name/; \
+		$(PYTHON) spice/pv_core.py --unit-width $$width --out build/steps/$$name/pv_core.spice; \
+		signoff sim -j $(JOBS) -D step=$$name tb/steps.toml vref tc --corner tt --samples 0 \
+			--out build/steps/$$name/run || exit 1; \
+	done
+
 # mismatch of the output at typical
 mc: gds
-	signoff sim -j $(JOBS) $(CONFIG) vref --corner tt --samples $(SEEDS)
+	signoff sim -j $(JOBS) $(CONFIG) vref --corner tt --samples $(SEEDS) --out build/mc/tt
 
 # unit tests, then sign-off of every configuration
 test: pytest signoff
@@ -90,11 +105,18 @@ layout: gds
 	signoff extract signoff/pv_core.toml pv_core
 	signoff sim -j $(JOBS) $(CONFIG) vref tc --corner tt --samples 0
 
-model:
-	@echo "make model: the Verilog-A model is not built yet (see signoff/pending)"; exit 1
+# Verilog-A model, fitted at the three corners, with its parameters under build/model
+model: gds
+	rm -rf build/model
+	signoff sim -j 3 $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model/run
+	$(PYTHON) -m powvane.model record build/model/run build/model
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet (see signoff/pending)"; exit 1
+# datasheet and its plots from the last make test, with the integration benches at the three corners
+datasheet: model
+	rm -rf build/datasheet
+	signoff sim -j 3 tb/datasheet.toml noise psrr zout --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+		--out build/datasheet/integrator
+	$(PYTHON) -m powvane.datasheet
 
 clean:
 	rm -rf build

@@ -383,6 +383,51 @@ of rppd longer (``tb/steps.toml``). The figures below come from that run.
 One unit on R1 (6.7% of it) lowers the PTAT current enough to tip the box TC from 32 ppm/C to
 101 ppm/C, and one unit on each R2 (5%) moves the TC by 18 ppm/C. Each step moves VREF05 by 3 to
 4 times the 5 mV half-width of ``vref_typ``, so the resistors alone can't set the centre and
-slope finer than one unit. The finer knob of the plan, the width of M1 and the M2 units, has no
-sweep target yet, and is listed in signoff/pending. The base row on the schematic core gives the same TC as the extracted core at tt
-(32.0 ppm/C in ``make corners``).
+slope finer than one unit. The base row on the schematic core gives the same TC as the
+extracted core at tt (32.0 ppm/C in ``make corners``).
+
+Width of the diode units
+------------------------
+
+``make widths`` runs the same two benches at tt on the schematic core with the width of every
+unit of M1 and the M2 stacks set to each value below (``spice/pv_core.py --unit-width``), and
+the figures come from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit width (um)
+     - VREF05 (V)
+     - TC05 (ppm/C)
+     - VDS2/VT
+     - IDD (uA)
+   * - 4.5
+     - 0.53051
+     - 165.6
+     - 7.52
+     - 5.94
+   * - 5.0
+     - 0.51610
+     - 93.6
+     - 7.25
+     - 5.77
+   * - 5.67
+     - 0.49983
+     - 32.0
+     - 6.92
+     - 5.59
+   * - 6.3
+     - 0.48689
+     - 80.5
+     - 6.66
+     - 5.44
+   * - 7.0
+     - 0.47452
+     - 155.8
+     - 6.39
+     - 5.31
+
+The box TC is lowest at the drawn width of 5.67 um, and each step of 0.5 um to 0.7 um (9% to
+13% of the width) moves VREF05 by 12 to 16 mV and the TC by 48 to 75 ppm/C. The width can be set in steps of the grid,
+so it is the finer of the two knobs, but both VREF05 and the TC follow it, and it can't centre
+one without moving the other.

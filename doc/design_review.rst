@@ -82,8 +82,8 @@ of ``signoff/powvane.toml`` unless it says otherwise.
      - One rppd unit of about 20 kΩ builds R1, R2A, R2B and R3, and R3 is 8 equal groups
        tapped after the fifth.
      - ``tc`` and ``vref`` at tt, and ``make steps``, which runs both with R1 and with R2
-       one unit longer and is recorded in the crossing record. The sweep of the width of M1
-       and the M2 units is not built.
+       one unit longer, and ``make widths``, which runs both with the width of M1 and the
+       M2 units swept from 4.5 um to 7 um. Both are recorded in the crossing record.
    * - R9
      - A configuration of kind analog can't include the limits of kind models, so the drawn
        core has no locked limits.

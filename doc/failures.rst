@@ -139,3 +139,59 @@ start-up acts. The largest step is back at 1 us, and the bench ends 250 us after
 past the settling limit. The vref bench now switches RSEL at 200 us and ends at 400 us. Both
 benches solve with KLU in place of Sparse, which gave the same waveforms to eight digits on a
 settle run at slow_cold in half the time.
+
+A fixed specific current left 5 mV of error in VGS1
+---------------------------------------------------
+
+The first fit of the model wrote VGS1 as a linear threshold plus n·VT·ln(I1/ispec) with a
+fixed ispec. VA of the transistors is linear in temperature within 0.12 mV at tt, while that
+log term bends, so the fitted VGS1 missed by up to 5.2 mV at every corner (DC sweeps of the
+extracted core at 1.2 V, tt, every 5 C). A temperature exponent xti on the specific current,
+fitted with the threshold from the three runs, brings VGS1 within 0.5 mV. It comes out near 6,
+because it also takes up the bend of the stacks' threshold.
+
+One slope factor over temperature missed 2.5 mV of VREF08
+---------------------------------------------------------
+
+Delta VGS of the stacks gives n = 1.816 at -40 C, 1.753 at 25 C and 1.768 at 105 C at tt. A
+constant n, or one linear in temperature, misses Delta VGS by 1.5 to 1.7 mV, which is 2.5 mV of
+VREF on the 0.8 V range. n is now a parabola through the three runs, and the mirror's gain has
+a linear temperature term (it moves from 0.9913 to 0.9934 over the range at tt). The largest
+VREF difference of the model bench is then 1.3 to 1.7 mV at the three corners.
+
+VSD across M12 stays below 0.28 V at slow_cold
+----------------------------------------------
+
+VSD12 is VDD - VTOP, so at slow_cold (1.08 V) it is 0.218 V, because the untrimmed spread puts
+VTOP at 0.862 V there. Three changes were run with the vref bench at slow_cold and tt on the
+schematic core (``signoff sim -D step=NAME tb/steps.toml vref --corner slow_cold,tt --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - VSD12 at slow_cold (V)
+     - VREF05 at tt (V)
+     - Supply current at tt (uA)
+   * - none (base)
+     - 0.218
+     - 0.4998
+     - 5.59
+   * - R2A and R2B one unit longer (r2_21, ``make steps``)
+     - 0.250
+     - 0.4823
+     - 5.39
+   * - M1 and M2 units 6.3 um wide (width_6.3, ``make widths``)
+     - 0.234
+     - 0.4869
+     - 5.44
+   * - M10 to M12 twice as wide, 64 um by 10 um in eight fingers (mirror_wide, a copy of the
+       core netlist)
+     - 0.217
+     - 0.4999
+     - 4.68
+
+Only a lower VTOP gives headroom, and it takes VREF05 out of ``vref_typ`` long before VSD12
+reaches 0.28 V. That needs VTOP at most 0.80 V at slow_cold, so VREF08 about 0.742 V and VREF05
+about 0.464 V at tt. A wider mirror leaves the node voltages where they are. The row stays
+listed with the design's 0.218 V.

@@ -5,9 +5,9 @@ import argparse
 import pathlib
 
 # diode unit, stack depth and resistor counts
-DIODE = "sg13_lv_nmos w=5.67u l=0.3u"
+DIODE_WIDTH_UM = 5.67
+DIODE_LENGTH_UM = 0.3
 DIODE_UNITS = 60
-DIODE_AREA_UM2 = 5.67 * 0.3 * DIODE_UNITS
 MIRROR = "sg13_lv_pmos w=32u l=10u ng=4"
 RESISTOR = "rppd w=1u l=77.6u b=0"
 R1_UNITS = 15
@@ -16,14 +16,14 @@ R2_TAP_UNITS = 16
 R3_GROUP_UNITS = 4
 
 
-def stack(lines, name, top, label, reason):
+def stack(lines, name, top, label, reason, width):
     """Append a diode-connected series stack from top to VSS."""
     lines.append(f"* {label}")
     node = top
     for index in range(1, DIODE_UNITS + 1):
         below = "VSS" if index == DIODE_UNITS else f"{name.lower()}_{index}"
         note = f" $ {reason}" if index == 1 else ""
-        lines.append(f"X{name}_{index} {node} {top} {below} VSS {DIODE}{note}")
+        lines.append(f"X{name}_{index} {node} {top} {below} VSS sg13_lv_nmos w={width:g}u l={DIODE_LENGTH_UM:g}u{note}")
         node = below
     lines.append("")
 
@@ -42,7 +42,7 @@ def series_nodes(prefix, top, bottom, count, taps=None):
     return [top] + inner + [bottom]
 
 
-def netlist(r1_units=R1_UNITS, r2_units=R2_UNITS):
+def netlist(r1_units=R1_UNITS, r2_units=R2_UNITS, width=DIODE_WIDTH_UM):
     lines = [
         "* Powvane core",
         "* Typed out by spice/pv_core.py, so change the sizes there and run 'make netlist'.",
@@ -57,10 +57,11 @@ def netlist(r1_units=R1_UNITS, r2_units=R2_UNITS):
         "* Short units are stacked because a long channel's threshold is too low to keep VGS1 above 0.37 V",
         "* in weak inversion. The stack also averages the per-instance length draw of the mismatch model.",
     ]
+    area = width * DIODE_LENGTH_UM * DIODE_UNITS
     stack(lines, "M1", "VA", "reference diode",
-          f"{DIODE_UNITS} units in series give {DIODE_AREA_UM2:.0f} um2, the width centres the TC")
+          f"{DIODE_UNITS} units in series give {area:.0f} um2, the width centres the TC", width)
     for letter in "ABCDEFGH":
-        stack(lines, f"M2{letter}", "N2", f"diode array, unit {letter}", "same stack as M1")
+        stack(lines, f"M2{letter}", "N2", f"diode array, unit {letter}", "same stack as M1", width)
 
     lines.append("* PTAT resistor")
     lines.append("* Every resistor is the same rppd unit of 20 kohm, so the ratios hold over process and temperature.")
@@ -90,9 +91,10 @@ def main():
     parser.add_argument("--out", default=str(pathlib.Path(__file__).with_suffix(".spice")))
     parser.add_argument("--r1-units", type=int, default=R1_UNITS, help="units of R1, to step it")
     parser.add_argument("--r2-units", type=int, default=R2_UNITS, help="units of R2A and R2B, to step them")
+    parser.add_argument("--unit-width", type=float, default=DIODE_WIDTH_UM, help="width of the M1 and M2 units in um, to sweep it")
     args = parser.parse_args()
     pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    pathlib.Path(args.out).write_text(netlist(args.r1_units, args.r2_units))
+    pathlib.Path(args.out).write_text(netlist(args.r1_units, args.r2_units, args.unit_width))
     print(f"pv_core.py: wrote {args.out}")
 
 

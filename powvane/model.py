@@ -1,0 +1,417 @@
+"""Verilog-A model of the reference, fitted to the transistors."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from powvane.measure import MeasureError, figure, join_sweeps, loop_started, read_wrdata
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+TNOM = 300.15
+FIT_TEMPS = (-40.0, 27.0, 105.0)
+SUPPLIES = (1.08, 1.32)
+RANGES = {0: 0.5, 1: 0.8}
+UNITS = {"r1": 15, "r2": 20, "r3": 32}
+DIODES = 8
+ISPEC = 1e-9
+UNIT_VOLTS = 0.05
+PARAMETERS = ("runit", "tcr1", "tcr2", "n0", "n1", "n2", "vth0", "kvt", "xti",
+              "mirror", "tcmirror", "kline", "vfit", "kdd")
+COLUMNS = ["temp-sweep", "vref", "va", "vb", "n2", "vtop", "idd", "inj", "runit"]
+ERRORS = re.compile(r"(?im)^\s*(?:error|fatal)\b(?!\s*=).*$|^.*(?:simulation\(s\) aborted|timestep too small|"
+                    r"no such vector|unable to open|is not a valid|undefined parameter).*$")
+SOURCE = pathlib.Path(__file__).resolve().parent.parent / "model" / "powvane.va"
+
+
+def thermal(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+def solve(matrix, vector):
+    """Solve a small square linear system by Gaussian elimination with pivoting."""
+    size = len(vector)
+    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(rows[index][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise MeasureError("the fit's equations are singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for index in range(size):
+            if index != column:
+                share = rows[index][column] / rows[column][column]
+                rows[index] = [a - share * b for a, b in zip(rows[index], rows[column])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
+def quadratic(temps, values):
+    """Coefficients c0, c1, c2 of c0 + c1*dt + c2*dt^2 through three points, dt from 27 C."""
+    offsets = [celsius + 273.15 - TNOM for celsius in temps]
+    return solve([[1, dt, dt * dt] for dt in offsets], values)
+
+
+def line_fit(xs, ys):
+    """Least-squares a, b of y = a + b*x."""
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise MeasureError("a line fit needs two distinct points")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return mean_y - slope * mean_x, slope
+
+
+def branch(params, celsius):
+    """Model equations: M1 current, branch current and VTOP at the fit supply."""
+    dt = celsius + 273.15 - TNOM
+    volts = thermal(celsius)
+    unit = params["runit"] * (1 + params["tcr1"] * dt + params["tcr2"] * dt * dt)
+    slope = params["n0"] + params["n1"] * dt + params["n2"] * dt * dt
+    i1 = slope * volts * math.log(DIODES) / (UNITS["r1"] * unit)
+    vgs1 = (params["vth0"] - params["kvt"] * dt
+            + slope * volts * (math.log(i1 / ISPEC) - params["xti"] * math.log((celsius + 273.15) / TNOM)))
+    current = vgs1 / (UNITS["r2"] * unit) + i1
+    return unit, i1, vgs1, current
+
+
+def vtop(params, celsius, supply):
+    unit, _, _, current = branch(params, celsius)
+    dt = celsius + 273.15 - TNOM
+    mirror = params["mirror"] * (1 + params["tcmirror"] * dt)
+    return mirror * UNITS["r3"] * unit * current * (1 + params["kline"] * (supply - params["vfit"]))
+
+
+def fit(points, ends, vfit):
+    """Fit the model's parameters.
+
+    points: {temp: {va, n2, vtop, idd, runit}} at the fit supply vfit and the three fit temperatures.
+    ends: {temp: (vtop at 1.08 V, vtop at 1.32 V)} at the same temperatures.
+    """
+    temps = sorted(points)
+    if len(temps) != 3 or sorted(ends) != temps:
+        raise MeasureError(f"the fit needs three temperatures on both sweeps, found {temps} and {sorted(ends)}")
+    params = {"vfit": vfit}
+
+    # resistor unit
+    c0, c1, c2 = quadratic(temps, [points[t]["runit"] for t in temps])
+    params.update(runit=c0, tcr1=c1 / c0, tcr2=c2 / c0)
+
+    # slope factor from Delta VGS of the stacks
+    slopes = [(points[t]["va"] - points[t]["n2"]) / (thermal(t) * math.log(DIODES)) for t in temps]
+    params["n0"], params["n1"], params["n2"] = quadratic(temps, slopes)
+
+    # threshold term and the temperature exponent of the specific current
+    rows, values = [], []
+    for t in temps:
+        dt = t + 273.15 - TNOM
+        params.update(vth0=0.0, kvt=0.0, xti=0.0)
+        _, i1, _, _ = branch(params, t)
+        slope = params["n0"] + params["n1"] * dt + params["n2"] * dt * dt
+        rows.append([1, -dt, -slope * thermal(t) * math.log((t + 273.15) / TNOM)])
+        values.append(points[t]["va"] - slope * thermal(t) * math.log(i1 / ISPEC))
+    params["vth0"], params["kvt"], params["xti"] = solve(rows, values)
+
+    # output mirror against temperature
+    params.update(mirror=1.0, tcmirror=0.0, kline=0.0)
+    offsets = [t + 273.15 - TNOM for t in temps]
+    gains = [points[t]["vtop"] / vtop(params, t, vfit) for t in temps]
+    gain, slope = line_fit(offsets, gains)
+    params.update(mirror=gain, tcmirror=slope / gain)
+
+    # line term, relative to VTOP at the fit supply
+    spread = SUPPLIES[1] - SUPPLIES[0]
+    params["kline"] = sum((ends[t][1] - ends[t][0]) / (spread * points[t]["vtop"]) for t in temps) / 3
+
+    # supply current as a multiple of the branch current
+    currents = [branch(params, t)[3] for t in temps]
+    params["kdd"] = sum(points[t]["idd"] * i for t, i in zip(temps, currents)) / sum(i * i for i in currents)
+    return params
+
+
+def worst_difference(model, transistors):
+    """Largest |model - transistor| over matching keys, with its key."""
+    missing = sorted(set(transistors) - set(model))
+    if missing or not transistors:
+        raise MeasureError(f"the model has no value at {missing[:3] or 'any point'}")
+    key = max(transistors, key=lambda k: abs(model[k] - transistors[k]))
+    return abs(model[key] - transistors[key]), key
+
+
+def check_started(data, nominal, where):
+    for index, temp in enumerate(data["temp-sweep"]):
+        if not loop_started(data["inj"][index], data["vb"][index] - data["va"][index], data["vref"][index], nominal):
+            raise MeasureError(f"{where}: not a complete start at {temp:g} C (VREF {data['vref'][index]:.4g} V, "
+                               f"VB - VA {1e3 * (data['vb'][index] - data['va'][index]):.3g} mV, "
+                               f"injector {1e9 * data['inj'][index]:.3g} nA)")
+
+
+def transistor_deck(header, netlist, vfit):
+    """Deck of DC sweeps over temperature, outwards from one solved point."""
+    lines = [
+        "* Powvane transistor runs for the model",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "* supply and RSEL",
+        f"Vsup vsup 0 {vfit}",
+        "Rsup vsup vdd 1",
+        "Rlow rsel 0 10k",
+        "Rhigh rsel vdd 1e12",
+        "",
+        "* macro blocks, wired as in the top cell",
+        "Xcore vdd 0 pg va vb vat vbt vtap vtop pv_core",
+        "Xamp vdd 0 vbt vat pg pg pv_amp",
+        "Xstart vdd 0 pg vtop pv_startup",
+        "Xselect vdd 0 rsel vtap vtop vref pv_select",
+        ".probe i(Xstart,3)",
+        "Cload vref 0 2p",
+        "",
+        "* KLU halves the run time and gives the same sweeps as Sparse",
+        ".options klu",
+        "",
+        "* one rppd unit, for the resistors' absolute value",
+        f"Vunit unit 0 {UNIT_VOLTS}",
+        "XRunit unit 0 0 rppd w=1u l=77.6u b=0",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(vref) v(va) v(vb) v(xcore.n2) v(vtop) i(Vsup) xstart:pg#branch i(Vunit)",
+    ]
+
+    def sweep(name, start, stop, step):
+        lines.extend([
+            f"dc temp {start} {stop} {step}",
+            "let vref = v(vref)", "let va = v(va)", "let vb = v(vb)", "let n2 = v(xcore.n2)", "let vtop = v(vtop)",
+            "let idd = -i(Vsup)", "let inj = xstart:pg#branch", f"let runit = -{UNIT_VOLTS}/i(Vunit)",
+            f"wrdata {name}.dat vref va vb n2 vtop idd inj runit",
+        ])
+
+    # fit points at the corner's supply and at both ends of the range
+    for supply in sorted({vfit, *SUPPLIES}):
+        lines.append(f"alter Vsup {supply}")
+        sweep(f"fit_{supply:g}_hot", 27, 105, 78)
+        sweep(f"fit_{supply:g}_cold", 27, -40, -67)
+
+    # grid of every 5 C on both ranges
+    for rsel in RANGES:
+        lines += ["alter Rlow 1e12", "alter Rhigh 10k"] if rsel else ["alter Rlow 10k", "alter Rhigh 1e12"]
+        for supply in SUPPLIES:
+            lines.append(f"alter Vsup {supply}")
+            sweep(f"grid_{rsel}_{supply:g}_hot", 25, 105, 5)
+            sweep(f"grid_{rsel}_{supply:g}_cold", 25, -40, -5)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def model_deck(osdi, params):
+    """Deck of the model over the same grid."""
+    card = " ".join(f"{name}={params[name]:.10g}" for name in PARAMETERS)
+    lines = [
+        "* Powvane model runs",
+        ".control",
+        f"pre_osdi {osdi}",
+        ".endc",
+        f".model pvmodel powvane {card}",
+        "",
+        "* supply and RSEL",
+        "Vsup vsup 0 1.2",
+        "Rsup vsup vdd 1",
+        "Rlow rsel 0 10k",
+        "Rhigh rsel vdd 1e12",
+        "Npv vdd 0 rsel vref pvmodel",
+        "Cload vref 0 2p",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for rsel in RANGES:
+        lines += ["alter Rlow 1e12", "alter Rhigh 10k"] if rsel else ["alter Rlow 10k", "alter Rhigh 1e12"]
+        for supply in SUPPLIES:
+            lines += [f"alter Vsup {supply}", "dc temp -40 105 5", "let vref = v(vref)", "let idd = -i(Vsup)",
+                      f"wrdata model_{rsel}_{supply:g}.dat vref idd"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ngspice(folder, deck, name):
+    """Run one deck in batch mode, and fail on any error in its log."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    problems = ERRORS.findall(log.read_text(errors="replace"))
+    if done.returncode != 0 or problems:
+        raise MeasureError(f"{log}: ngspice failed (exit {done.returncode}): {(problems or ['no message'])[0].strip()}")
+
+
+def fit_points(folder, vfit):
+    names = COLUMNS
+    points, ends = {}, {}
+    for supply in sorted({vfit, *SUPPLIES}):
+        data = join_sweeps(read_wrdata(folder / f"fit_{supply:g}_cold.dat", names),
+                           read_wrdata(folder / f"fit_{supply:g}_hot.dat", names))
+        check_started(data, RANGES[0], f"fit at {supply:g} V")
+        for index, temp in enumerate(data["temp-sweep"]):
+            key = round(temp, 6)
+            if supply == vfit:
+                points[key] = {name: data[name][index] for name in names[1:]}
+            ends.setdefault(key, {})[supply] = data["vtop"][index]
+    return points, {temp: (values[SUPPLIES[0]], values[SUPPLIES[1]]) for temp, values in ends.items()}
+
+
+def grid(folder, prefix, names, joined):
+    values = {}
+    for rsel in RANGES:
+        for supply in SUPPLIES:
+            if joined:
+                data = join_sweeps(read_wrdata(folder / f"{prefix}_{rsel}_{supply:g}_cold.dat", names),
+                                   read_wrdata(folder / f"{prefix}_{rsel}_{supply:g}_hot.dat", names))
+                check_started(data, RANGES[rsel], f"grid at {supply:g} V, RSEL {rsel}")
+            else:
+                data = read_wrdata(folder / f"{prefix}_{rsel}_{supply:g}.dat", names)
+            for index, temp in enumerate(data["temp-sweep"]):
+                values[(rsel, supply, round(temp, 6))] = (data["vref"][index], data["idd"][index])
+    if len(values) != len(RANGES) * len(SUPPLIES) * 30:
+        raise MeasureError(f"{folder}: expected 120 points of {prefix}, found {len(values)}")
+    return values
+
+
+def build(folder):
+    osdi = folder / "powvane.osdi"
+    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    if done.returncode != 0 or not osdi.is_file():
+        raise MeasureError(f"openvaf could not build {SOURCE}: {done.stderr.strip() or done.stdout.strip()}")
+    return osdi
+
+
+def bench(folder, header, netlist, vfit):
+    """Fit at one corner, then compare the model with the transistors."""
+    print(f"model: transistor runs at {vfit:g} V and at {SUPPLIES[0]:g} and {SUPPLIES[1]:g} V", flush=True)
+    ngspice(folder, transistor_deck(header, netlist, vfit), "transistors")
+    points, ends = fit_points(folder, vfit)
+    params = fit(points, ends, vfit)
+    (folder / "params.txt").write_text("".join(f"{name} = {params[name]:.10g}\n" for name in PARAMETERS))
+
+    print("model: building it with OpenVAF and running it over the same grid", flush=True)
+    osdi = build(folder)
+    ngspice(folder, model_deck(osdi.name, params), "model")
+    transistors = grid(folder, "grid", COLUMNS, joined=True)
+    model = grid(folder, "model", ["temp-sweep", "vref", "idd"], joined=False)
+
+    error, (rsel, supply, temp) = worst_difference({k: v[0] for k, v in model.items()},
+                                                   {k: v[0] for k, v in transistors.items()})
+    current, where = worst_difference({k: v[1] for k, v in model.items()}, {k: v[1] for k, v in transistors.items()})
+    print(f"model: largest VREF difference at RSEL {rsel}, {supply:g} V, {temp:g} C", flush=True)
+    figure("err_mv", error * 1e3)
+    figure("idd_err_ua", current * 1e6)
+    for name in PARAMETERS:
+        figure(name, params[name])
+
+
+def read_params(path):
+    """Parameters from a params.txt that the bench wrote."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such parameter file")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        name, equals, value = line.partition(" = ")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a parameter line: {line!r}") from None
+        if not equals or name not in PARAMETERS:
+            raise MeasureError(f"{path}:{number}: unknown parameter {name!r}")
+    if missing := [name for name in PARAMETERS if name not in params]:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return params
+
+
+def supply_deck(osdi, params, celsius):
+    """Deck of the model against supply on both ranges, at one temperature."""
+    card = " ".join(f"{name}={params[name]:.10g}" for name in PARAMETERS)
+    return "\n".join([
+        "* Powvane model against supply",
+        ".control",
+        f"pre_osdi {osdi}",
+        ".endc",
+        f".model pvmodel powvane {card}",
+        f".temp {celsius}",
+        "Vsup vdd 0 1.2",
+        "Vsel rsel 0 0",
+        "Npv vdd 0 rsel vref pvmodel",
+        "Cload vref 0 2p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "dc Vsup 1.08 1.32 0.005",
+        "let vref05 = v(vref)",
+        "let idd = -i(Vsup)",
+        "alter Vsel dc = 1.32",
+        "dc Vsup 1.08 1.32 0.005",
+        "let vref08 = v(vref)",
+        "let vref05 = dc1.vref05",
+        "let idd = dc1.idd",
+        "wrdata supply.dat vref05 vref08 idd",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def record(run, out, corners):
+    """Fitted parameters of each corner, and the model's VREF against supply at the corner's temperature."""
+    out.mkdir(parents=True, exist_ok=True)
+    for corner, celsius in corners:
+        folder = run / "spec" / "model" / corner
+        params = read_params(folder / "params.txt")
+        (out / f"{corner}.params").write_text((folder / "params.txt").read_text())
+        print(f"model: {corner} parameters in {out / f'{corner}.params'}", flush=True)
+        for name in PARAMETERS:
+            print(f"  {name} = {params[name]:.6g}", flush=True)
+        work = out / corner
+        work.mkdir(exist_ok=True)
+        osdi = build(work)
+        ngspice(work, supply_deck(osdi.name, params, celsius), "supply")
+        data = read_wrdata(work / "supply.dat", ["v-sweep", "vref05", "vref08", "idd"])
+        print(f"model: {corner} VREF against supply in {work / 'supply.dat'}, {len(data['v-sweep'])} points", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit the Verilog-A model and compare it with the transistors.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    bench_parser = commands.add_parser("bench", help="fit at one corner inside signoff, then compare")
+    bench_parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    bench_parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    bench_parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    bench_parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    record_parser = commands.add_parser("record", help="collect the fitted parameters of a run of the model bench")
+    record_parser.add_argument("run", help="signoff output folder of the model bench")
+    record_parser.add_argument("out")
+    record_parser.add_argument("--corner", action="append", default=[], metavar="NAME:CELSIUS")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "bench":
+            if not all([args.dir, args.header, args.netlist, args.vdd]):
+                raise MeasureError("the run folder, header, netlist and supply are not all set (SIGNOFF_DIR, "
+                                   "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD)")
+            bench(pathlib.Path(args.dir).resolve(), pathlib.Path(args.header).resolve(),
+                  pathlib.Path(args.netlist).resolve(), float(args.vdd))
+        else:
+            corners = []
+            for text in args.corner or ["tt:27", "slow_cold:-40", "fast_hot:105"]:
+                name, _, celsius = text.partition(":")
+                corners.append((name, float(celsius)))
+            record(pathlib.Path(args.run), pathlib.Path(args.out), corners)
+    except (MeasureError, ValueError) as error:
+        sys.exit(f"model: {error}")
+
+
+if __name__ == "__main__":
+    main()
