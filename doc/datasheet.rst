@@ -1,0 +1,559 @@
+.. Made by make datasheet (python3 -m powvane.datasheet) from the last sign-off runs.
+.. Change the generator, not this file.
+
+Powvane datasheet
+=================
+
+Powvane is an untrimmed all-CMOS voltage reference macro for IHP SG13G2. It gives 0.5 V or 0.8 V
+on VREF, chosen by the static pin RSEL, from a 1.08 V to 1.32 V supply over -40 C to 105 C. Two
+stacks of weak-inversion NMOS diodes (M1, and M2 of eight units) set a PTAT current in R1 and a
+CTAT current in R2, a PMOS mirror copies their sum into R3, and R3 is tapped at 5/8 of its
+length for the 0.5 V range. Every resistor is one rppd unit, so the ratio of the ranges is 1.6 by
+construction. The macro holds no logic, because RSEL is a static pin that a transistor-level
+inverter buffers.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Use
+   * - VDD
+     - supply
+     - 1.08 V to 1.32 V
+   * - VSS
+     - ground
+     - 
+   * - RSEL
+     - static CMOS input
+     - low selects 0.5 V, high selects 0.8 V
+   * - VREF
+     - output
+     - drives a MOS gate, at most 2 pF, no DC load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.08 V to 1.32 V
+   * - Temperature
+     - -40 C to 105 C
+   * - RSEL
+     - held at VSS or VDD
+   * - Load on VREF
+     - a MOS gate and at most 2 pF, because VREF is the resistor tap itself
+   * - Trim
+     - none, the macro is untrimmed
+
+Specification
+-------------
+
+The table holds every row of the specification and the project's own rows, with its limit, the
+value at tt and the value nearest the limit over the corners, with where it was. The corners
+are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V,
+105 C, bcs passives). The rows of the whole macro come from ``signoff run signoff/powvane.toml``
+(verdict SIGNOFF OPEN), and those of the drawn core from ``signoff run
+signoff/pv_core.toml`` (verdict SIGNOFF PASS), both run by ``make test`` on the
+revision that this datasheet was made from. In the view column, "extracted" is pv_core alone from
+its layout, "extracted core, schematic blocks" is the whole macro with pv_core from its layout and
+the amplifier, start-up and selector from their schematics, and "model" is the Verilog-A model.
+
+Whole macro
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - What
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - View
+     - Status
+   * - vref_typ
+     - VREF on the 0.5 V range at 1.2 V, 27 C, typical
+     - 0.495 to 0.505 V
+     - 0.4998
+     - 0.4998
+     - tt
+     - extracted core, schematic blocks
+     - met
+   * - vref_corners
+     - VREF on the 0.5 V range, untrimmed, at every corner
+     - 0.45 to 0.55 V
+     - 0.4998
+     - 0.539
+     - slow_cold
+     - extracted core, schematic blocks
+     - met
+   * - tc05
+     - Box-method TC of VREF, 0.5 V range, -40 to 105 C
+     - at most 175 ppm/C
+     - 32.04
+     - 62.2
+     - fast_hot
+     - extracted core, schematic blocks
+     - met
+   * - tc05_typ
+     - Box-method TC of VREF, 0.5 V range, -40 to 105 C, at typical
+     - at most 60 ppm/C
+     - 32.04
+     - 32.04
+     - tt
+     - extracted core, schematic blocks
+     - met (stretch)
+   * - ratio
+     - VREF on the 0.8 V range over VREF on the 0.5 V range
+     - 1.584 to 1.616
+     - 1.6
+     - 1.6
+     - fast_hot
+     - extracted core, schematic blocks
+     - met
+   * - spread05
+     - Untrimmed mismatch spread of VREF at 27 C, 0.5 V range, as sigma over mean (3 sigma at most 5%)
+     - at most 0.0166667
+     - 0.008301
+     - 0.008301
+     - tt, sigma/mean of 40 samples
+     - extracted core, schematic blocks
+     - met
+   * - line05
+     - VREF change over 1.08 to 1.32 V, 0.5 V range
+     - at most 10 mV
+     - 1.87
+     - 3.327
+     - slow_cold
+     - extracted core, schematic blocks
+     - met
+   * - line08
+     - VREF change over 1.08 to 1.32 V, 0.8 V range
+     - at most 10 mV
+     - 2.984
+     - 5.311
+     - slow_cold
+     - extracted core, schematic blocks
+     - met
+   * - idd
+     - Supply current at 1.2 V, 27 C, typical
+     - at most 12 uA
+     - 5.591
+     - 5.591
+     - tt
+     - extracted core, schematic blocks
+     - met
+   * - idd_hot
+     - Supply current at 1.2 V, 105 C, typical
+     - at most 6 uA
+     - 5.515
+     - 5.515
+     - tt temp=105
+     - extracted core, schematic blocks
+     - met (stretch)
+   * - settle
+     - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state
+     - at most 200 us
+     - 7.76
+     - 17.7
+     - slow_cold ramp_us=10 rsel=1
+     - extracted core, schematic blocks
+     - met
+   * - pm
+     - Loop phase margin, loop broken at the amplifier output
+     - at least 50 deg
+     - 66.7
+     - 59.49
+     - slow_cold
+     - extracted core, schematic blocks
+     - met
+   * - model
+     - Verilog-A model against the transistors on VREF over -40 to 105 C, both ranges
+     - at most 3 mV
+     - 1.427
+     - 1.665
+     - fast_hot
+     - model against transistors
+     - met
+   * - mirror_headroom
+     - Voltage across the output mirror M12, which the specification asks to be at least 0.28 V
+     - at least 0.28 V
+     - 0.4003
+     - 0.2176
+     - slow_cold
+     - extracted core, schematic blocks
+     - unmet, listed in signoff/pending
+   * - m12_saturation
+     - VSD of M12 above its Vdsat at 1.08 V
+     - at least 50 mV
+     - 146.4
+     - 105.6
+     - slow_cold vdd=1.08
+     - extracted core, schematic blocks
+     - met
+   * - tail_saturation
+     - VSD of the amplifier's tail above its Vdsat at 1.08 V
+     - at least 50 mV
+     - 317.7
+     - 194.6
+     - slow_cold vdd=1.08
+     - extracted core, schematic blocks
+     - met
+   * - pair_saturation
+     - VSD of the amplifier's input pair above its Vdsat at 1.08 V
+     - at least 50 mV
+     - 188.7
+     - 71.17
+     - fast_hot vdd=1.08
+     - extracted core, schematic blocks
+     - met
+   * - sink_saturation
+     - Drop across the amplifier's folding sinks above their Vdsat at 1.08 V
+     - at least 50 mV
+     - 186.3
+     - 70.37
+     - fast_hot vdd=1.08
+     - extracted core, schematic blocks
+     - met
+   * - startup_on
+     - Injector current at zero core current, so that the start-up fires from the zero state
+     - at least 0.1 uA
+     - 0.3297
+     - 0.1339
+     - slow_cold
+     - extracted core, schematic blocks
+     - met
+   * - startup_on_mismatch
+     - Injector current at zero core current over 40 mismatch seeds at fast_hot
+     - at least 0.1 uA
+     - 
+     - 0.5568
+     - fast_hot sample 16
+     - extracted core, schematic blocks
+     - met
+   * - startup_idle
+     - Supply current of the start-up block after release
+     - at most 10 nA
+     - 0.01354
+     - 4.274
+     - fast_hot ramp_us=10 rsel=1
+     - extracted core, schematic blocks
+     - met
+   * - injector_leak
+     - Current that the released injector draws from PG
+     - at most 0.5 nA
+     - 8.82e-07
+     - 8.052e-05
+     - fast_hot ramp_us=1000 rsel=0
+     - extracted core, schematic blocks
+     - met
+   * - startup_release_late
+     - VTOP at which the injector falls to 10 nA, as a share of the corner's own closed-loop VTOP, so that the injector is off in steady state
+     - at most 0.85 V/V
+     - 0.6716
+     - 0.6716
+     - tt
+     - extracted core, schematic blocks
+     - met
+   * - startup_release_margin
+     - Share of VTOP at release less the share at which the open loop's own drive (VAT - VBT) exceeds 2 mV, so that the loop holds the start against three sigma of amplifier offset
+     - at least 0 V/V
+     - 0.3522
+     - 0.06685
+     - slow_cold
+     - extracted core, schematic blocks
+     - met
+   * - settle_mismatch
+     - Settling after a 1 ms supply ramp over 40 mismatch seeds, printed only for a complete start
+     - at most 200 us
+     - 
+     - 0
+     - slow_cold ramp_us=1000 rsel=0 sample 1
+     - extracted core, schematic blocks
+     - met
+   * - supply_multiple
+     - Supply current over the branch current in the model's fit, which holds the supply current near four and a half branch currents at every corner
+     - at most 5 A/A
+     - 4.443
+     - 4.481
+     - fast_hot
+     - model fit
+     - met
+
+Drawn core
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - What
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - View
+     - Status
+   * - tc05_core
+     - Box-method TC of VREF, 0.5 V range, -40 to 105 C, with the core drawn and extracted
+     - at most 175 ppm/C
+     - 32.04
+     - 62.2
+     - fast_hot
+     - extracted
+     - met
+   * - latchup_core
+     - N+ parts outside a well more than 20 um from a substrate tie (LU.b, any part of the area)
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - extracted
+     - met
+   * - latchup_distance_core
+     - Largest distance from an N+ part outside a well to its nearest substrate tie
+     - at most 20 um
+     - 17.37
+     - 17.37
+     - tt
+     - extracted
+     - met
+   * - wide_space_core
+     - Spacings under the wide-metal rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - extracted
+     - met
+
+The same run of pv_core gives drc pass, faults pass, goals n/a, lef n/a, lock pass, lvs pass, pex pass, rebuilt n/a, spec pass.
+
+Curves
+------
+
+.. figure:: vref_temperature.png
+
+   VREF against temperature on the 0.5 V and 0.8 V ranges at tt, slow_cold and fast_hot (tc bench). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+
+.. figure:: vref_supply.png
+
+   VREF against supply at each corner's temperature, from the Verilog-A model fitted at that corner (lines, make model), with the transistors' VREF at 0.5 V and VTOP at 0.8 V from the same model bench (dots). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff sim in build/model/run.
+
+.. figure:: startup.png
+
+   VREF after a supply ramp of 10 us and of 1 ms at tt, with RSEL at 0 (0.5 V) and at 1 (0.8 V) (settle bench). Time counts from the ramp's start, and the dashed line marks its end. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+
+.. figure:: loop.png
+
+   Loop gain and phase, broken at the amplifier output (loop bench). Unity gain and phase margin are 322 kHz and 66.7 deg at tt, 432 kHz and 59.5 deg at slow_cold, 231 kHz and 75.3 deg at fast_hot. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+
+.. figure:: mismatch.png
+
+   VREF on the 0.5 V range over 40 mismatch samples at tt (vref bench), with a mean of 500.09 mV and a sigma of 4.15 mV (0.83% of the mean). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+
+.. figure:: pv_core.png
+
+   The drawn core pv_core (make png, from build/gds/pv_core.gds).
+
+Figures for integration
+-----------------------
+
+No row holds the figures below. They come from ``signoff sim tb/datasheet.toml noise psrr zout``
+at the three corners (``make datasheet``), with pv_core from its layout and the other blocks from
+their schematics. Noise comes from ngspice's ``.noise`` at the DC operating point, so it holds
+the thermal and flicker noise of the kit's device models. In the same noise run one rppd unit of
+20.01 kohm gives 18.2 nV/sqrt(Hz), which is sqrt(4kTR), so the
+poly resistors make noise in these runs. ngspice's noise of each device gives the shares below,
+and most of the noise is flicker noise of the core's transistors. Supply rejection is VREF over a small signal on VDD,
+so a more negative number is better. The output impedance is that of the resistor tap behind
+the transmission gate, so VREF must drive a gate and no DC load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Output noise density at 1 kHz, 0.5 V range
+     - nV/sqrt(Hz)
+     - 1591
+     - 1614
+     - 1598
+   * - Output noise density at 1 kHz, 0.8 V range
+     - nV/sqrt(Hz)
+     - 2544
+     - 2581
+     - 2556
+   * - Output noise from 0.1 Hz to 10 Hz, 0.5 V range
+     - uV rms
+     - 84
+     - 88.5
+     - 81.2
+   * - Output noise from 0.1 Hz to 10 Hz, 0.8 V range
+     - uV rms
+     - 134
+     - 142
+     - 130
+   * - Share of the noise power at 1 kHz from the poly resistors, 0.5 V range
+     - %
+     - 6.73
+     - 5.13
+     - 8.28
+   * - Share of the noise power at 1 kHz from the core's transistors, 0.5 V range
+     - %
+     - 73.8
+     - 81.5
+     - 64.9
+   * - Share of the noise power at 1 kHz from the amplifier, 0.5 V range
+     - %
+     - 19.4
+     - 13.3
+     - 26.8
+   * - Supply rejection at 1 kHz, 0.5 V range
+     - dB
+     - -42.8
+     - -31.7
+     - -49.5
+   * - Supply rejection at 100 kHz, 0.5 V range
+     - dB
+     - -35.7
+     - -32.9
+     - -34.4
+   * - Supply rejection at 1 kHz, 0.8 V range
+     - dB
+     - -38.7
+     - -27.6
+     - -45.6
+   * - Supply rejection at 100 kHz, 0.8 V range
+     - dB
+     - -32.9
+     - -29.6
+     - -31.5
+   * - Output impedance at 1 Hz, 0.5 V range
+     - kohm
+     - 399
+     - 543
+     - 365
+   * - Output impedance at 1 Hz, 0.8 V range
+     - kohm
+     - 629
+     - 660
+     - 580
+
+The macro is untrimmed, so VREF carries the process spread of the NMOS threshold and the
+passives. In the crossing record (``make crossings``, doc/crossings.rst) VREF on the 0.5 V range
+lies between 0.4384 V (ff_wcs_hot) and 0.5548 V (ss_bcs_cold), which is -12.3% to
++11.0% of 0.5 V. The drawn core measures 222.48 um by 108.94 um
+(24237 um2, from build/gds/pv_core.gds).
+
+Model
+-----
+
+model/powvane.va gives VREF and the supply current against temperature, supply and RSEL, in
+continuous time. With VT = kT/q, dT = T - 27 C and r the rppd unit at T,
+
+.. code-block:: text
+
+   n      = n0 + n1 dT + n2 dT^2
+   dVGS   = n VT ln 8
+   I1     = dVGS / (15 r)
+   VGS1   = vth0 - kvt dT + n VT (ln(I1 / ispec) - xti ln(T / 300.15 K))
+   I      = VGS1 / (20 r) + I1
+   VTOP   = mirror (1 + tcmirror dT) 32 r I (1 + kline (VDD - vfit))
+   VREF   = VTOP (RSEL high) or 5/8 VTOP (RSEL low)
+   IDD    = kdd I
+
+The model bench of ``signoff run signoff/powvane.toml`` fits these parameters at each corner from
+DC sweeps of the macro's transistors at -40 C, 27 C and 105 C (n from VA less the top of the M2 stack,
+not from the subthreshold slope), with kline from the ends of the supply range. It then builds the
+model with OpenVAF and runs it and the transistors at every 5 C from -40 C to 105 C, at 1.08 V
+and 1.32 V, on both ranges. The row ``model`` above gives the largest VREF difference. The
+parameters of that run are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - runit
+     - 20007
+     - 22000
+     - 18013
+   * - tcr1
+     - 0.00016608
+     - 0.00016644
+     - 0.00016565
+   * - tcr2
+     - 3.986e-07
+     - 3.9873e-07
+     - 3.9845e-07
+   * - n0
+     - 1.7523
+     - 1.6802
+     - 1.7986
+   * - n1
+     - -0.00041435
+     - -0.00028621
+     - -0.00045322
+   * - n2
+     - 7.8963e-06
+     - 7.0918e-06
+     - 8.1579e-06
+   * - vth0
+     - 0.11732
+     - 0.17909
+     - 0.061056
+   * - kvt
+     - 0.000434
+     - 0.00044192
+     - 0.00043787
+   * - xti
+     - 6.1773
+     - 6.128
+     - 6.1439
+   * - mirror
+     - 0.99232
+     - 0.98735
+     - 0.99434
+   * - tcmirror
+     - 1.4368e-05
+     - 1.8646e-05
+     - 8.0468e-06
+   * - kline
+     - 0.016095
+     - 0.023597
+     - 0.01213
+   * - vfit
+     - 1.2
+     - 1.08
+     - 1.32
+   * - kdd
+     - 4.4427
+     - 4.4149
+     - 4.4815
+
+Open items
+----------
+
+The rows below stand in signoff/pending, each with its reason.
+
+- ``powvane:spec:mirror_headroom``: unmet at slow_cold with 0.218 V of VSD across M12 against 0.28 V (0.192 V at ss, bcs, -40 C, 1.08 V in make crossings); VSD12 is VDD - VTOP, so 0.28 V at 1.08 V needs VTOP at most 0.80 V, while the untrimmed process spread puts VREF08 up to 7.8% above nominal at ss; no untrimmed change of the mirror or R3 gives back that headroom, and M12 stays in saturation there (106 mV above Vdsat at slow_cold); three recorded changes (R2 one unit longer, wider diode units, a wider mirror) give at most 0.250 V while VREF05 leaves vref_typ, as doc/failures.rst records
+- ``crossing_vref``: vref_corners is unmet at three crossings in make crossings: 0.5548 V at ss, bcs, -40 C, 1.08 V, 0.5527 V at ss, 105 C, 1.32 V and 0.4384 V at ff, wcs, 105 C, 1.32 V, against 0.45 to 0.55 V; the spread comes from the NMOS threshold through VGS1 and from the passives through the branch current, and the macro has no trim
+- ``crossing_m12``: m12_saturation is unmet at ss, 105 C, 1.08 V in make crossings, with M12 35 mV above its Vdsat against 50 mV; line08 is still 6.54 mV there
+- ``amp_gain``: the loop gain at DC is 58.1 dB at fast_hot and 57.7 dB at ff, wcs, 105 C in make crossings, because gate tunnelling of the PMOS gates on PG (M10 to M12 and the tail) loads the amplifier's output; line08 is 1.5 to 2 mV there, and no row measures the amplifier alone
+- ``pg_gate_leak``: M10 to M12 draw about 0.1 nA of gate current each from PG at tt, and more at fast_hot, which adds about 0.07 mV of amplifier input error there; the released injector's own 0.5 nA budget does not count it
+- ``kit_deck_rules``: the kit's DRC deck, in its source, flags LU.b only for an N+ area that no substrate tie reaches at all, and checks wide-metal spacing with shielding on, which hides a pair of two wide lines (two 0.5 um Metal1 lines 0.20 um apart); powvane.rules measures both cases on pv_core, the project's tests do not run the kit's deck on them, and the deck is not the project's file to change

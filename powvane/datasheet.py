@@ -1,0 +1,421 @@
+"""Datasheet of the reference, from the last sign-off runs."""
+
+import argparse
+import csv
+import json
+import math
+import pathlib
+import re
+import tomllib
+
+from powvane import model, plots
+from powvane.measure import MeasureError
+
+CONFIGS = ["powvane", "pv_core"]
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+INTEGRATOR = [
+    ("noise", "noise05_1k_nv", "Output noise density at 1 kHz, 0.5 V range", "nV/sqrt(Hz)"),
+    ("noise", "noise08_1k_nv", "Output noise density at 1 kHz, 0.8 V range", "nV/sqrt(Hz)"),
+    ("noise", "noise05_lf_uv", "Output noise from 0.1 Hz to 10 Hz, 0.5 V range", "uV rms"),
+    ("noise", "noise08_lf_uv", "Output noise from 0.1 Hz to 10 Hz, 0.8 V range", "uV rms"),
+    ("noise", "rppd05_pct", "Share of the noise power at 1 kHz from the poly resistors, 0.5 V range", "%"),
+    ("noise", "core05_pct", "Share of the noise power at 1 kHz from the core's transistors, 0.5 V range", "%"),
+    ("noise", "amp05_pct", "Share of the noise power at 1 kHz from the amplifier, 0.5 V range", "%"),
+    ("psrr", "psrr05_1k_db", "Supply rejection at 1 kHz, 0.5 V range", "dB"),
+    ("psrr", "psrr05_100k_db", "Supply rejection at 100 kHz, 0.5 V range", "dB"),
+    ("psrr", "psrr08_1k_db", "Supply rejection at 1 kHz, 0.8 V range", "dB"),
+    ("psrr", "psrr08_100k_db", "Supply rejection at 100 kHz, 0.8 V range", "dB"),
+    ("zout", "zout05_dc_kohm", "Output impedance at 1 Hz, 0.5 V range", "kohm"),
+    ("zout", "zout08_dc_kohm", "Output impedance at 1 Hz, 0.8 V range", "kohm"),
+]
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def load_rows(path):
+    """Specification rows of a configuration and the files that it includes, in order."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such configuration")
+    with open(path, "rb") as handle:
+        try:
+            config = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    rows = []
+    for included in [config["include"]] if isinstance(config.get("include"), str) else config.get("include", []):
+        rows += load_rows(included)
+    return rows + config.get("spec", [])
+
+
+def read_values(path):
+    """{row: [(where, value)]} from a values.csv that signoff wrote."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file; run make test first")
+    values = {}
+    with open(path, newline="") as handle:
+        table = csv.reader(handle)
+        if next(table, None) != ["row", "where", "value", "unit", "netlist"]:
+            raise MeasureError(f"{path}:1: not a values table of signoff")
+        for number, fields in enumerate(table, start=2):
+            try:
+                value = float(fields[2])
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}:{number}: no number in {fields}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: value is not finite")
+            values.setdefault(fields[0], []).append((fields[1], value))
+    return values
+
+
+def worst(row, values):
+    """The value nearest its limit or beyond it, with where it was."""
+    if not values:
+        raise MeasureError(f"row {row['name']} has no values")
+
+    def margin(item):
+        value = item[1]
+        margins = []
+        if "min" in row:
+            margins.append(value - row["min"])
+        if "max" in row:
+            margins.append(row["max"] - value)
+        return min(margins) if margins else 0.0
+
+    return min(values, key=margin)
+
+
+def typical(row, values):
+    """The value nearest the limit among the points of the tt corner."""
+    found = [item for item in values if re.split(r"[ ,]", item[0])[0] == "tt"]
+    return worst(row, found)[1] if found else None
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    return f"at least {row['min']:g}{unit}"
+
+
+def view(config, row):
+    if row["figure"].startswith("model."):
+        return "model against transistors" if row["name"] == "model" else "model fit"
+    return "extracted" if config == "pv_core" else "extracted core, schematic blocks"
+
+
+def pending_keys(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
+
+
+def status(config, row, value, pending):
+    if value is None:
+        return "not measured"
+    inside = row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+    word = "met" if inside else "unmet, listed in signoff/pending" if f"{config}:spec:{row['name']}" in pending else "unmet"
+    return word + " (stretch)" * bool(row.get("stretch"))
+
+
+def read_report(folder):
+    path = pathlib.Path(folder) / "report.json"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such report; run make test first")
+    try:
+        report = json.loads(path.read_text())
+        return report["verdict"], {name: check["status"] for name, check in report["checks"].items()}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: not a report of signoff ({error})") from None
+
+
+def read_log_figures(path):
+    """Every "name = number" line of a run's logs."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    figures = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if re.search(r"aborted|^\s*error", line, re.IGNORECASE):
+            raise MeasureError(f"{path}:{number}: {line.strip()}")
+        if match := FIGURE_LINE.match(line):
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    return figures
+
+
+def integrator_figures(folder):
+    """{(figure, corner): value} of the noise, psrr and zout benches."""
+    found = {}
+    for bench in sorted({bench for bench, *_ in INTEGRATOR}):
+        for corner in CORNERS:
+            run = pathlib.Path(folder) / "spec" / bench / corner
+            figures = read_log_figures(run / "run.log")
+            if (run / "post.log").is_file():
+                figures |= read_log_figures(run / "post.log")
+            for name in [name for owner, name, *_ in INTEGRATOR if owner == bench]:
+                if name not in figures:
+                    raise MeasureError(f"{run}: {name} is not printed")
+                found[name, corner] = figures[name]
+    return found
+
+
+def list_tables(text):
+    """Rows of cells of every reStructuredText list-table in text."""
+    tables = []
+    for line in text.splitlines():
+        if line.startswith(".. list-table::"):
+            tables.append([])
+        elif tables and (row := re.match(r"\s+\* - (.*)", line)):
+            tables[-1].append([row[1].strip()])
+        elif tables and tables[-1] and (cell := re.match(r"\s+- (.*)", line)):
+            tables[-1][-1].append(cell[1].strip())
+    return tables
+
+
+def crossing_spread(path):
+    """VREF05 at each crossing, from the list-table of the crossing record."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    for rows in list_tables(path.read_text()):
+        if rows and rows[0][:2] == ["Crossing", "VREF05 (V)"]:
+            try:
+                return {row[0]: float(row[1]) for row in rows[1:]}
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}: the VREF05 table has a row without a number") from None
+    raise MeasureError(f"{path}: no table of VREF05 at the crossings")
+
+
+def core_area(gds):
+    import gdstk
+
+    gds = pathlib.Path(gds)
+    if not gds.is_file():
+        raise MeasureError(f"{gds}: no such layout; run make gds first")
+    library = gdstk.read_gds(str(gds))
+    cells = [cell for cell in library.top_level() if cell.name == "pv_core"]
+    if len(cells) != 1:
+        raise MeasureError(f"{gds}: no top cell pv_core")
+    (x0, y0), (x1, y1) = cells[0].bounding_box()
+    return x1 - x0, y1 - y0
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def number(value, digits=4):
+    if value is None:
+        return ""
+    text = f"{value:.{digits}g}"
+    return f"{value:.0f}" if "e+" in text else text
+
+
+PINS = [
+    ("VDD", "supply", "1.08 V to 1.32 V"),
+    ("VSS", "ground", ""),
+    ("RSEL", "static CMOS input", "low selects 0.5 V, high selects 0.8 V"),
+    ("VREF", "output", "drives a MOS gate, at most 2 pF, no DC load"),
+]
+CONDITIONS = [
+    ("Supply", "1.08 V to 1.32 V"),
+    ("Temperature", "-40 C to 105 C"),
+    ("RSEL", "held at VSS or VDD"),
+    ("Load on VREF", "a MOS gate and at most 2 pF, because VREF is the resistor tap itself"),
+    ("Trim", "none, the macro is untrimmed"),
+]
+PLOTS = ["vref_temperature.png", "vref_supply.png", "startup.png", "loop.png", "mismatch.png"]
+
+
+def spec_table(config, rows, values, pending):
+    lines = []
+    for row in rows:
+        found = values.get(row["name"], [])
+        typ = typical(row, found)
+        bad = worst(row, found) if found else None
+        lines.append([
+            row["name"], row.get("about", ""), limit_text(row), number(typ),
+            number(bad[1]) if bad else "", bad[0] if bad else "", view(config, row),
+            status(config, row, bad[1] if bad else None, pending),
+        ])
+    return table(["Row", "What", "Limit", "tt", "Worst", "Where", "View", "Status"], lines)
+
+
+def integrator_table(figures):
+    rows = [[words, unit, *(number(figures[name, corner], 3) for corner in CORNERS)]
+            for _, name, words, unit in INTEGRATOR]
+    return table(["Figure", "Unit", *CORNERS], rows)
+
+
+def model_table(folder):
+    params = {corner: model.read_params(pathlib.Path(folder) / "spec" / "model" / corner / "params.txt")
+              for corner in CORNERS}
+    rows = [[name, *(f"{params[corner][name]:.5g}" for corner in CORNERS)] for name in model.PARAMETERS]
+    return table(["Parameter", *CORNERS], rows)
+
+
+def render(signoff, integrator, crossings, gds, captions, pending_path):
+    pending = pending_keys(pending_path)
+    verdicts, parts = {}, []
+    for config in CONFIGS:
+        verdicts[config] = read_report(signoff / config)
+    core_checks = verdicts["pv_core"][1]
+    figures = integrator_figures(integrator)
+    spread = crossing_spread(crossings)
+    width, height = core_area(gds)
+    low, high = min(spread.values()), max(spread.values())
+    low_at = min(spread, key=spread.get)
+    high_at = max(spread, key=spread.get)
+    unit = read_log_figures(integrator / "spec" / "noise" / "tt" / "run.log")
+
+    parts.append(f""".. Made by make datasheet (python3 -m powvane.datasheet) from the last sign-off runs.
+.. Change the generator, not this file.
+
+Powvane datasheet
+=================
+
+Powvane is an untrimmed all-CMOS voltage reference macro for IHP SG13G2. It gives 0.5 V or 0.8 V
+on VREF, chosen by the static pin RSEL, from a 1.08 V to 1.32 V supply over -40 C to 105 C. Two
+stacks of weak-inversion NMOS diodes (M1, and M2 of eight units) set a PTAT current in R1 and a
+CTAT current in R2, a PMOS mirror copies their sum into R3, and R3 is tapped at 5/8 of its
+length for the 0.5 V range. Every resistor is one rppd unit, so the ratio of the ranges is 1.6 by
+construction. The macro holds no logic, because RSEL is a static pin that a transistor-level
+inverter buffers.
+
+Pins
+----
+
+{table(["Pin", "Type", "Use"], PINS)}
+Operating conditions
+--------------------
+
+{table(["Condition", "Range"], CONDITIONS)}
+Specification
+-------------
+
+The table holds every row of the specification and the project's own rows, with its limit, the
+value at tt and the value nearest the limit over the corners, with where it was. The corners
+are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V,
+105 C, bcs passives). The rows of the whole macro come from ``signoff run signoff/powvane.toml``
+(verdict SIGNOFF {verdicts["powvane"][0]}), and those of the drawn core from ``signoff run
+signoff/pv_core.toml`` (verdict SIGNOFF {verdicts["pv_core"][0]}), both run by ``make test`` on the
+revision that this datasheet was made from. In the view column, "extracted" is pv_core alone from
+its layout, "extracted core, schematic blocks" is the whole macro with pv_core from its layout and
+the amplifier, start-up and selector from their schematics, and "model" is the Verilog-A model.
+
+Whole macro
+~~~~~~~~~~~
+
+{spec_table("powvane", load_rows("signoff/powvane.toml"), read_values(signoff / "powvane" / "spec" / "values.csv"), pending)}
+Drawn core
+~~~~~~~~~~
+
+{spec_table("pv_core", load_rows("signoff/pv_core.toml"), read_values(signoff / "pv_core" / "spec" / "values.csv"), pending)}
+The same run of pv_core gives {", ".join(f"{name} {state}" for name, state in sorted(core_checks.items()))}.
+""")
+
+    parts.append("""
+Curves
+------
+""")
+    for name in PLOTS + ["pv_core.png"]:
+        caption = captions.get(name, "The drawn core pv_core (make png, from build/gds/pv_core.gds).")
+        parts.append(f"""
+.. figure:: {name}
+
+   {caption}
+""")
+
+    parts.append(f"""
+Figures for integration
+-----------------------
+
+No row holds the figures below. They come from ``signoff sim tb/datasheet.toml noise psrr zout``
+at the three corners (``make datasheet``), with pv_core from its layout and the other blocks from
+their schematics. Noise comes from ngspice's ``.noise`` at the DC operating point, so it holds
+the thermal and flicker noise of the kit's device models. In the same noise run one rppd unit of
+{unit["unit_kohm"]:.4g} kohm gives {unit["unit_noise_nv"]:.3g} nV/sqrt(Hz), which is sqrt(4kTR), so the
+poly resistors make noise in these runs. ngspice's noise of each device gives the shares below,
+and most of the noise is flicker noise of the core's transistors. Supply rejection is VREF over a small signal on VDD,
+so a more negative number is better. The output impedance is that of the resistor tap behind
+the transmission gate, so VREF must drive a gate and no DC load.
+
+{integrator_table(figures)}
+The macro is untrimmed, so VREF carries the process spread of the NMOS threshold and the
+passives. In the crossing record (``make crossings``, doc/crossings.rst) VREF on the 0.5 V range
+lies between {low:.4f} V ({low_at}) and {high:.4f} V ({high_at}), which is {100 * (low / 0.5 - 1):+.1f}% to
+{100 * (high / 0.5 - 1):+.1f}% of 0.5 V. The drawn core measures {width:.2f} um by {height:.2f} um
+({width * height:.0f} um2, from build/gds/pv_core.gds).
+""")
+
+    parts.append(f"""
+Model
+-----
+
+model/powvane.va gives VREF and the supply current against temperature, supply and RSEL, in
+continuous time. With VT = kT/q, dT = T - 27 C and r the rppd unit at T,
+
+.. code-block:: text
+
+   n      = n0 + n1 dT + n2 dT^2
+   dVGS   = n VT ln 8
+   I1     = dVGS / (15 r)
+   VGS1   = vth0 - kvt dT + n VT (ln(I1 / ispec) - xti ln(T / 300.15 K))
+   I      = VGS1 / (20 r) + I1
+   VTOP   = mirror (1 + tcmirror dT) 32 r I (1 + kline (VDD - vfit))
+   VREF   = VTOP (RSEL high) or 5/8 VTOP (RSEL low)
+   IDD    = kdd I
+
+The model bench of ``signoff run signoff/powvane.toml`` fits these parameters at each corner from
+DC sweeps of the macro's transistors at -40 C, 27 C and 105 C (n from VA less the top of the M2 stack,
+not from the subthreshold slope), with kline from the ends of the supply range. It then builds the
+model with OpenVAF and runs it and the transistors at every 5 C from -40 C to 105 C, at 1.08 V
+and 1.32 V, on both ranges. The row ``model`` above gives the largest VREF difference. The
+parameters of that run are below.
+
+{model_table(signoff / "powvane")}""")
+
+    listed = [line for line in pathlib.Path(pending_path).read_text().splitlines() if line.strip()]
+    parts.append("""
+Open items
+----------
+
+The rows below stand in signoff/pending, each with its reason.
+
+""" + "\n".join(f"- ``{line.split(maxsplit=1)[0]}``: {line.split(maxsplit=1)[1].strip()}" for line in listed) + "\n")
+    return "".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet from the last sign-off runs.")
+    parser.add_argument("--signoff", type=pathlib.Path, default=pathlib.Path("build/signoff"))
+    parser.add_argument("--integrator", type=pathlib.Path, default=pathlib.Path("build/datasheet/integrator"))
+    parser.add_argument("--crossings", type=pathlib.Path, default=pathlib.Path("doc/crossings.rst"))
+    parser.add_argument("--gds", type=pathlib.Path, default=pathlib.Path("build/gds/pv_core.gds"))
+    parser.add_argument("--model", type=pathlib.Path, default=pathlib.Path("build/model"))
+    parser.add_argument("--pending", type=pathlib.Path, default=pathlib.Path("signoff/pending"))
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
+    args = parser.parse_args(argv)
+    try:
+        print(f"datasheet: drawing the plots into {args.out}", flush=True)
+        captions = plots.main(["--run", str(args.signoff / "powvane"), "--model", str(args.model), "--out", str(args.out)])
+        print("datasheet: writing the tables", flush=True)
+        text = render(args.signoff, args.integrator, args.crossings, args.gds, captions, args.pending)
+        (args.out / "datasheet.rst").write_text(text)
+        print(f"datasheet: wrote {args.out / 'datasheet.rst'}", flush=True)
+    except MeasureError as error:
+        raise SystemExit(f"datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main()

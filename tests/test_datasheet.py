@@ -1,0 +1,94 @@
+"""Tests of the datasheet's readers and tables."""
+
+import pathlib
+
+import pytest
+
+from powvane import datasheet
+from powvane.measure import MeasureError
+
+CASES = pathlib.Path(__file__).parent / "cases" / "datasheet"
+WINDOW = {"name": "vref_corners", "figure": "vref.vref05_v", "min": 0.45, "max": 0.55, "unit": "V"}
+
+
+def test_worst_of_a_window_either_side():
+    print("picking the value nearest either end of a window")
+    assert datasheet.worst(WINDOW, [("tt", 0.50), ("slow_cold", 0.539), ("fast_hot", 0.465)]) == ("slow_cold", 0.539)
+    assert datasheet.worst(WINDOW, [("tt", 0.50), ("slow_cold", 0.535), ("fast_hot", 0.455)]) == ("fast_hot", 0.455)
+
+
+def test_worst_of_a_lone_limit_either_order():
+    row = {"name": "pm", "figure": "loop.pm_deg", "min": 50}
+    assert datasheet.worst(row, [("a", 66.7), ("b", 59.5)]) == ("b", 59.5)
+    assert datasheet.worst(row, [("b", 59.5), ("a", 66.7)]) == ("b", 59.5)
+    row = {"name": "idd", "figure": "vref.idd_ua", "max": 12}
+    assert datasheet.worst(row, [("a", 5.59), ("b", 18.1)]) == ("b", 18.1)
+
+
+def test_status_of_met_unmet_and_listed():
+    pending = {"powvane:spec:mirror_headroom"}
+    row = {"name": "mirror_headroom", "figure": "vref.vsd12_v", "min": 0.28}
+    assert datasheet.status("powvane", row, 0.218, pending) == "unmet, listed in signoff/pending"
+    assert datasheet.status("powvane", row, 0.40, pending) == "met"
+    assert datasheet.status("powvane", dict(row, name="other"), 0.218, pending) == "unmet"
+    assert datasheet.status("powvane", row, None, pending) == "not measured"
+
+
+def test_limit_text():
+    assert datasheet.limit_text(WINDOW) == "0.45 to 0.55 V"
+    assert datasheet.limit_text({"max": 3, "unit": "mV"}) == "at most 3 mV"
+
+
+def test_values_and_typical():
+    print("reading a values table of signoff")
+    values = datasheet.read_values(CASES / "values.csv")
+    assert datasheet.typical(WINDOW, values["vref_corners"]) == 0.4998
+    assert datasheet.typical({"name": "spread05", "max": 0.0166667}, values["spread05"]) == 0.0083
+
+
+def test_typical_takes_the_worst_tt_point():
+    row = {"name": "settle", "max": 200}
+    values = [("tt ramp_us=10 rsel=0", 7.8), ("tt ramp_us=1000 rsel=1", 2.0), ("slow_cold ramp_us=10 rsel=1", 17.7)]
+    assert datasheet.typical(row, values) == 7.8
+    assert datasheet.typical(row, values[::-1]) == 7.8
+
+
+def test_number_keeps_large_values_whole():
+    assert datasheet.number(1591.1, 3) == "1591"
+    assert datasheet.number(0.49983) == "0.4998"
+    assert datasheet.number(None) == ""
+
+
+def test_garbled_values_fail():
+    with pytest.raises(MeasureError, match=r"values_garbled.csv:3: no number"):
+        datasheet.read_values(CASES / "values_garbled.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_crossing_spread_takes_the_vref_table():
+    print("reading VREF05 at the crossings")
+    assert datasheet.crossing_spread(CASES / "crossings.rst") == {"ss_hot_low": 0.5486, "ff_wcs_hot": 0.4384}
+
+
+def test_crossing_spread_without_table_fails(tmp_path):
+    path = tmp_path / "crossings.rst"
+    path.write_text("Crossings\n=========\n")
+    with pytest.raises(MeasureError, match="no table of VREF05"):
+        datasheet.crossing_spread(path)
+
+
+def test_log_figures_refuse_an_aborted_run(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("noise05_1k_nv = 1591.1\nsimulation(s) aborted\n")
+    with pytest.raises(MeasureError, match=r"run.log:2"):
+        datasheet.read_log_figures(path)
+
+
+def test_log_figures_read_both_forms(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("psrr05_1k_db        =  -4.280960e+01\nunit_kohm = 20.0068\n")
+    assert datasheet.read_log_figures(path) == {"psrr05_1k_db": -42.8096, "unit_kohm": 20.0068}

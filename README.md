@@ -34,16 +34,23 @@ Every resistor is the same rppd unit, so the sheet resistance and its temperatur
 | RSEL | static CMOS input | 0 selects 0.5 V, 1 selects 0.8 V |
 | VREF | output | to a MOS gate, 2 pF at most, no DC load |
 
+The macro holds no logic. RSEL is a static pin, buffered by a transistor-level inverter in the
+selector, so the project has no SystemVerilog and no logic flow.
+
 ## Results
 
-The figures below come from runs of `signoff sim` on this revision: `make corners` (every bench
-at the three corners, no mismatch), the settle and vref benches again at the three corners after
-their last change, `make mc SEEDS=40` (vref at tt) and the 40-seed settle runs of the row
-`settle_mismatch` at slow_cold and fast_hot. pv_core is simulated from its extraction by Magic,
-with wiring capacitance, and the amplifier, start-up and selector from their schematics, with
-the kit's junction areas. None comes from the model, which is not built yet. The corners are tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs
-passives). The figures at the ten crossings of process, supply, temperature and passives are in
+The full table of every row, with the worst value of each and where it was, is in
+doc/datasheet.rst, which `make datasheet` writes from the last sign-off runs. The figures below
+follow it. They come from `make test` on this revision, that is `signoff run
+signoff/powvane.toml` (SIGNOFF OPEN, with only `mirror_headroom` listed) and `signoff run
+signoff/pv_core.toml` (SIGNOFF PASS), whose benches print more figures than their rows judge
+(VREF08, the unity-gain frequency, the loop gain at DC, the supply current at every corner).
+The last four lines come from the benches of tb/datasheet.toml, run by `make datasheet`.
+pv_core is simulated from its extraction by Magic, with wiring capacitance, and the amplifier,
+start-up and selector from their schematics, with the kit's junction areas. The model row
+compares the Verilog-A model with those transistors. The corners are tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The
+figures at the ten crossings of process, supply, temperature and passives are in
 doc/crossings.rst.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
@@ -71,6 +78,12 @@ doc/crossings.rst.
 | Injector current at zero core current | at least 0.1 uA | 0.33 uA | 0.13 uA | 0.58 uA |
 | Start-up release, share of VTOP | at most 0.85 | 0.672 | 0.607 | 0.636 |
 | Loop's 2 mV point, share of VTOP | below the release | 0.319 | 0.540 | 0.075 |
+| Model against transistors, largest VREF difference | 3 mV | 1.43 mV | 1.34 mV | 1.66 mV |
+| Supply current over branch current, model's fit | 5 (project's own) | 4.44 | 4.41 | 4.48 |
+| Output noise at 1 kHz, 0.5 / 0.8 V range | | 1.59 / 2.54 uV/√Hz | 1.61 / 2.58 uV/√Hz | 1.60 / 2.56 uV/√Hz |
+| Output noise, 0.1 Hz to 10 Hz, 0.5 / 0.8 V range | | 84 / 134 uV rms | 88 / 142 uV rms | 81 / 130 uV rms |
+| Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.8 / -35.7 dB | -31.7 / -32.9 dB | -49.5 / -34.4 dB |
+| Output impedance at 1 Hz, 0.5 / 0.8 V range | | 399 / 629 kohm | 543 / 660 kohm | 365 / 580 kohm |
 
 Settling is counted from the end of the supply ramp, so 0 us means that VREF was within 1% when
 the ramp ended. The rows of 50 mV above Vdsat, the start-up window and VSD12 of 0.28 V are the
@@ -78,6 +91,23 @@ project's own. The last follows the specification's words on the mirror and is u
 slow_cold, because VSD12 is VDD - VTOP and the untrimmed spread lifts VTOP to 0.862 V at ss. It
 stays listed in signoff/pending with that analysis. VREF05 also leaves 0.45 V to 0.55 V at three
 crossings (0.4384 V to 0.5548 V), which is the untrimmed process spread and is listed too.
+
+Most of the output noise is flicker noise of the core's transistors, and the poly resistors make
+5% to 8% of its power at 1 kHz (the share of each device group is in doc/datasheet.rst).
+
+## Model
+
+model/powvane.va is a Verilog-A model of VREF and the supply current against temperature,
+supply and RSEL, built with OpenVAF and continuous in time. It follows the equation above, with
+VGS1 as a threshold falling linearly with temperature plus n·VT·ln of M1's current density,
+ΔVGS = n·VT·ln 8, the resistor counts 15, 20 and 32 units, the tap at 5/8, a gain and line term
+of the output mirror, and the supply current as kdd times the branch current. The model bench
+(`model` in signoff/powvane.toml, `python3 -m powvane.model bench`) fits its parameters at each
+corner from DC sweeps of the macro's transistors at -40 C, 27 C and 105 C, takes n from VA less
+the top of the M2 stack rather than from the subthreshold slope, and then runs the model and the
+transistors at every 5 C on both ranges at 1.08 V and 1.32 V. The doc/datasheet.rst lists the
+equations and the fitted parameters. `make model` writes the parameter sets of the three corners
+to build/model/CORNER.params.
 
 ## Drawn core
 
@@ -117,7 +147,7 @@ The amplifier senses taps at 0.8 of R2A and R2B (VAT and VBT), which lowers its 
 
 ## Setting up
 
-You need ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2), Python 3 with pytest, gdstk and the klayout module, and `signoff`, the sign-off command that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending.
+You need ngspice 45 and Magic with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2), OpenVAF, Python 3 with pytest, gdstk, matplotlib and the klayout module, and `signoff`, the sign-off command that the project needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending.
 
 Run the whole reference at typical on one range (the settle bench on RSEL, then the vref bench):
 
@@ -139,14 +169,18 @@ Run the unit tests and then `signoff run` on every configuration in signoff/ (th
 | `make layout` | draws and extracts the core, then runs vref and tc at tt on the extracted netlist |
 | `make crossings JOBS=8` | the shortest benches at the ten crossings, with the tables of doc/crossings.rst (about 25 minutes, outside CI) |
 | `make steps` | vref and tc at tt with R1 and then R2 one unit longer, on the schematic core |
-| `make model`, `make datasheet` | not built yet, and stop with a message |
+| `make widths` | vref and tc at tt with the width of the M1 and M2 units swept from 4.5 um to 7 um, on the schematic core |
+| `make model` | fits the model at the three corners and writes build/model/CORNER.params (about 1 minute) |
+| `make datasheet` | after `make test`, runs the noise, supply-rejection and output-impedance benches (tb/datasheet.toml) at the three corners and writes doc/datasheet.rst and its plots (about 5 minutes) |
 
 The benches are plain ngspice decks in tb/. Each feeds VDD through 1 ohm, drives RSEL through 10 kohm and loads VREF with 2 pF. The decks vref and settle set no initial conditions, and take the supply current from a transient. Python in powvane/measure.py turns the waveform files of tc, line, settle and loop into figures, and settle prints its time only when the injector carries at most 0.5 nA, VB - VA is within 3 mV, the start-up block draws at most 10 nA and VREF is within 15% of nominal.
 
-Two planted faults are patches under tests/faults/ that `signoff run` applies to a copy of the
-project. In tests/faults/injector_wide.patch the start-up injector is 20 times wider, and the
-row `settle` must fail. In tests/faults/r3_tap_sixth.patch the drawn R3 is tapped one group too
-high, and LVS of pv_core must fail. The third, a fault that moves a figure of the model, comes
-with the model.
+Three planted faults are patches under tests/faults/ that `signoff run` applies to a copy of
+the project. In tests/faults/injector_wide.patch the start-up injector is 20 times wider, and
+the row `settle` must fail. In tests/faults/amp_tail_wide.patch the amplifier's tail is ten
+times wider, and the row `idd` must fail. The same slip moves the model's fitted kdd from 4.44 to 14.3 at tt
+(`signoff sim signoff/powvane.toml model --corner tt` on a copy with the patch applied). In
+tests/faults/r3_tap_sixth.patch the drawn R3 is tapped one group too high, and LVS of pv_core
+must fail.
 
 The design review of the plan and of the design as built is kept in doc/design_review.rst, the failures met during design in doc/failures.rst, and the crossing record in doc/crossings.rst.
