@@ -60,26 +60,16 @@ crossings: gds
 	cd build/crossings && cat $(addsuffix .log,$(CROSSINGS)) > all.log
 	$(PYTHON) -m powvane.crossings build/crossings/all.log $(CROSSINGS)
 
-# tc and vref at tt with R1 and R2 each one unit longer, on the schematic
-STEPS := base:15:20 r1_16:16:20 r2_21:15:21
-steps:
-	for step in $(STEPS); do \
-		name=$${step%%:*}; units=$${step#*:}; \
-		mkdir -p build/steps/$$name; \
-		cp spice/pv_amp.spice spice/pv_startup.spice spice/pv_select.spice build/steps/$$name/; \
-		$(PYTHON) spice/pv_core.py --r1-units $${units%%:*} --r2-units $${units#*:} --out build/steps/$$name/pv_core.spice; \
-		signoff sim -j $(JOBS) -D step=$$name tb/steps.toml vref tc --corner tt --samples 0 \
-			--out build/steps/$$name/run || exit 1; \
-	done
-
-# tc and vref at tt with the width of the M1 and M2 units swept, on the schematic
+# tc and vref at tt on the schematic, with R1 or R2 one unit longer (steps) or the width of the
+# M1 and M2 units swept (widths), each as NAME:OPTION of spice/pv_core.py
+STEPS := base r1_16:--r1-units=16 r2_21:--r2-units=21
 WIDTHS := 4.5 5.0 5.67 6.3 7.0
-widths:
-	for width in $(WIDTHS); do \
-		name=width_$$width; \
+steps widths:
+	for step in $(if $(filter widths,$@),$(foreach width,$(WIDTHS),width_$(width):--unit-width=$(width)),$(STEPS)); do \
+		name=$${step%%:*}; option=$${step#$$name}; option=$${option#:}; \
 		mkdir -p build/steps/$$name; \
 		cp spice/pv_amp.spice spice/pv_startup.spice spice/pv_select.spice build/steps/$$name/; \
-		$(PYTHON) spice/pv_core.py --unit-width $$width --out build/steps/$$name/pv_core.spice; \
+		$(PYTHON) spice/pv_core.py $$option --out build/steps/$$name/pv_core.spice; \
 		signoff sim -j $(JOBS) -D step=$$name tb/steps.toml vref tc --corner tt --samples 0 \
 			--out build/steps/$$name/run || exit 1; \
 	done

@@ -134,13 +134,8 @@ def read_report(folder):
 
 def read_log_figures(path):
     """Every "name = number" line of a run's logs."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such log")
     figures = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if re.search(r"aborted|^\s*error", line, re.IGNORECASE):
-            raise MeasureError(f"{path}:{number}: {line.strip()}")
+    for number, line in enumerate(plots.check_log(path), start=1):
         if match := FIGURE_LINE.match(line):
             try:
                 figures[match[1]] = float(match[2])
@@ -150,7 +145,7 @@ def read_log_figures(path):
 
 
 def integrator_figures(folder):
-    """{(figure, corner): value} of the noise, psrr and zout benches."""
+    """{(bench, corner): figures} of the noise, psrr and zout benches, each holding the table's."""
     found = {}
     for bench in sorted({bench for bench, *_ in INTEGRATOR}):
         for corner in CORNERS:
@@ -161,7 +156,7 @@ def integrator_figures(folder):
             for name in [name for owner, name, *_ in INTEGRATOR if owner == bench]:
                 if name not in figures:
                     raise MeasureError(f"{run}: {name} is not printed")
-                found[name, corner] = figures[name]
+            found[bench, corner] = figures
     return found
 
 
@@ -251,9 +246,9 @@ def spec_table(config, rows, values, pending):
     return table(["Row", "What", "Limit", "tt", "Worst", "Where", "View", "Status"], lines)
 
 
-def integrator_table(figures):
-    rows = [[words, unit, *(number(figures[name, corner], 3) for corner in CORNERS)]
-            for _, name, words, unit in INTEGRATOR]
+def integrator_table(runs):
+    rows = [[words, unit, *(number(runs[bench, corner][name], 3) for corner in CORNERS)]
+            for bench, name, words, unit in INTEGRATOR]
     return table(["Figure", "Unit", *CORNERS], rows)
 
 
@@ -270,13 +265,13 @@ def render(signoff, integrator, crossings, gds, captions, pending_path):
     for config in CONFIGS:
         verdicts[config] = read_report(signoff / config)
     core_checks = verdicts["pv_core"][1]
-    figures = integrator_figures(integrator)
+    runs = integrator_figures(integrator)
     spread = crossing_spread(crossings)
     width, height = core_area(gds)
     low, high = min(spread.values()), max(spread.values())
     low_at = min(spread, key=spread.get)
     high_at = max(spread, key=spread.get)
-    unit = read_log_figures(integrator / "spec" / "noise" / "tt" / "run.log")
+    unit = runs["noise", "tt"]
 
     parts.append(f""".. Made by make datasheet (python3 -m powvane.datasheet) from the last sign-off runs.
 .. Change the generator, not this file.
@@ -350,7 +345,7 @@ and most of the noise is flicker noise of the core's transistors. Supply rejecti
 so a more negative number is better. The output impedance is that of the resistor tap behind
 the transmission gate, so VREF must drive a gate and no DC load.
 
-{integrator_table(figures)}
+{integrator_table(runs)}
 The macro is untrimmed, so VREF carries the process spread of the NMOS threshold and the
 passives. In the crossing record (``make crossings``, doc/crossings.rst) VREF on the 0.5 V range
 lies between {low:.4f} V ({low_at}) and {high:.4f} V ({high_at}), which is {100 * (low / 0.5 - 1):+.1f}% to

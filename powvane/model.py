@@ -14,6 +14,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 TNOM = 300.15
 FIT_TEMPS = (-40.0, 27.0, 105.0)
+CORNER_TEMPS = {"tt": 27.0, "slow_cold": -40.0, "fast_hot": 105.0}
 SUPPLIES = (1.08, 1.32)
 RANGES = {0: 0.5, 1: 0.8}
 UNITS = {"r1": 15, "r2": 20, "r3": 32}
@@ -30,6 +31,16 @@ SOURCE = pathlib.Path(__file__).resolve().parent.parent / "model" / "powvane.va"
 
 def thermal(celsius):
     return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+def offset(celsius):
+    """Temperature from 27 C in kelvin, the dT of the model's equations."""
+    return celsius + 273.15 - TNOM
+
+
+def slope_factor(params, celsius):
+    dt = offset(celsius)
+    return params["n0"] + params["n1"] * dt + params["n2"] * dt * dt
 
 
 def solve(matrix, vector):
@@ -50,8 +61,7 @@ def solve(matrix, vector):
 
 def quadratic(temps, values):
     """Coefficients c0, c1, c2 of c0 + c1*dt + c2*dt^2 through three points, dt from 27 C."""
-    offsets = [celsius + 273.15 - TNOM for celsius in temps]
-    return solve([[1, dt, dt * dt] for dt in offsets], values)
+    return solve([[1, offset(celsius), offset(celsius) ** 2] for celsius in temps], values)
 
 
 def line_fit(xs, ys):
@@ -67,10 +77,10 @@ def line_fit(xs, ys):
 
 def branch(params, celsius):
     """Model equations: M1 current, branch current and VTOP at the fit supply."""
-    dt = celsius + 273.15 - TNOM
+    dt = offset(celsius)
     volts = thermal(celsius)
     unit = params["runit"] * (1 + params["tcr1"] * dt + params["tcr2"] * dt * dt)
-    slope = params["n0"] + params["n1"] * dt + params["n2"] * dt * dt
+    slope = slope_factor(params, celsius)
     i1 = slope * volts * math.log(DIODES) / (UNITS["r1"] * unit)
     vgs1 = (params["vth0"] - params["kvt"] * dt
             + slope * volts * (math.log(i1 / ISPEC) - params["xti"] * math.log((celsius + 273.15) / TNOM)))
@@ -80,8 +90,7 @@ def branch(params, celsius):
 
 def vtop(params, celsius, supply):
     unit, _, _, current = branch(params, celsius)
-    dt = celsius + 273.15 - TNOM
-    mirror = params["mirror"] * (1 + params["tcmirror"] * dt)
+    mirror = params["mirror"] * (1 + params["tcmirror"] * offset(celsius))
     return mirror * UNITS["r3"] * unit * current * (1 + params["kline"] * (supply - params["vfit"]))
 
 
@@ -105,21 +114,19 @@ def fit(points, ends, vfit):
     params["n0"], params["n1"], params["n2"] = quadratic(temps, slopes)
 
     # threshold term and the temperature exponent of the specific current
+    params.update(vth0=0.0, kvt=0.0, xti=0.0)
     rows, values = [], []
     for t in temps:
-        dt = t + 273.15 - TNOM
-        params.update(vth0=0.0, kvt=0.0, xti=0.0)
         _, i1, _, _ = branch(params, t)
-        slope = params["n0"] + params["n1"] * dt + params["n2"] * dt * dt
-        rows.append([1, -dt, -slope * thermal(t) * math.log((t + 273.15) / TNOM)])
+        slope = slope_factor(params, t)
+        rows.append([1, -offset(t), -slope * thermal(t) * math.log((t + 273.15) / TNOM)])
         values.append(points[t]["va"] - slope * thermal(t) * math.log(i1 / ISPEC))
     params["vth0"], params["kvt"], params["xti"] = solve(rows, values)
 
     # output mirror against temperature
     params.update(mirror=1.0, tcmirror=0.0, kline=0.0)
-    offsets = [t + 273.15 - TNOM for t in temps]
     gains = [points[t]["vtop"] / vtop(params, t, vfit) for t in temps]
-    gain, slope = line_fit(offsets, gains)
+    gain, slope = line_fit([offset(t) for t in temps], gains)
     params.update(mirror=gain, tcmirror=slope / gain)
 
     # line term, relative to VTOP at the fit supply
@@ -192,10 +199,11 @@ def transistor_deck(header, netlist, vfit):
         ])
 
     # fit points at the corner's supply and at both ends of the range
+    cold, middle, hot = (f"{celsius:g}" for celsius in FIT_TEMPS)
     for supply in sorted({vfit, *SUPPLIES}):
         lines.append(f"alter Vsup {supply}")
-        sweep(f"fit_{supply:g}_hot", 27, 105, 78)
-        sweep(f"fit_{supply:g}_cold", 27, -40, -67)
+        sweep(f"fit_{supply:g}_hot", middle, hot, f"{FIT_TEMPS[2] - FIT_TEMPS[1]:g}")
+        sweep(f"fit_{supply:g}_cold", middle, cold, f"{FIT_TEMPS[0] - FIT_TEMPS[1]:g}")
 
     # grid of every 5 C on both ranges
     for rsel in RANGES:
@@ -208,15 +216,15 @@ def transistor_deck(header, netlist, vfit):
     return "\n".join(lines)
 
 
+def model_card(title, osdi, params):
+    """Title, OSDI load and model card of a deck of the model."""
+    card = " ".join(f"{name}={params[name]:.10g}" for name in PARAMETERS)
+    return [title, ".control", f"pre_osdi {osdi}", ".endc", f".model pvmodel powvane {card}"]
+
+
 def model_deck(osdi, params):
     """Deck of the model over the same grid."""
-    card = " ".join(f"{name}={params[name]:.10g}" for name in PARAMETERS)
-    lines = [
-        "* Powvane model runs",
-        ".control",
-        f"pre_osdi {osdi}",
-        ".endc",
-        f".model pvmodel powvane {card}",
+    lines = model_card("* Powvane model runs", osdi, params) + [
         "",
         "* supply and RSEL",
         "Vsup vsup 0 1.2",
@@ -252,16 +260,15 @@ def ngspice(folder, deck, name):
 
 
 def fit_points(folder, vfit):
-    names = COLUMNS
     points, ends = {}, {}
     for supply in sorted({vfit, *SUPPLIES}):
-        data = join_sweeps(read_wrdata(folder / f"fit_{supply:g}_cold.dat", names),
-                           read_wrdata(folder / f"fit_{supply:g}_hot.dat", names))
+        data = join_sweeps(read_wrdata(folder / f"fit_{supply:g}_cold.dat", COLUMNS),
+                           read_wrdata(folder / f"fit_{supply:g}_hot.dat", COLUMNS))
         check_started(data, RANGES[0], f"fit at {supply:g} V")
         for index, temp in enumerate(data["temp-sweep"]):
             key = round(temp, 6)
             if supply == vfit:
-                points[key] = {name: data[name][index] for name in names[1:]}
+                points[key] = {name: data[name][index] for name in COLUMNS[1:]}
             ends.setdefault(key, {})[supply] = data["vtop"][index]
     return points, {temp: (values[SUPPLIES[0]], values[SUPPLIES[1]]) for temp, values in ends.items()}
 
@@ -335,13 +342,7 @@ def read_params(path):
 
 def supply_deck(osdi, params, celsius):
     """Deck of the model against supply on both ranges, at one temperature."""
-    card = " ".join(f"{name}={params[name]:.10g}" for name in PARAMETERS)
-    return "\n".join([
-        "* Powvane model against supply",
-        ".control",
-        f"pre_osdi {osdi}",
-        ".endc",
-        f".model pvmodel powvane {card}",
+    return "\n".join(model_card("* Powvane model against supply", osdi, params) + [
         f".temp {celsius}",
         "Vsup vdd 0 1.2",
         "Vsel rsel 0 0",
@@ -404,10 +405,9 @@ def main(argv=None):
             bench(pathlib.Path(args.dir).resolve(), pathlib.Path(args.header).resolve(),
                   pathlib.Path(args.netlist).resolve(), float(args.vdd))
         else:
-            corners = []
-            for text in args.corner or ["tt:27", "slow_cold:-40", "fast_hot:105"]:
-                name, _, celsius = text.partition(":")
-                corners.append((name, float(celsius)))
+            corners = list(CORNER_TEMPS.items())
+            if args.corner:
+                corners = [(text.partition(":")[0], float(text.partition(":")[2])) for text in args.corner]
             record(pathlib.Path(args.run), pathlib.Path(args.out), corners)
     except (MeasureError, ValueError) as error:
         sys.exit(f"model: {error}")

@@ -43,11 +43,15 @@ def one_point(runs, bench, pattern):
 
 
 def check_log(path):
+    """The lines of a run's log, which must exist and hold no abort or error."""
+    path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if re.search(r"aborted|^error", line, re.IGNORECASE):
+    lines = path.read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines, start=1):
+        if re.search(r"aborted|^\s*error", line, re.IGNORECASE):
             raise MeasureError(f"{path}:{number}: {line.strip()}")
+    return lines
 
 
 def source(folders):
@@ -101,8 +105,7 @@ def read_loop(folder):
 
 def read_figure(path, name):
     """The one value that a run's log prints as `name = number`."""
-    check_log(path)
-    found = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+    found = [(number, line) for number, line in enumerate(check_log(path), start=1)
              if re.match(rf"\s*{name}\s*=", line)]
     if len(found) != 1:
         raise MeasureError(f"{path}: {name} is printed {len(found)} times, not once")
@@ -199,15 +202,15 @@ def draw_supply(curves, path):
 def read_supply(folder, run, corner, celsius):
     """The model against supply, and the transistors' VREF05 and VTOP at the corner's temperature."""
     curve = read_wrdata(folder / corner / "supply.dat", ["v-sweep", "vref05", "vref08", "idd"])
-    names = model.COLUMNS
     supplies, vref05, vref08 = [], [], []
     for path in sorted((run / "spec" / "model" / corner).glob("fit_*_hot.dat")):
         supply = float(path.name.split("_")[1])
-        data = named(path, join_sweeps, read_wrdata(path.with_name(path.name.replace("_hot", "_cold")), names),
-                     read_wrdata(path, names))
-        index = [round(value, 6) for value in data["temp-sweep"]].index(celsius) if celsius in data["temp-sweep"] else None
-        if index is None:
+        data = named(path, join_sweeps, read_wrdata(path.with_name(path.name.replace("_hot", "_cold")), model.COLUMNS),
+                     read_wrdata(path, model.COLUMNS))
+        temps = [round(value, 6) for value in data["temp-sweep"]]
+        if celsius not in temps:
             raise MeasureError(f"{path}: no point at {celsius:g} C")
+        index = temps.index(celsius)
         supplies.append(supply)
         vref05.append(data["vref"][index])
         vref08.append(data["vtop"][index])
@@ -218,8 +221,7 @@ def read_supply(folder, run, corner, celsius):
 
 def supply_plots(folder):
     run = folder / "run"
-    curves = {corner: read_supply(folder, run, corner, celsius)
-              for corner, celsius in zip(CORNERS, [27.0, -40.0, 105.0])}
+    curves = {corner: read_supply(folder, run, corner, model.CORNER_TEMPS[corner]) for corner in CORNERS}
     folders = [run / "spec" / "model" / corner for corner in CORNERS]
     return [("vref_supply.png", draw_supply, curves, folders, "VREF against supply at each corner's temperature, "
              "from the Verilog-A model fitted at that corner (lines, make model), with the transistors' VREF at "
