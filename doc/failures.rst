@@ -153,11 +153,23 @@ because it also takes up the bend of the stacks' threshold.
 One slope factor over temperature missed 2.5 mV of VREF08
 ---------------------------------------------------------
 
-Delta VGS of the stacks gives n = 1.816 at -40 C, 1.753 at 25 C and 1.768 at 105 C at tt. A
+In the same DC sweeps, Delta VGS of the stacks gives n = 1.816 at -40 C, 1.753 at 25 C and 1.768
+at 105 C at tt. A
 constant n, or one linear in temperature, misses Delta VGS by 1.5 to 1.7 mV, which is 2.5 mV of
 VREF on the 0.8 V range. n is now a parabola through the three runs, and the mirror's gain has
 a linear temperature term (it moves from 0.9913 to 0.9934 over the range at tt). The largest
-VREF difference of the model bench is then 1.3 to 1.7 mV at the three corners.
+VREF difference of the model bench is then 1.3 to 1.7 mV at the three corners (``signoff sim
+signoff/powvane.toml model`` at tt, slow_cold and fast_hot, against the extracted core with
+schematic blocks).
+
+The model's output resistance took the wrong part of R3
+-------------------------------------------------------
+
+The first model gave VREF on the 0.5 V range the two parts of R3 in parallel (150 kohm), as if
+VTOP were held. M12 feeds VTOP as a current source, so the tap sees the 400 kohm below it, and
+the zout bench gives 398.6 kohm at tt (``signoff sim tb/datasheet.toml zout --corner tt``, extracted
+core with schematic blocks). The model now takes R3 below the chosen node plus the gate's own
+resistance.
 
 VSD across M12 stays below 0.28 V at slow_cold
 ----------------------------------------------

@@ -179,7 +179,8 @@ Three planted faults are patches under tests/faults/ that `signoff run` applies 
 the project. In tests/faults/injector_wide.patch the start-up injector is 20 times wider, and
 the row `settle` must fail. In tests/faults/amp_tail_wide.patch the amplifier's tail is ten
 times wider, and the row `idd` must fail. The same slip moves the model's fitted kdd from 4.44 to 14.3 at tt
-(`signoff sim signoff/powvane.toml model --corner tt` on a copy with the patch applied). In
+(`signoff sim signoff/powvane.toml model --corner tt` on a copy with the patch applied, a
+model fit to the extracted core and the schematic blocks). In
 tests/faults/r3_tap_sixth.patch the drawn R3 is tapped one group too high, and LVS of pv_core
 must fail.
 
