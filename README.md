@@ -113,12 +113,12 @@ to build/model/CORNER.params.
 
 ![pv_core](doc/pv_core.png)
 
-pv_core is 222.5 um by 108.9 um (24237 um²). The stack array on the right holds M1 at its
-centre between the eight M2 stacks, with a dummy strip at each end. The mirror M10 to M12 lies above it
-in one n-well as twelve fingers in the order A B C C B A twice, with a dummy finger at each end,
-and the 87 rppd units of R1, R2A, R2B and R3 lie to the left in a palindrome order about R1,
-with dummies at both ends. Every dummy is poly without active or has every terminal on one net,
-so LVS drops it.
+pv_core is 222.5 um by 108.9 um (24237 um²). The stack column on the left holds M1 at its
+centre between the eight M2 stacks, with a dummy strip at each end. The 87 rppd units of R1, R2A,
+R2B and R3 stand to the right of it in a palindrome order about R1, with dummies at both ends, and
+the mirror M10 to M12 lies above the resistor array in one n-well as twelve fingers in the order
+A B C C B A twice, with a dummy finger at each end. Every dummy is poly without active or has
+every terminal on one net, so LVS drops it.
 
 `signoff run signoff/pv_core.toml` of this revision gives no DRC violation in the kit's deck
 (density and antenna rules are not run), an LVS match of 630 devices and 9 ports, 1618 fF of
