@@ -1,9 +1,14 @@
 # Powvane design targets
 
-PYTHON ?= python3
+# Run every tool from a virtual environment in build/, because Debian's own python3
+# refuses pip outside one. signoff's post and command benches find it first on PATH.
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PACKAGES := pytest gdstk klayout matplotlib
 CONFIG := signoff/powvane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := vref tc line settle loop headroom injector startup
+BENCHES := vref tc line settle loop headroom injector startup trim
 CORNERS := tt slow_cold fast_hot
 RSEL ?= 0
 SEEDS ?= 40
@@ -12,14 +17,22 @@ JOBS ?= 8
 comma := ,
 space := $(subst ,, )
 
-.PHONY: netlist gds png tables typ corners crossings steps widths mc test pytest signoff layout model datasheet clean
+.PHONY: netlist gds png tables typ corners crossings steps widths trim mc test pytest signoff layout model datasheet venv clean
+
+# virtual environment with the packages that the scripts import
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(PACKAGES)
+
 
 # core netlist from its sizes
-netlist:
+netlist: | $(PYTHON)
 	$(PYTHON) spice/pv_core.py
 
 # drawn core
-gds:
+gds: | $(PYTHON)
 	$(PYTHON) layout/pv_core.py
 
 # picture of the drawn core for the README
@@ -27,7 +40,7 @@ png: gds
 	$(PYTHON) layout/plot.py
 
 # gm/ID tables at tt and 27 C
-tables:
+tables: | $(PYTHON)
 	$(PYTHON) -m powvane.tables --out build/tables
 
 # whole reference at typical, one range, from a 10 us ramp
@@ -50,7 +63,7 @@ crossings: gds
 	mkdir -p build/crossings
 	missed=0; \
 	for corner in $(CROSSINGS); do \
-		signoff sim -j $(JOBS) tb/crossings.toml vref tc line loop injector startup headroom --corner $$corner --samples 0 \
+		signoff sim -j $(JOBS) tb/crossings.toml vref tc line loop injector startup headroom trim --corner $$corner --samples 0 \
 			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || missed=1; \
 		signoff sim -j $(JOBS) tb/crossings.toml settle --corner $$corner --samples 0 --at ramp_us=10,1000 --at rsel=0,1 \
 			--out build/crossings/$$corner.settle >> build/crossings/$$corner.log 2>&1 || missed=1; \
@@ -62,9 +75,9 @@ crossings: gds
 
 # tc and vref at tt on the schematic, with R1 or R2 one unit longer (steps) or the width of the
 # M1 and M2 units swept (widths), each as NAME:OPTION of spice/pv_core.py
-STEPS := base r1_16:--r1-units=16 r2_21:--r2-units=21
+STEPS := base r1_16:--r1-units=16 r2_21:--r2-units=21 r1_14.64:--r1-units=14.64 r1_14.8:--r1-units=14.8 r1_15.4:--r1-units=15.4
 WIDTHS := 4.5 5.0 5.67 6.3 7.0
-steps widths:
+steps widths: | $(PYTHON)
 	for step in $(if $(filter widths,$@),$(foreach width,$(WIDTHS),width_$(width):--unit-width=$(width)),$(STEPS)); do \
 		name=$${step%%:*}; option=$${step#$$name}; option=$${option#:}; \
 		mkdir -p build/steps/$$name; \
@@ -74,6 +87,10 @@ steps widths:
 			--out build/steps/$$name/run || exit 1; \
 	done
 
+# trim procedure at the three corners over the mismatch seeds
+trim: gds
+	signoff sim -j $(JOBS) $(CONFIG) trim --corner $(subst $(space),$(comma),$(CORNERS)) --samples $(SEEDS) --out build/trim
+
 # mismatch of the output at typical
 mc: gds
 	signoff sim -j $(JOBS) $(CONFIG) vref --corner tt --samples $(SEEDS) --out build/mc/tt
@@ -81,13 +98,15 @@ mc: gds
 # unit tests, then sign-off of every configuration
 test: pytest signoff
 
-pytest:
+pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -v tests
 
 signoff: gds
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
+		echo "make: signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
 # draw, extract and re-simulate the core at typical

@@ -4,10 +4,10 @@
 .include pv_startup.spice
 .include pv_select.spice
 
-.subckt powvane VDD VSS RSEL VREF
+.subckt powvane VDD VSS RSEL TRIM1 TRIM0 VREF
 
 * core and output mirror
-Xcore VDD VSS PG VA VB VAT VBT VTAP VTOP pv_core
+Xcore VDD VSS PG VA VB VAT VBT VTAP VTOP TRIM1 TRIM0 pv_core
 
 * error amplifier, INP on the VB tap
 Xamp VDD VSS VBT VAT PG PG pv_amp

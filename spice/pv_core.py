@@ -11,9 +11,20 @@ DIODE_UNITS = 60
 MIRROR = "sg13_lv_pmos w=32u l=10u ng=4"
 RESISTOR = "rppd w=1u l=77.6u b=0"
 R1_UNITS = 15
+R1_TRIM_UNITS = 3
+SWITCH = "sg13_lv_nmos w=1.5u l=0.13u"
+INVERTER_N = "sg13_lv_nmos w=0.3u l=0.13u"
+INVERTER_P = "sg13_lv_pmos w=0.6u l=0.5u"
 R2_UNITS = 20
 R2_TAP_UNITS = 16
 R3_GROUP_UNITS = 4
+
+# rppd as the kit models it: sheet resistance over the drawn width plus 0.006 um, and a head of
+# 35 ohm um at each end
+RPPD_UNIT_LENGTH_UM = 77.6
+RPPD_SHEET_OHM = 260.0
+RPPD_WIDTH_BIAS_UM = 0.006
+RPPD_HEAD_OHM_UM = 35.0
 
 
 def stack(lines, name, top, label, reason, width):
@@ -42,12 +53,59 @@ def series_nodes(prefix, top, bottom, count, taps=None):
     return [top] + inner + [bottom]
 
 
+def partial_length(share, width=1.0):
+    """Length in um of an rppd of the unit's width whose resistance is share of one unit's."""
+    heads = 2 * RPPD_HEAD_OHM_UM / width
+    body = RPPD_SHEET_OHM / (width + RPPD_WIDTH_BIAS_UM)
+    unit = body * RPPD_UNIT_LENGTH_UM + heads
+    return (share * unit - heads) / body
+
+
+def r1_lines(lines, units):
+    """Append the fixed part of R1 from VB to R1F, with a shorter last unit where units is not whole."""
+    fixed = units - R1_TRIM_UNITS
+    whole = int(fixed)
+    share = round(fixed - whole, 6)
+    count = whole + (1 if share else 0)
+    nodes = series_nodes("r1", "VB", "r1f", count)
+    chain(lines, "R1", nodes[:whole + 1], f"{units:g} units of 20 kohm at code 00 set the PTAT share")
+    if share:
+        length = partial_length(share)
+        lines.append(f"XR1_{count} {nodes[-2]} r1f VSS rppd w=1u l={length:.3f}u b=0 $ {share:g} of a unit, for the steps only")
+
+
+def trim_lines(lines):
+    """Append the trim part of R1 from R1F to N2, with its switches and the TRIM1 inverter."""
+    lines += [
+        "* R1 trim, 3 units at code 00, in steps of 0.2 unit (4 kohm, about 10 uV/K at tt)",
+        "* Every branch is the rppd unit, so the trimmed R1 tracks R2 and R3. A closed switch only shunts",
+        "* a segment through a branch four times longer, so its on resistance reaches R1 scaled by 0.04.",
+        f"XR1F_1 r1f r1x VSS {RESISTOR} $ branches of 1, 1 and 2 units make the 0.4 unit that code 00 needs",
+        f"XR1F_2 r1f r1x VSS {RESISTOR}",
+        f"XR1F_3 r1f r1f_1 VSS {RESISTOR}",
+        f"XR1F_4 r1f_1 r1x VSS {RESISTOR}",
+    ]
+    chain(lines, "R1X", series_nodes("r1x", "r1x", "r1y", 1), "one unit, 0.8 unit with its shunt")
+    chain(lines, "R1XS", series_nodes("r1xs", "r1x", "r1xs", 4), "4 units take 0.2 unit off R1 with TRIM0 high")
+    chain(lines, "R1Y", series_nodes("r1y", "r1y", "N2", 2), "two units, 1.6 units with their shunt")
+    chain(lines, "R1YS", series_nodes("r1ys", "r1y", "r1ys", 8), "8 units take 0.4 unit off R1 with TRIM1 low")
+    lines += [
+        "",
+        "* Trim switches sit at the N2 end, where the gate drive is largest. Keep them small, because",
+        "* the gate leaks into the M2 branch: 10 um of width cost 0.4 mV of VREF05 at fast_hot.",
+        f"XSX r1xs TRIM0 r1y VSS {SWITCH} $ 2.2 kohm at slow_cold is 86 ohm of R1, and 0.25 nA of gate current at fast_hot",
+        f"XSY r1ys trim1_b N2 VSS {SWITCH} $ same as XSX, closed at code 00",
+        f"XTRIMN trim1_b TRIM1 VSS VSS {INVERTER_N} $ shortest length leaks least when hot",
+        f"XTRIMP trim1_b TRIM1 VDD VDD {INVERTER_P} $ long channel leaks a tenth of a minimum PMOS at 105 C",
+    ]
+
+
 def netlist(r1_units=R1_UNITS, r2_units=R2_UNITS, width=DIODE_WIDTH_UM):
     lines = [
         "* Powvane core",
         "* Typed out by spice/pv_core.py, so change the sizes there and run 'make netlist'.",
         "",
-        ".subckt pv_core VDD VSS PG VA VB VAT VBT VTAP VTOP",
+        ".subckt pv_core VDD VSS PG VA VB VAT VBT VTAP VTOP TRIM1 TRIM0",
         "",
         "* branch and output mirror",
         f"XM10 VA PG VDD VDD {MIRROR} $ W/L of 3.2 keeps M12 out of triode at 1.08 V and ss, 105 C, where 1.6 lost 11 mV of line",
@@ -65,7 +123,9 @@ def netlist(r1_units=R1_UNITS, r2_units=R2_UNITS, width=DIODE_WIDTH_UM):
 
     lines.append("* PTAT resistor")
     lines.append("* Every resistor is the same rppd unit of 20 kohm, so the ratios hold over process and temperature.")
-    chain(lines, "R1", series_nodes("r1", "VB", "N2", r1_units), f"{r1_units} units of 20 kohm set the PTAT share")
+    r1_lines(lines, r1_units)
+    lines.append("")
+    trim_lines(lines)
     lines.append("")
 
     for side, top, tap in (("A", "VA", "VAT"), ("B", "VB", "VBT")):
@@ -89,7 +149,7 @@ def netlist(r1_units=R1_UNITS, r2_units=R2_UNITS, width=DIODE_WIDTH_UM):
 def main():
     parser = argparse.ArgumentParser(description="Type out the core netlist.")
     parser.add_argument("--out", default=str(pathlib.Path(__file__).with_suffix(".spice")))
-    parser.add_argument("--r1-units", type=int, default=R1_UNITS, help="units of R1, to step it")
+    parser.add_argument("--r1-units", type=float, default=R1_UNITS, help="units of R1, to step it, fractions too")
     parser.add_argument("--r2-units", type=int, default=R2_UNITS, help="units of R2A and R2B, to step them")
     parser.add_argument("--unit-width", type=float, default=DIODE_WIDTH_UM, help="width of the M1 and M2 units in um, to sweep it")
     args = parser.parse_args()

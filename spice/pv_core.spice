@@ -1,7 +1,7 @@
 * Powvane core
 * Typed out by spice/pv_core.py, so change the sizes there and run 'make netlist'.
 
-.subckt pv_core VDD VSS PG VA VB VAT VBT VTAP VTOP
+.subckt pv_core VDD VSS PG VA VB VAT VBT VTAP VTOP TRIM1 TRIM0
 
 * branch and output mirror
 XM10 VA PG VDD VDD sg13_lv_pmos w=32u l=10u ng=4 $ W/L of 3.2 keeps M12 out of triode at 1.08 V and ss, 105 C, where 1.6 lost 11 mV of line
@@ -570,7 +570,7 @@ XM2H_60 m2h_59 N2 VSS VSS sg13_lv_nmos w=5.67u l=0.3u
 
 * PTAT resistor
 * Every resistor is the same rppd unit of 20 kohm, so the ratios hold over process and temperature.
-XR1_1 VB r1_1 VSS rppd w=1u l=77.6u b=0 $ 15 units of 20 kohm set the PTAT share
+XR1_1 VB r1_1 VSS rppd w=1u l=77.6u b=0 $ 15 units of 20 kohm at code 00 set the PTAT share
 XR1_2 r1_1 r1_2 VSS rppd w=1u l=77.6u b=0
 XR1_3 r1_2 r1_3 VSS rppd w=1u l=77.6u b=0
 XR1_4 r1_3 r1_4 VSS rppd w=1u l=77.6u b=0
@@ -581,10 +581,37 @@ XR1_8 r1_7 r1_8 VSS rppd w=1u l=77.6u b=0
 XR1_9 r1_8 r1_9 VSS rppd w=1u l=77.6u b=0
 XR1_10 r1_9 r1_10 VSS rppd w=1u l=77.6u b=0
 XR1_11 r1_10 r1_11 VSS rppd w=1u l=77.6u b=0
-XR1_12 r1_11 r1_12 VSS rppd w=1u l=77.6u b=0
-XR1_13 r1_12 r1_13 VSS rppd w=1u l=77.6u b=0
-XR1_14 r1_13 r1_14 VSS rppd w=1u l=77.6u b=0
-XR1_15 r1_14 N2 VSS rppd w=1u l=77.6u b=0
+XR1_12 r1_11 r1f VSS rppd w=1u l=77.6u b=0
+
+* R1 trim, 3 units at code 00, in steps of 0.2 unit (4 kohm, about 10 uV/K at tt)
+* Every branch is the rppd unit, so the trimmed R1 tracks R2 and R3. A closed switch only shunts
+* a segment through a branch four times longer, so its on resistance reaches R1 scaled by 0.04.
+XR1F_1 r1f r1x VSS rppd w=1u l=77.6u b=0 $ branches of 1, 1 and 2 units make the 0.4 unit that code 00 needs
+XR1F_2 r1f r1x VSS rppd w=1u l=77.6u b=0
+XR1F_3 r1f r1f_1 VSS rppd w=1u l=77.6u b=0
+XR1F_4 r1f_1 r1x VSS rppd w=1u l=77.6u b=0
+XR1X_1 r1x r1y VSS rppd w=1u l=77.6u b=0 $ one unit, 0.8 unit with its shunt
+XR1XS_1 r1x r1xs_1 VSS rppd w=1u l=77.6u b=0 $ 4 units take 0.2 unit off R1 with TRIM0 high
+XR1XS_2 r1xs_1 r1xs_2 VSS rppd w=1u l=77.6u b=0
+XR1XS_3 r1xs_2 r1xs_3 VSS rppd w=1u l=77.6u b=0
+XR1XS_4 r1xs_3 r1xs VSS rppd w=1u l=77.6u b=0
+XR1Y_1 r1y r1y_1 VSS rppd w=1u l=77.6u b=0 $ two units, 1.6 units with their shunt
+XR1Y_2 r1y_1 N2 VSS rppd w=1u l=77.6u b=0
+XR1YS_1 r1y r1ys_1 VSS rppd w=1u l=77.6u b=0 $ 8 units take 0.4 unit off R1 with TRIM1 low
+XR1YS_2 r1ys_1 r1ys_2 VSS rppd w=1u l=77.6u b=0
+XR1YS_3 r1ys_2 r1ys_3 VSS rppd w=1u l=77.6u b=0
+XR1YS_4 r1ys_3 r1ys_4 VSS rppd w=1u l=77.6u b=0
+XR1YS_5 r1ys_4 r1ys_5 VSS rppd w=1u l=77.6u b=0
+XR1YS_6 r1ys_5 r1ys_6 VSS rppd w=1u l=77.6u b=0
+XR1YS_7 r1ys_6 r1ys_7 VSS rppd w=1u l=77.6u b=0
+XR1YS_8 r1ys_7 r1ys VSS rppd w=1u l=77.6u b=0
+
+* Trim switches sit at the N2 end, where the gate drive is largest. Keep them small, because
+* the gate leaks into the M2 branch: 10 um of width cost 0.4 mV of VREF05 at fast_hot.
+XSX r1xs TRIM0 r1y VSS sg13_lv_nmos w=1.5u l=0.13u $ 2.2 kohm at slow_cold is 86 ohm of R1, and 0.25 nA of gate current at fast_hot
+XSY r1ys trim1_b N2 VSS sg13_lv_nmos w=1.5u l=0.13u $ same as XSX, closed at code 00
+XTRIMN trim1_b TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ shortest length leaks least when hot
+XTRIMP trim1_b TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u $ long channel leaks a tenth of a minimum PMOS at 105 C
 
 * CTAT resistor on VA
 XR2A_1 VA r2a_1 VSS rppd w=1u l=77.6u b=0 $ 20 units, VAT at 16 units from VSS

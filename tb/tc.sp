@@ -9,8 +9,12 @@ Rsup vsup vdd 1
 Rlow rsel 0 10k
 Rhigh rsel vdd 1e12
 
+* trim code 00, TRIM1 and TRIM0 through 10 kohm to VSS
+Rtrim1 trim1 0 10k
+Rtrim0 trim0 0 10k
+
 * macro blocks, wired as in the top cell so that the injector current can be probed
-Xcore vdd 0 pg va vb vat vbt vtap vtop pv_core
+Xcore vdd 0 pg va vb vat vbt vtap vtop trim1 trim0 pv_core
 Xamp vdd 0 vbt vat pg pg pv_amp
 Xstart vdd 0 pg vtop pv_startup
 Xselect vdd 0 rsel vtap vtop vref pv_select
@@ -18,6 +22,10 @@ Xselect vdd 0 rsel vtap vtop vref pv_select
 
 * load
 Cload vref 0 2p
+
+* Start the sweep near the running state, because at ff with bcs passives and 25 C
+* gmin and source stepping both fail and ngspice falls back to a transient.
+.nodeset v(va)=0.35 v(vb)=0.35 v(vat)=0.28 v(vbt)=0.28 v(vtap)=0.49 v(vtop)=0.78 v(pg)={vdd-0.4}
 
 .control
 set wr_singlescale

@@ -10,8 +10,12 @@ Rsup vsup vdd 1
 Vsel vsel 0 pwl(0 0 200u 0 200.1u {vdd})
 Rsel vsel rsel 10k
 
+* trim code 00, TRIM1 and TRIM0 through 10 kohm to VSS
+Rtrim1 trim1 0 10k
+Rtrim0 trim0 0 10k
+
 * macro blocks, wired as in the top cell so that the start-up currents can be probed
-Xcore vdd 0 pg va vb vat vbt vtap vtop pv_core
+Xcore vdd 0 pg va vb vat vbt vtap vtop trim1 trim0 pv_core
 Xamp vdd 0 vbt vat pg pg pv_amp
 Xstart vdd 0 pg vtop pv_startup
 Xselect vdd 0 rsel vtap vtop vref pv_select

@@ -17,4 +17,6 @@ def test_core_netlist_is_up_to_date():
 def test_core_stacks_have_no_multiplier():
     text = (ROOT / "spice/pv_core.spice").read_text()
     assert " m=" not in text
-    assert text.count("sg13_lv_nmos") == 9 * 60
+    stacks = [line for line in text.splitlines() if line.startswith(("XM1_", "XM2"))]
+    assert len(stacks) == 9 * 60
+    assert all("sg13_lv_nmos" in line for line in stacks)
