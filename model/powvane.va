@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module powvane(VDD, VSS, RSEL, VREF);
-    inout VDD, VSS, RSEL, VREF;
-    electrical VDD, VSS, RSEL, VREF;
+module powvane(VDD, VSS, RSEL, TRIM1, TRIM0, VREF);
+    inout VDD, VSS, RSEL, TRIM1, TRIM0, VREF;
+    electrical VDD, VSS, RSEL, TRIM1, TRIM0, VREF;
 
     // Defaults are the fit at tt (make model). The model bench fits them at
     // every corner.
@@ -28,6 +28,12 @@ module powvane(VDD, VSS, RSEL, VREF);
     parameter real xti = 6.177;
     parameter real ispec = 1e-9 from (0:inf);
 
+    // The stacks are not deep in weak inversion, so a trim code moves Delta VGS
+    // and VGS1 further than n*VT*ln of the current alone. Both terms are zero
+    // at code 00 and are fitted from runs at the other codes.
+    parameter real kdvgs = 0.26;
+    parameter real kvgs = 0.3246;
+
     // output mirror, supply and load
     parameter real mirror = 0.9923 from (0:inf);
     parameter real tcmirror = 1.437e-05;
@@ -39,6 +45,7 @@ module powvane(VDD, VSS, RSEL, VREF);
     // fixed by the design
     parameter real tnom = 300.15 from (0:inf);
     parameter real units1 = 15;
+    parameter real trimstep = 0.2;
     parameter real units2 = 20;
     parameter real units3 = 32;
     parameter real tap = 0.625 from (0:1);
@@ -46,26 +53,34 @@ module powvane(VDD, VSS, RSEL, VREF);
     parameter real vlogic = 0.02 from (0:inf);
     parameter real vdropout = 0.8 from (0:inf);
 
-    real temp, dtemp, thermal, r, n, dvgs, i1, vgs1, ibranch, supply, on, vtop, select, vout, rout;
+    real temp, dtemp, thermal, supply, trim1, trim0, code, r1units, shift;
+    real r, n, dvgs, i1, vgs1, ibranch, on, vtop, select, vout, rout;
 
     analog begin
         temp = $temperature;
         dtemp = temp - tnom;
         thermal = $vt(temp);
+        supply = V(VDD, VSS);
+
+        // trim code, two's complement from -2 to +1
+        trim1 = 1 / (1 + exp(-(V(TRIM1, VSS) - 0.5 * supply) / vlogic));
+        trim0 = 1 / (1 + exp(-(V(TRIM0, VSS) - 0.5 * supply) / vlogic));
+        code = trim0 - 2 * trim1;
+        r1units = units1 - trimstep * code;
+        shift = ln(units1 / r1units);
 
         // resistors and the PTAT part
         r = runit * (1 + tcr1 * dtemp + tcr2 * dtemp * dtemp);
         n = n0 + n1 * dtemp + n2 * dtemp * dtemp;
-        dvgs = n * thermal * ln(diodes);
-        i1 = dvgs / (units1 * r);
+        dvgs = n * thermal * ln(diodes) * (1 + kdvgs * shift);
+        i1 = dvgs / (r1units * r);
 
         // CTAT part
-        vgs1 = vth0 - kvt * dtemp + n * thermal * (ln(i1 / ispec) - xti * ln(temp / tnom));
+        vgs1 = vth0 - kvt * dtemp + n * thermal * (ln(i1 / ispec) + kvgs * shift - xti * ln(temp / tnom));
         ibranch = vgs1 / (units2 * r) + i1;
 
         // The fit holds from 1.08 V up. Below, a smooth drop-out keeps the
         // model continuous while the supply ramps.
-        supply = V(VDD, VSS);
         on = 1 / (1 + exp(-(supply - vdropout) / vlogic));
 
         // output mirror into R3 and the tap

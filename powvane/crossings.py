@@ -32,6 +32,15 @@ COLUMNS = {
         ("headroom", "pair_mv", "Pair (mV)", "{:.0f}"),
         ("headroom", "sink_mv", "Sinks (mV)", "{:.0f}"),
     ],
+    "trim": [
+        ("trim", "slope_uvk", "Slope at 00 (uV/K)", "{:.1f}"),
+        ("trim", "curvature_nvk2", "Curvature (nV/K2)", "{:.0f}"),
+        ("trim", "tc05_untrimmed_ppm", "TC05 at 00 (ppm/C)", "{:.1f}"),
+        ("trim", "code", "Code", "{:.0f}"),
+        ("trim", "tc05_ppm", "TC05 trimmed (ppm/C)", "{:.1f}"),
+        ("trim", "step_uvk", "Step (uV/K)", "{:.2f}"),
+        ("trim", "step_min_uvk", "Smallest step (uV/K)", "{:.2f}"),
+    ],
 }
 
 

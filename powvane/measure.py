@@ -49,6 +49,32 @@ def box_tc_ppm(temperatures, values):
     return (max(values) - min(values)) / (mean * span) * 1e6
 
 
+def solve(matrix, vector):
+    """Solve a small square linear system by Gaussian elimination with pivoting."""
+    size = len(vector)
+    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(rows[index][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise MeasureError("the fit's equations are singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for index in range(size):
+            if index != column:
+                share = rows[index][column] / rows[column][column]
+                rows[index] = [a - share * b for a, b in zip(rows[index], rows[column])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
+def parabola(temperatures, values, centre=32.5):
+    """Least-squares a, b, c of a + b*(T - centre) + c*(T - centre)^2."""
+    if len(values) != len(temperatures) or len(set(temperatures)) < 3:
+        raise MeasureError("a parabola needs three or more distinct temperatures with one value each")
+    powers = [[(temp - centre) ** power for power in range(3)] for temp in temperatures]
+    matrix = [[sum(row[i] * row[j] for row in powers) for j in range(3)] for i in range(3)]
+    vector = [sum(row[i] * value for row, value in zip(powers, values)) for i in range(3)]
+    return solve(matrix, vector)
+
+
 def within(value, nominal, share):
     """True when value lies within share of nominal."""
     return abs(value - nominal) <= share * abs(nominal)
@@ -168,6 +194,9 @@ def run_tc(folder):
     if not all(within(v, 0.8, 0.15) for v in data["vref08"]):
         raise MeasureError("VREF on the 0.8 V range leaves 15% of nominal in the sweep")
     figure("tc05_ppm", box_tc_ppm(temps, data["vref05"]))
+    _, slope, curvature = parabola(temps, data["vref05"])
+    figure("slope05_uvk", slope * 1e6)
+    figure("curvature05_nvk2", curvature * 1e9)
     figure("tc08_ppm", box_tc_ppm(temps, data["vref08"]))
     thermal = 1.380649e-23 * (temps[hot] + 273.15) / 1.602176634e-19
     figure("vds2_vt", data["vds2"][hot] / thermal)

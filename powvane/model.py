@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 
-from powvane.measure import MeasureError, figure, join_sweeps, loop_started, read_wrdata
+from powvane.measure import MeasureError, figure, join_sweeps, loop_started, read_wrdata, solve
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -17,11 +17,15 @@ FIT_TEMPS = (-40.0, 27.0, 105.0)
 CORNER_TEMPS = {"tt": 27.0, "slow_cold": -40.0, "fast_hot": 105.0}
 SUPPLIES = (1.08, 1.32)
 RANGES = {0: 0.5, 1: 0.8}
+CODES = {"10": -2, "11": -1, "00": 0, "01": 1}
+TRIMMED = ("10", "11", "01")
+PINS = ("rsel", "trim1", "trim0")
 UNITS = {"r1": 15, "r2": 20, "r3": 32}
+TRIM_STEP = 0.2
 DIODES = 8
 ISPEC = 1e-9
 UNIT_VOLTS = 0.05
-PARAMETERS = ("runit", "tcr1", "tcr2", "n0", "n1", "n2", "vth0", "kvt", "xti",
+PARAMETERS = ("runit", "tcr1", "tcr2", "n0", "n1", "n2", "vth0", "kvt", "xti", "kdvgs", "kvgs",
               "mirror", "tcmirror", "kline", "vfit", "kdd")
 COLUMNS = ["temp-sweep", "vref", "va", "vb", "n2", "vtop", "idd", "inj", "runit"]
 ERRORS = re.compile(r"(?im)^\s*(?:error|fatal)\b(?!\s*=).*$|^.*(?:simulation\(s\) aborted|timestep too small|"
@@ -43,22 +47,6 @@ def slope_factor(params, celsius):
     return params["n0"] + params["n1"] * dt + params["n2"] * dt * dt
 
 
-def solve(matrix, vector):
-    """Solve a small square linear system by Gaussian elimination with pivoting."""
-    size = len(vector)
-    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda index: abs(rows[index][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise MeasureError("the fit's equations are singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for index in range(size):
-            if index != column:
-                share = rows[index][column] / rows[column][column]
-                rows[index] = [a - share * b for a, b in zip(rows[index], rows[column])]
-    return [rows[index][size] / rows[index][index] for index in range(size)]
-
-
 def quadratic(temps, values):
     """Coefficients c0, c1, c2 of c0 + c1*dt + c2*dt^2 through three points, dt from 27 C."""
     return solve([[1, offset(celsius), offset(celsius) ** 2] for celsius in temps], values)
@@ -75,21 +63,33 @@ def line_fit(xs, ys):
     return mean_y - slope * mean_x, slope
 
 
-def branch(params, celsius):
-    """Model equations: M1 current, branch current and VTOP at the fit supply."""
+def r1_units(code):
+    """R1 in resistor units at a trim code from -2 to +1."""
+    return UNITS["r1"] - TRIM_STEP * code
+
+
+def shift(code):
+    """Log of the M1 current that a code gives over that of code 00, with Delta VGS held."""
+    return math.log(UNITS["r1"] / r1_units(code))
+
+
+def branch(params, celsius, code=0):
+    """Model equations: resistor unit, M1 current, VGS1 and branch current."""
     dt = offset(celsius)
     volts = thermal(celsius)
     unit = params["runit"] * (1 + params["tcr1"] * dt + params["tcr2"] * dt * dt)
     slope = slope_factor(params, celsius)
-    i1 = slope * volts * math.log(DIODES) / (UNITS["r1"] * unit)
+    dvgs = slope * volts * math.log(DIODES) * (1 + params["kdvgs"] * shift(code))
+    i1 = dvgs / (r1_units(code) * unit)
     vgs1 = (params["vth0"] - params["kvt"] * dt
-            + slope * volts * (math.log(i1 / ISPEC) - params["xti"] * math.log((celsius + 273.15) / TNOM)))
+            + slope * volts * (math.log(i1 / ISPEC) + params["kvgs"] * shift(code)
+                               - params["xti"] * math.log((celsius + 273.15) / TNOM)))
     current = vgs1 / (UNITS["r2"] * unit) + i1
     return unit, i1, vgs1, current
 
 
-def vtop(params, celsius, supply):
-    unit, _, _, current = branch(params, celsius)
+def vtop(params, celsius, supply, code=0):
+    unit, _, _, current = branch(params, celsius, code)
     mirror = params["mirror"] * (1 + params["tcmirror"] * offset(celsius))
     return mirror * UNITS["r3"] * unit * current * (1 + params["kline"] * (supply - params["vfit"]))
 
@@ -103,7 +103,7 @@ def fit(points, ends, vfit):
     temps = sorted(points)
     if len(temps) != 3 or sorted(ends) != temps:
         raise MeasureError(f"the fit needs three temperatures on both sweeps, found {temps} and {sorted(ends)}")
-    params = {"vfit": vfit}
+    params = {"vfit": vfit, "kdvgs": 0.0, "kvgs": 0.0}
 
     # resistor unit
     c0, c1, c2 = quadratic(temps, [points[t]["runit"] for t in temps])
@@ -139,6 +139,45 @@ def fit(points, ends, vfit):
     return params
 
 
+def through_origin(xs, ys):
+    """Least-squares b of y = b*x."""
+    spread = sum(x * x for x in xs)
+    if spread == 0:
+        raise MeasureError("a fit through the origin needs a point away from it")
+    return sum(x * y for x, y in zip(xs, ys)) / spread
+
+
+def fit_code(params, points, coded):
+    """Fit kdvgs and kvgs, the code's effect on Delta VGS and on VGS1, against code 00.
+
+    points: {temp: {va, n2, ...}} of code 00 at the fit supply, as for fit.
+    coded: {bits: {temp: {va, n2, ...}}} of the other codes at the same supply and temperatures.
+    """
+    temps = sorted(points)
+    for bits in TRIMMED:
+        if sorted(coded.get(bits, {})) != temps:
+            raise MeasureError(f"the code fit needs code {bits} at {temps}, found {sorted(coded.get(bits, {}))}")
+    params = dict(params, kdvgs=0.0, kvgs=0.0)
+
+    # Delta VGS against the shift
+    shifts, gains = [], []
+    for bits in TRIMMED:
+        for t in temps:
+            shifts.append(shift(CODES[bits]))
+            gains.append((coded[bits][t]["va"] - coded[bits][t]["n2"]) / (points[t]["va"] - points[t]["n2"]) - 1)
+    params["kdvgs"] = through_origin(shifts, gains)
+
+    # VGS1 beyond n*VT*ln(I1)
+    terms, excess = [], []
+    for bits in TRIMMED:
+        for t in temps:
+            moved = branch(params, t, CODES[bits])[2] - branch(params, t)[2]
+            terms.append(slope_factor(params, t) * thermal(t) * shift(CODES[bits]))
+            excess.append(coded[bits][t]["va"] - points[t]["va"] - moved)
+    params["kvgs"] = through_origin(terms, excess)
+    return params
+
+
 def worst_difference(model, transistors):
     """Largest |model - transistor| over matching keys, with its key."""
     missing = sorted(set(transistors) - set(model))
@@ -156,28 +195,41 @@ def check_started(data, nominal, where):
                                f"injector {1e9 * data['inj'][index]:.3g} nA)")
 
 
+def tie(pin, high):
+    """Alter lines that tie a pin through 10 kohm to VDD when high, or else to VSS."""
+    return [f"alter R{pin}low {'1e12' if high else '10k'}", f"alter R{pin}high {'10k' if high else '1e12'}"]
+
+
+def set_code(bits):
+    return tie("trim1", bits[0] == "1") + tie("trim0", bits[1] == "1")
+
+
 def transistor_deck(header, netlist, vfit):
-    """Deck of DC sweeps over temperature, outwards from one solved point."""
+    """Deck of DC sweeps over temperature, outwards from one solved point, at every trim code."""
     lines = [
         "* Powvane transistor runs for the model",
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
-        "* supply and RSEL",
+        "* supply, RSEL and the trim pins, each pin through 10 kohm to one rail",
         f"Vsup vsup 0 {vfit}",
         "Rsup vsup vdd 1",
-        "Rlow rsel 0 10k",
-        "Rhigh rsel vdd 1e12",
+    ]
+    for pin in PINS:
+        lines += [f"R{pin}low {pin} 0 10k", f"R{pin}high {pin} vdd 1e12"]
+    lines += [
         "",
         "* macro blocks, wired as in the top cell",
-        "Xcore vdd 0 pg va vb vat vbt vtap vtop pv_core",
+        "Xcore vdd 0 pg va vb vat vbt vtap vtop trim1 trim0 pv_core",
         "Xamp vdd 0 vbt vat pg pg pv_amp",
         "Xstart vdd 0 pg vtop pv_startup",
         "Xselect vdd 0 rsel vtap vtop vref pv_select",
         ".probe i(Xstart,3)",
         "Cload vref 0 2p",
         "",
-        "* KLU halves the run time and gives the same sweeps as Sparse",
+        "* Start each sweep near the running state, as the tc bench does. KLU halves the run time,",
+        "* and from these starts its sweeps match those of Sparse.",
+        ".nodeset v(va)=0.35 v(vb)=0.35 v(vat)=0.28 v(vbt)=0.28 v(vtap)=0.49 v(vtop)=0.78 v(pg)={vdd-0.4}",
         ".options klu",
         "",
         "* one rppd unit, for the resistors' absolute value",
@@ -198,20 +250,30 @@ def transistor_deck(header, netlist, vfit):
             f"wrdata {name}.dat vref va vb n2 vtop idd inj runit",
         ])
 
-    # fit points at the corner's supply and at both ends of the range
-    cold, middle, hot = (f"{celsius:g}" for celsius in FIT_TEMPS)
+    def fit_sweeps(prefix, supply):
+        cold, middle, hot = (f"{celsius:g}" for celsius in FIT_TEMPS)
+        sweep(f"{prefix}_{supply:g}_hot", middle, hot, f"{FIT_TEMPS[2] - FIT_TEMPS[1]:g}")
+        sweep(f"{prefix}_{supply:g}_cold", middle, cold, f"{FIT_TEMPS[0] - FIT_TEMPS[1]:g}")
+
+    def grid_sweeps(prefix, supplies):
+        for rsel in RANGES:
+            lines.extend(tie("rsel", rsel))
+            for supply in supplies:
+                lines.append(f"alter Vsup {supply}")
+                sweep(f"{prefix}_{rsel}_{supply:g}_hot", 25, 105, 5)
+                sweep(f"{prefix}_{rsel}_{supply:g}_cold", 25, -40, -5)
+
+    # code 00 at the corner's supply and both ends of the range
     for supply in sorted({vfit, *SUPPLIES}):
         lines.append(f"alter Vsup {supply}")
-        sweep(f"fit_{supply:g}_hot", middle, hot, f"{FIT_TEMPS[2] - FIT_TEMPS[1]:g}")
-        sweep(f"fit_{supply:g}_cold", middle, cold, f"{FIT_TEMPS[0] - FIT_TEMPS[1]:g}")
+        fit_sweeps("fit", supply)
+    grid_sweeps("grid", SUPPLIES)
 
-    # grid of every 5 C on both ranges
-    for rsel in RANGES:
-        lines += ["alter Rlow 1e12", "alter Rhigh 10k"] if rsel else ["alter Rlow 10k", "alter Rhigh 1e12"]
-        for supply in SUPPLIES:
-            lines.append(f"alter Vsup {supply}")
-            sweep(f"grid_{rsel}_{supply:g}_hot", 25, 105, 5)
-            sweep(f"grid_{rsel}_{supply:g}_cold", 25, -40, -5)
+    # other codes at the corner's supply
+    for bits in TRIMMED:
+        lines += set_code(bits) + tie("rsel", False) + [f"alter Vsup {vfit}"]
+        fit_sweeps(f"trim{bits}_fit", vfit)
+        grid_sweeps(f"trim{bits}_grid", [vfit])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -223,26 +285,35 @@ def model_card(title, osdi, params):
 
 
 def model_deck(osdi, params):
-    """Deck of the model over the same grid."""
+    """Deck of the model over the same grids as the transistors."""
     lines = model_card("* Powvane model runs", osdi, params) + [
         "",
-        "* supply and RSEL",
+        "* supply, RSEL and the trim pins",
         "Vsup vsup 0 1.2",
         "Rsup vsup vdd 1",
-        "Rlow rsel 0 10k",
-        "Rhigh rsel vdd 1e12",
-        "Npv vdd 0 rsel vref pvmodel",
+    ]
+    for pin in PINS:
+        lines += [f"R{pin}low {pin} 0 10k", f"R{pin}high {pin} vdd 1e12"]
+    lines += [
+        "Npv vdd 0 rsel trim1 trim0 vref pvmodel",
         "Cload vref 0 2p",
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for rsel in RANGES:
-        lines += ["alter Rlow 1e12", "alter Rhigh 10k"] if rsel else ["alter Rlow 10k", "alter Rhigh 1e12"]
-        for supply in SUPPLIES:
-            lines += [f"alter Vsup {supply}", "dc temp -40 105 5", "let vref = v(vref)", "let idd = -i(Vsup)",
-                      f"wrdata model_{rsel}_{supply:g}.dat vref idd"]
+
+    def grid_sweeps(prefix, supplies):
+        for rsel in RANGES:
+            lines.extend(tie("rsel", rsel))
+            for supply in supplies:
+                lines.extend([f"alter Vsup {supply}", "dc temp -40 105 5", "let vref = v(vref)", "let idd = -i(Vsup)",
+                              f"wrdata {prefix}_{rsel}_{supply:g}.dat vref idd"])
+
+    grid_sweeps("model", SUPPLIES)
+    for bits in TRIMMED:
+        lines.extend(set_code(bits))
+        grid_sweeps(f"trim{bits}_model", [params["vfit"]])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -259,34 +330,46 @@ def ngspice(folder, deck, name):
         raise MeasureError(f"{log}: ngspice failed (exit {done.returncode}): {(problems or ['no message'])[0].strip()}")
 
 
+def fit_sweep(folder, prefix, supply):
+    """Fit points of one supply, checked for a complete start at every temperature."""
+    data = join_sweeps(read_wrdata(folder / f"{prefix}_{supply:g}_cold.dat", COLUMNS),
+                       read_wrdata(folder / f"{prefix}_{supply:g}_hot.dat", COLUMNS))
+    check_started(data, RANGES[0], f"{prefix} at {supply:g} V")
+    return {round(temp, 6): {name: data[name][index] for name in COLUMNS[1:]}
+            for index, temp in enumerate(data["temp-sweep"])}
+
+
 def fit_points(folder, vfit):
     points, ends = {}, {}
     for supply in sorted({vfit, *SUPPLIES}):
-        data = join_sweeps(read_wrdata(folder / f"fit_{supply:g}_cold.dat", COLUMNS),
-                           read_wrdata(folder / f"fit_{supply:g}_hot.dat", COLUMNS))
-        check_started(data, RANGES[0], f"fit at {supply:g} V")
-        for index, temp in enumerate(data["temp-sweep"]):
-            key = round(temp, 6)
+        for temp, values in fit_sweep(folder, "fit", supply).items():
             if supply == vfit:
-                points[key] = {name: data[name][index] for name in COLUMNS[1:]}
-            ends.setdefault(key, {})[supply] = data["vtop"][index]
+                points[temp] = values
+            ends.setdefault(temp, {})[supply] = values["vtop"]
     return points, {temp: (values[SUPPLIES[0]], values[SUPPLIES[1]]) for temp, values in ends.items()}
 
 
-def grid(folder, prefix, names, joined):
+def code_points(folder, vfit):
+    """Fit points of every code other than 00, at the fit supply."""
+    return {bits: fit_sweep(folder, f"trim{bits}_fit", vfit) for bits in TRIMMED}
+
+
+def grid(folder, prefix, names, joined, supplies=SUPPLIES):
+    """VREF and supply current on both ranges every 5 C, keyed by (RSEL, supply, temperature)."""
     values = {}
     for rsel in RANGES:
-        for supply in SUPPLIES:
+        for supply in supplies:
             if joined:
                 data = join_sweeps(read_wrdata(folder / f"{prefix}_{rsel}_{supply:g}_cold.dat", names),
                                    read_wrdata(folder / f"{prefix}_{rsel}_{supply:g}_hot.dat", names))
-                check_started(data, RANGES[rsel], f"grid at {supply:g} V, RSEL {rsel}")
+                check_started(data, RANGES[rsel], f"{prefix} at {supply:g} V, RSEL {rsel}")
             else:
                 data = read_wrdata(folder / f"{prefix}_{rsel}_{supply:g}.dat", names)
             for index, temp in enumerate(data["temp-sweep"]):
                 values[(rsel, supply, round(temp, 6))] = (data["vref"][index], data["idd"][index])
-    if len(values) != len(RANGES) * len(SUPPLIES) * 30:
-        raise MeasureError(f"{folder}: expected 120 points of {prefix}, found {len(values)}")
+    expected = len(RANGES) * len(supplies) * 30
+    if len(values) != expected:
+        raise MeasureError(f"{folder}: expected {expected} points of {prefix}, found {len(values)}")
     return values
 
 
@@ -298,25 +381,51 @@ def build(folder):
     return osdi
 
 
+def vref_error(folder, prefix, supplies):
+    """Largest |model - transistors| of VREF over one code's grid, with its RSEL, supply and temperature."""
+    transistors = grid(folder, f"{prefix}grid", COLUMNS, joined=True, supplies=supplies)
+    model = grid(folder, f"{prefix}model", ["temp-sweep", "vref", "idd"], joined=False, supplies=supplies)
+    return worst_difference({key: value[0] for key, value in model.items()},
+                            {key: value[0] for key, value in transistors.items()}), transistors, model
+
+
+def worst_code(errors):
+    """Largest of the codes' VREF differences, with its code."""
+    if missing := [bits for bits in TRIMMED if bits not in errors]:
+        raise MeasureError(f"no VREF difference for code {', '.join(missing)}")
+    bits = max(TRIMMED, key=lambda name: errors[name])
+    return errors[bits], bits
+
+
 def bench(folder, header, netlist, vfit):
-    """Fit at one corner, then compare the model with the transistors."""
-    print(f"model: transistor runs at {vfit:g} V and at {SUPPLIES[0]:g} and {SUPPLIES[1]:g} V", flush=True)
+    """Fit at one corner, then compare the model with the transistors at every code."""
+    print(f"model: transistor runs of code 00 at {vfit:g} V and at {SUPPLIES[0]:g} and {SUPPLIES[1]:g} V, "
+          f"and of codes {', '.join(TRIMMED)} at {vfit:g} V", flush=True)
     ngspice(folder, transistor_deck(header, netlist, vfit), "transistors")
     points, ends = fit_points(folder, vfit)
-    params = fit(points, ends, vfit)
+    params = fit_code(fit(points, ends, vfit), points, code_points(folder, vfit))
     (folder / "params.txt").write_text("".join(f"{name} = {params[name]:.10g}\n" for name in PARAMETERS))
 
-    print("model: building it with OpenVAF and running it over the same grid", flush=True)
+    print("model: building it with OpenVAF and running it over the same grids", flush=True)
     osdi = build(folder)
     ngspice(folder, model_deck(osdi.name, params), "model")
-    transistors = grid(folder, "grid", COLUMNS, joined=True)
-    model = grid(folder, "model", ["temp-sweep", "vref", "idd"], joined=False)
 
-    error, (rsel, supply, temp) = worst_difference({k: v[0] for k, v in model.items()},
-                                                   {k: v[0] for k, v in transistors.items()})
-    current, where = worst_difference({k: v[1] for k, v in model.items()}, {k: v[1] for k, v in transistors.items()})
-    print(f"model: largest VREF difference at RSEL {rsel}, {supply:g} V, {temp:g} C", flush=True)
+    # code 00 on both ranges at both ends of the supply range
+    (error, (rsel, supply, temp)), transistors, model = vref_error(folder, "", SUPPLIES)
+    current, _ = worst_difference({k: v[1] for k, v in model.items()}, {k: v[1] for k, v in transistors.items()})
+    print(f"model: code 00 differs most at RSEL {rsel}, {supply:g} V, {temp:g} C", flush=True)
+
+    # other codes on both ranges at the fit supply
+    errors = {}
+    for bits in TRIMMED:
+        (errors[bits], (rsel, _, temp)), _, _ = vref_error(folder, f"trim{bits}_", [vfit])
+        print(f"model: code {bits} differs by {errors[bits] * 1e3:.3f} mV at most, at RSEL {rsel}, {temp:g} C",
+              flush=True)
+    worst, bits = worst_code(errors)
+    print(f"model: code {bits} differs most of the codes other than 00", flush=True)
+
     figure("err_mv", error * 1e3)
+    figure("err_codes_mv", worst * 1e3)
     figure("idd_err_ua", current * 1e6)
     for name in PARAMETERS:
         figure(name, params[name])
@@ -341,12 +450,14 @@ def read_params(path):
 
 
 def supply_deck(osdi, params, celsius):
-    """Deck of the model against supply on both ranges, at one temperature."""
+    """Deck of the model against supply on both ranges, at one temperature and code 00."""
     return "\n".join(model_card("* Powvane model against supply", osdi, params) + [
         f".temp {celsius}",
         "Vsup vdd 0 1.2",
         "Vsel rsel 0 0",
-        "Npv vdd 0 rsel vref pvmodel",
+        "Vtrim1 trim1 0 0",
+        "Vtrim0 trim0 0 0",
+        "Npv vdd 0 rsel trim1 trim0 vref pvmodel",
         "Cload vref 0 2p",
         ".control",
         "set wr_singlescale",

@@ -40,6 +40,30 @@ def test_sweeps_from_two_starts_fail():
         measure.join_sweeps(cold, hot)
 
 
+def test_solve_known_system():
+    print("solving a 3 by 3 system with a zero first pivot")
+    assert measure.solve([[0, 2, 1], [1, 1, 1], [2, 0, -1]], [7, 6, -1]) == pytest.approx([1, 2, 3])
+
+
+def test_solve_singular_fails():
+    with pytest.raises(measure.MeasureError, match="singular"):
+        measure.solve([[1, 2], [2, 4]], [1, 2])
+
+
+def test_parabola_known_answer_in_both_orders():
+    print("fitting a parabola about 32.5 C to points in either order")
+    temps = [-40 + 5 * index for index in range(30)]
+    values = [0.5 - 12e-6 * (temp - 32.5) + 4e-7 * (temp - 32.5) ** 2 for temp in temps]
+    for order in (slice(None), slice(None, None, -1)):
+        a, b, c = measure.parabola(temps[order], values[order])
+        assert (a, b, c) == pytest.approx((0.5, -12e-6, 4e-7), rel=1e-6)
+
+
+def test_parabola_needs_three_temperatures():
+    with pytest.raises(measure.MeasureError, match="three or more"):
+        measure.parabola([27, 27, 105], [0.5, 0.5, 0.501])
+
+
 def test_tc_bench(read_figures):
     measure.main(["tc", "--dir", str(CASES / "tc_good")])
     printed = read_figures()
@@ -50,6 +74,7 @@ def test_tc_bench(read_figures):
     thermal = 1.380649e-23 * 378.15 / 1.602176634e-19
     assert printed["vds2_vt"] == pytest.approx(0.13 / thermal, rel=1e-4)
     assert printed["tc_inj_na"] == pytest.approx(0.3, rel=1e-4)
+    assert printed["slope05_uvk"] > 0 and printed["curvature05_nvk2"] != 0
 
 
 def test_tc_stuck_point_fails():
