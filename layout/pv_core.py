@@ -79,40 +79,67 @@ UNIT_LENGTH = 77.6
 UNIT_PITCH = 2.0
 HEAD = 0.43
 
-# Resistor units, left to right: a palindrome about its centre unit, which belongs to R1.
+# Resistor units, left to right, by chain: a palindrome about its centre unit R1X, except that
+# the single units R1F1 and R1F2 mirror each other. Every R1 chain counts towards R1's centroid.
 UNIT_ORDER = """
-    dummy R3  R2A R2B R1  R3  R2A R2B R3  R1
-    R3  R2A R2B R3  R1  R3  R2A R2B R3  R2A
-    R2B R3  R1  R3  R2A R2B R3  R1  R2A R3
-    R2B R3  R2A R2B R3  R1  R3  R2A R2B R3
-    R1  R2A R2B R3  R1  R3  R2B R2A R1  R3
-    R2B R2A R3  R1  R3  R2B R2A R3  R2B R3
-    R2A R1  R3  R2B R2A R3  R1  R3  R2B R2A
-    R3  R2B R2A R3  R1  R3  R2B R2A R3  R1
-    R3  R2B R2A R3  R1  R2B R2A R3  dummy
+    dummy R3    R1    R2A   R2B   R3    R1YS  R2A   R2B   R3    R1XS  R3    R1    R2A   R2B
+    R3    R1F1  R2A   R3    R2B   R1YS  R3    R1    R2A   R2B   R3    R1Y   R3    R2A   R2B
+    R1    R3    R1YS  R2A   R2B   R3    R1XS  R3    R2A   R2B   R1    R3    R1F3  R3    R2A
+    R2B   R1YS  R3    R2A   R2B   R1    R3    R1X   R3    R1    R2B   R2A   R3    R1YS  R2B
+    R2A   R3    R1F3  R3    R1    R2B   R2A   R3    R1XS  R3    R2B   R2A   R1YS  R3    R1
+    R2B   R2A   R3    R1Y   R3    R2B   R2A   R1    R3    R1YS  R2B   R3    R2A   R1F2  R3
+    R2B   R2A   R1    R3    R1XS  R3    R2B   R2A   R1YS  R3    R2B   R2A   R1    R3    dummy
 """.split()
 
-# Each resistor runs from its first unit's end to its last unit's end. Taps are
+# Each chain runs from its first end, at the foot of its first unit, to its last end. Taps are
 # counted in joints from the first end, and R3's tap is counted in groups from VSS.
 R3_GROUP_UNITS = 4
 R3_TAP_GROUPS_FROM_VSS = 5
-RESISTORS = {
-    "R1": {"units": 15, "ends": ("VB", "N2"), "taps": {}},
+CHAINS = {
+    "R1": {"units": 12, "ends": ("VB", "r1f")},
+    "R1F1": {"units": 1, "ends": ("r1f", "r1x")},
+    "R1F2": {"units": 1, "ends": ("r1f", "r1x")},
+    "R1F3": {"units": 2, "ends": ("r1f", "r1x")},
+    # Run R1X up from r1y, so that every net of the trim row ends below the array.
+    "R1X": {"units": 1, "ends": ("r1y", "r1x")},
+    "R1XS": {"units": 4, "ends": ("r1x", "r1xs")},
+    "R1Y": {"units": 2, "ends": ("r1y", "N2")},
+    "R1YS": {"units": 8, "ends": ("r1y", "r1ys")},
     "R2A": {"units": 20, "ends": ("VA", "VSS"), "taps": {4: "VAT"}},
     "R2B": {"units": 20, "ends": ("VB", "VSS"), "taps": {4: "VBT"}},
     "R3": {"units": 32, "ends": ("VTOP", "VSS"),
            "taps": {32 - R3_TAP_GROUPS_FROM_VSS * R3_GROUP_UNITS: "VTAP"}},
 }
 
-# tracks beside the resistor array, nearest first
-TRACKS_ABOVE = ["R1", "R2A", "R2B", "R3", "N2"]
-TRACKS_BELOW = ["R1", "R2A", "R2B", "R3", "VA", "VB", "VTOP", "VSS"]
+# Tracks beside the resistor array, nearest first. The nets of the trim row come last below,
+# because their tracks run on under the stacks to the row.
+TRACKS_ABOVE = ["R1", "R1F3", "R1XS", "R1Y", "R1YS", "R2A", "R2B", "R3", "r1x"]
+TRACKS_BELOW = ["R1", "R1XS", "R1YS", "R2A", "R2B", "R3", "VA", "VB", "VTOP", "r1f", "r1x",
+                "VSS", "N2", "r1y", "r1xs", "r1ys", "VDD"]
 
 # vertical wires between the stacks and the array, left to right
-CHANNEL = ["N2", "VA", "VSS", "VB", "VTOP"]
+CHANNEL = ["VDD", "r1x", "N2", "VA", "VSS", "VB", "VTOP"]
 CHANNEL_PITCH = 1.0
 
-PORTS = ["VDD", "VSS", "PG", "VA", "VB", "VAT", "VBT", "VTAP", "VTOP"]
+# Trim devices, as (model, width, length, left net, gate net, right net). The row holds, left to
+# right, a well tie, XTRIMP in its own n-well, XTRIMN, a substrate tie, XSY and XSX.
+TRIM_DEVICES = {
+    "XTRIMP": ("sg13_lv_pmos", 0.6, 0.5, "VDD", "TRIM1", "trim1_b"),
+    "XTRIMN": ("sg13_lv_nmos", 0.3, 0.13, "trim1_b", "TRIM1", "VSS"),
+    "XSY": ("sg13_lv_nmos", 1.5, 0.13, "N2", "trim1_b", "r1ys"),
+    "XSX": ("sg13_lv_nmos", 1.5, 0.13, "r1y", "TRIM0", "r1xs"),
+}
+STRAP = 0.26
+GATE_PAD = 1.8
+PAD = 0.3
+TIE_HEIGHT = 1.5
+WELL_MARGIN = 0.4
+JOIN_Y = -0.6
+TRIM1_Y = 2.4
+TRIM0_Y = 3.0
+ROW_BOTTOM = -1.0
+
+PORTS = ["VDD", "VSS", "PG", "VA", "VB", "VAT", "VBT", "VTAP", "VTOP", "TRIM1", "TRIM0"]
 
 
 def snap(value):
@@ -325,8 +352,91 @@ def resistor_unit(cell, left):
         box(cell, METAL1, left + 0.02, metal, right - 0.02, metal + WIRE)
 
 
+def transistor(cell, left, width, length):
+    """Draw one transistor from y = 0 with its gate contact above; return the x of its diffusions, gate and right edge."""
+    end = CUT_IN_ACTIV + CUT + CUT_TO_GATE
+    right = left + 2 * end + length
+    gate = left + end + length / 2
+    box(cell, ACTIV, left, 0, right, width)
+    box(cell, GATPOLY, left + end, -GATE_OVERHANG, left + end + length, GATE_PAD)
+    pad = max(length, PAD)
+    box(cell, GATPOLY, gate - pad / 2, GATE_PAD, gate + pad / 2, GATE_PAD + PAD)
+    box(cell, CONT, gate - CUT / 2, GATE_PAD + (PAD - CUT) / 2, gate + CUT / 2, GATE_PAD + (PAD + CUT) / 2)
+    box(cell, METAL1, gate - STRAP / 2, GATE_PAD + 0.02, gate + STRAP / 2, GATE_PAD + PAD - 0.02)
+    diffusions = (left + CUT_IN_ACTIV + CUT / 2, right - CUT_IN_ACTIV - CUT / 2)
+    for x in diffusions:
+        contact_column(cell, x, 0, width)
+        box(cell, METAL1, x - STRAP / 2, 0, x + STRAP / 2, width)
+    return diffusions[0], gate, diffusions[1], right
+
+
+def strap(cell, x, top, bottom):
+    box(cell, METAL1, x - STRAP / 2, bottom, x + STRAP / 2, top)
+
+
+def trim_device(cell, name, left, diffusions, gates):
+    """Draw one trim device and note the x of its nets; return its right edge."""
+    model, width, length, left_net, gate_net, right_net = TRIM_DEVICES[name]
+    left_x, gate, right_x, right = transistor(cell, left, width, length)
+    if model == "sg13_lv_pmos":
+        box(cell, PSD, left - 0.18, -0.3, right + 0.18, width + 0.3)
+    diffusions.setdefault(left_net, []).append(left_x)
+    diffusions.setdefault(right_net, []).append(right_x)
+    gates.setdefault(gate_net, []).append(gate)
+    return right
+
+
+def trim_row():
+    """Draw the TRIM1 inverter and the two trim switches from y = 0; return the cell and its pins."""
+    cell = gdstk.Cell("trim")
+    diffusions = {"VDD": [TIE_WIDTH / 2]}
+    gates = {}
+
+    # well tie and the inverter's PMOS in their own n-well
+    tap(cell, 0, 0, TIE_WIDTH, TIE_HEIGHT, p_type=False)
+    right = trim_device(cell, "XTRIMP", TIE_WIDTH + 0.8, diffusions, gates)
+    well_right = right + WELL_MARGIN
+    box(cell, NWELL, -WELL_MARGIN, -WELL_MARGIN, well_right, TIE_HEIGHT + WELL_MARGIN)
+
+    # the inverter's NMOS, a substrate tie and the two switches
+    right = trim_device(cell, "XTRIMN", well_right + 0.5, diffusions, gates)
+    left = right + 0.5
+    tap(cell, left, 0, left + TIE_WIDTH, TIE_HEIGHT, p_type=True)
+    diffusions["VSS"].append(left + TIE_WIDTH / 2)
+    right = trim_device(cell, "XSY", left + TIE_WIDTH + 0.6, diffusions, gates)
+    right = trim_device(cell, "XSX", right + 0.8, diffusions, gates)
+
+    # every other diffusion down to its track below
+    output = sorted(diffusions.pop("trim1_b"))
+    for xs in diffusions.values():
+        for x in xs:
+            strap(cell, x, 0.1, ROW_BOTTOM)
+
+    # inverter output, joined below the row and taken to the gate of XSY on Metal2
+    for x in output:
+        strap(cell, x, 0.1, JOIN_Y - STRAP / 2)
+    box(cell, METAL1, output[0] - STRAP / 2, JOIN_Y - STRAP / 2, output[-1] + STRAP / 2, JOIN_Y + STRAP / 2)
+    join = (output[0] + output[-1]) / 2
+    via(cell, VIA1, join, JOIN_Y)
+    gate = gates["trim1_b"][0]
+    gate_via = GATE_PAD + PAD + 0.12
+    strap(cell, gate, gate_via + 0.15, GATE_PAD + 0.02)
+    via(cell, VIA1, gate, gate_via)
+    box(cell, METAL2, join - 0.15, JOIN_Y - 0.15, gate + 0.15, JOIN_Y + 0.15)
+    box(cell, METAL2, gate - 0.15, JOIN_Y - 0.15, gate + 0.15, gate_via + 0.15)
+
+    # TRIM1 and TRIM0 out to the left edge of the row
+    pins = {"straps": diffusions, "bottom": ROW_BOTTOM, "width": right}
+    for net, y in (("TRIM1", TRIM1_Y), ("TRIM0", TRIM0_Y)):
+        for x in gates[net]:
+            strap(cell, x, y + STRAP / 2, GATE_PAD + 0.02)
+        box(cell, METAL1, 0, y - STRAP / 2, max(gates[net]) + STRAP / 2, y + STRAP / 2)
+        pins[net] = (0.15, y)
+    return cell, pins
+
+
 def unit_positions(order=UNIT_ORDER):
-    """Return each resistor's unit indices in the row, left to right."""
+    """Return each chain's unit indices in the row, left to right."""
     positions = {}
     for index, name in enumerate(order):
         positions.setdefault(name, []).append(index)
@@ -334,10 +444,15 @@ def unit_positions(order=UNIT_ORDER):
 
 
 def joints(name):
-    """Return each joint of a resistor as (joint number, side, net or None)."""
-    resistor = RESISTORS[name]
-    return [(number, "above" if number % 2 else "below", resistor["taps"].get(number))
-            for number in range(1, resistor["units"])]
+    """Return each joint of a chain as (joint number, side, net or None)."""
+    chain = CHAINS[name]
+    taps = chain.get("taps", {})
+    return [(number, "above" if number % 2 else "below", taps.get(number))
+            for number in range(1, chain["units"])]
+
+
+def last_side(name):
+    return "above" if CHAINS[name]["units"] % 2 else "below"
 
 
 def track_y(side, name):
@@ -368,10 +483,10 @@ def resistor_array(order=UNIT_ORDER):
         resistor_unit(cell, index * UNIT_PITCH)
     positions = unit_positions(order)
     bottom_end = track_y("below", TRACKS_BELOW[-1]) - 1.5
-    terminals = {}
+    ends = {}
     taps = {}
 
-    for name, resistor in RESISTORS.items():
+    for name, chain in CHAINS.items():
         units = [centres[index] for index in positions[name]]
         for number, side, tap in joints(name):
             y = track_y(side, name)
@@ -384,12 +499,10 @@ def resistor_array(order=UNIT_ORDER):
                 via(cell, VIA1, x, y)
                 box(cell, METAL1, x - WIRE / 2, bottom_end, x + WIRE / 2, y + 0.2)
                 taps[tap] = (x, bottom_end + 0.3)
-        first, last = resistor["ends"]
-        last_side = "above" if resistor["units"] % 2 else "below"
-        for net, x, side in ((first, units[0], "below"), (last, units[-1], last_side)):
-            y = track_y(side, net)
-            stub(cell, x, side, y)
-            terminals.setdefault(net, []).append((x, y))
+        first, last = chain["ends"]
+        for net, x, side in ((first, units[0], "below"), (last, units[-1], last_side(name))):
+            stub(cell, x, side, track_y(side, net))
+            ends.setdefault((net, side), []).append(x)
 
     # Tie both heads of each dummy unit to VSS beside it, so LVS drops it.
     for index, name in enumerate(order):
@@ -400,11 +513,14 @@ def resistor_array(order=UNIT_ORDER):
         box(cell, METAL1, outer - WIRE / 2, -HEAD, outer + WIRE / 2, UNIT_LENGTH + HEAD)
         box(cell, METAL1, low - WIRE / 2, -HEAD, high, -HEAD + WIRE)
         box(cell, METAL1, low - WIRE / 2, UNIT_LENGTH + HEAD - WIRE, high, UNIT_LENGTH + HEAD)
-        y = track_y("below", "VSS")
-        stub(cell, centres[index], "below", y)
-        terminals.setdefault("VSS", []).append((centres[index], y))
+        stub(cell, centres[index], "below", track_y("below", "VSS"))
+        ends[("VSS", "below")].append(centres[index])
 
-    pins = {"terminals": {net: (max(x for x, _ in points), points[0][1]) for net, points in terminals.items()},
+    # join the ends of each net along its track
+    for (net, side), xs in ends.items():
+        track(cell, track_y(side, net), min(xs), max(xs))
+
+    pins = {"ends": {(net, side): (min(xs), track_y(side, net)) for (net, side), xs in ends.items()},
             "taps": taps,
             "width": len(order) * UNIT_PITCH,
             "bottom": bottom_end,
@@ -420,16 +536,17 @@ def channel_wire(cell, x, ys):
 
 
 def draw():
-    """Place the mirror, the resistor array and the stacks, and join them; return the library and counts."""
+    """Place the mirror, the resistor array, the stacks and the trim row, and join them; return the library and counts."""
     library = gdstk.Library("pv_core")
     top = library.new_cell("pv_core")
     stacks, stack_pins = stack_column()
     mirror, mirror_pins = mirror_row()
     resistors, resistor_pins = resistor_array()
-    for cell in (stacks, mirror, resistors):
+    trim, trim_pins = trim_row()
+    for cell in (stacks, mirror, resistors, trim):
         library.add(cell)
 
-    # stacks at the left, the channel, then the resistor array with the mirror above it
+    # stacks at the left with the trim row under them, the channel, then the array with the mirror above it
     array_bottom = 1.0 - resistor_pins["bottom"]
     stack_origin = (0.54 + TIE_WIDTH + 0.5, array_bottom + 1.0)
     channel_left = stack_origin[0] + stack_pins["right"] + 1.5
@@ -437,9 +554,12 @@ def draw():
     array_origin = (array_left, array_bottom)
     mirror_origin = (array_left + (resistor_pins["width"] - mirror_pins["width"]) / 2 - mirror_pins["left"] + 0.31,
                      array_origin[1] + resistor_pins["top"] + 1.0 - mirror_pins["bottom"])
+    row_tracks = [array_bottom + track_y("below", net) for net in trim_pins["straps"]]
+    trim_origin = (0.5, max(row_tracks) + 1.5)
     top.add(gdstk.Reference(stacks, stack_origin))
     top.add(gdstk.Reference(resistors, array_origin))
     top.add(gdstk.Reference(mirror, mirror_origin))
+    top.add(gdstk.Reference(trim, trim_origin))
     channel = {net: channel_left + index * CHANNEL_PITCH for index, net in enumerate(CHANNEL)}
     spurs = {net: [] for net in CHANNEL}
 
@@ -450,11 +570,26 @@ def draw():
             box(top, METAL2, x - 0.2, y - TRACK / 2, channel[net] + 0.2, y + TRACK / 2)
             spurs[net].append(y)
 
-    # array terminals to the channel
-    for net, (x, y) in resistor_pins["terminals"].items():
-        x, y = x + array_origin[0], y + array_origin[1]
-        box(top, METAL2, channel[net] - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2)
-        spurs[net].append(y)
+    # array tracks on to the channel
+    for (net, side), (x, y) in resistor_pins["ends"].items():
+        if net in channel:
+            x, y = x + array_origin[0], y + array_origin[1]
+            track(top, y, channel[net], x)
+            spurs[net].append(y)
+
+    # trim row straps down to their tracks, and the tracks on to the channel and the array
+    for net, xs in trim_pins["straps"].items():
+        y = array_bottom + track_y("below", net)
+        xs = [x + trim_origin[0] for x in xs]
+        for x in xs:
+            box(top, METAL1, x - STRAP / 2, y - 0.2, x + STRAP / 2, trim_origin[1] + trim_pins["bottom"])
+            via(top, VIA1, x, y)
+        reach = [channel[net]] if net in channel else []
+        if (net, "below") in resistor_pins["ends"]:
+            reach.append(resistor_pins["ends"][(net, "below")][0] + array_origin[0])
+        track(top, y, min(xs), max(reach))
+        if net in channel:
+            spurs[net].append(y)
 
     # mirror drains to the channel
     for net, y in mirror_pins["straps"].items():
@@ -463,11 +598,17 @@ def draw():
         box(top, METAL2, channel[net] - 0.2, y - TRACK / 2, right + 0.2, y + TRACK / 2)
         spurs[net].append(y)
 
+    # mirror's well ties to the channel, for the trim row's n-well
+    x, y = mirror_pins["VDD"][0] + mirror_origin[0], mirror_pins["VDD"][1] + mirror_origin[1]
+    via(top, VIA1, x, y)
+    track(top, y, channel["VDD"], x)
+    spurs["VDD"].append(y)
+
     for net, ys in spurs.items():
         channel_wire(top, channel[net], ys)
 
     top.flatten()
-    for cell in (stacks, mirror, resistors):
+    for cell in (stacks, mirror, resistors, trim):
         library.remove(cell)
 
     # port labels on Metal1
@@ -483,12 +624,17 @@ def draw():
             places[net] = (centre, MIRROR_WIDTH / 2)
     for net, (x, y) in resistor_pins["taps"].items():
         label(top, net, x + array_origin[0], y + array_origin[1])
+    for net in ("TRIM1", "TRIM0"):
+        x, y = trim_pins[net]
+        label(top, net, x + trim_origin[0], y + trim_origin[1])
     x, y = stack_pins["N2"][0]
     label(top, "N2", x + stack_origin[0], y + stack_origin[1])
 
     counts = {
-        "sg13_lv_nmos": sum(STACK_GATES for name in STACK_COLUMN if name != "dummy"),
-        "sg13_lv_pmos fingers": sum(1 for island in MIRROR_ROW for gate in island[1::2] if gate != "dummy"),
+        "sg13_lv_nmos": sum(STACK_GATES for name in STACK_COLUMN if name != "dummy")
+        + sum(1 for device in TRIM_DEVICES.values() if device[0] == "sg13_lv_nmos"),
+        "sg13_lv_pmos fingers": sum(1 for island in MIRROR_ROW for gate in island[1::2] if gate != "dummy")
+        + sum(1 for device in TRIM_DEVICES.values() if device[0] == "sg13_lv_pmos"),
         "rppd": sum(1 for name in UNIT_ORDER if name != "dummy"),
         "dummy stack strips": STACK_COLUMN.count("dummy"),
         "dummy mirror fingers": sum(1 for island in MIRROR_ROW for gate in island[1::2] if gate == "dummy"),
