@@ -33,6 +33,8 @@ COLUMNS = {
         ("headroom", "sink_mv", "Sinks (mV)", "{:.0f}"),
     ],
     "trim": [
+        ("tc", "slope05_uvk", "Slope, tc fit (uV/K)", "{:.1f}"),
+        ("tc", "curvature05_nvk2", "Curvature, tc fit (nV/K2)", "{:.0f}"),
         ("trim", "slope_uvk", "Slope at 00 (uV/K)", "{:.1f}"),
         ("trim", "curvature_nvk2", "Curvature (nV/K2)", "{:.0f}"),
         ("trim", "tc05_untrimmed_ppm", "TC05 at 00 (ppm/C)", "{:.1f}"),

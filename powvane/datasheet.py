@@ -8,10 +8,11 @@ import pathlib
 import re
 import tomllib
 
-from powvane import model, plots
+from powvane import model, plots, trim
 from powvane.measure import MeasureError
 
 CONFIGS = ["powvane", "pv_core"]
+TRIM_LIMIT = 45
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 INTEGRATOR = [
     ("noise", "noise05_1k_nv", "Output noise density at 1 kHz, 0.5 V range", "nV/sqrt(Hz)"),
@@ -220,6 +221,7 @@ PINS = [
     ("VDD", "supply", "1.08 V to 1.32 V"),
     ("VSS", "ground", ""),
     ("RSEL", "static CMOS input", "low selects 0.5 V, high selects 0.8 V"),
+    ("TRIM1, TRIM0", "static CMOS inputs", "curvature trim code, two's complement from -2 to +1, 00 untrimmed"),
     ("VREF", "output", "drives a MOS gate, at most 2 pF, no DC load"),
 ]
 CONDITIONS = [
@@ -227,9 +229,11 @@ CONDITIONS = [
     ("Temperature", "-40 C to 105 C"),
     ("RSEL", "held at VSS or VDD"),
     ("Load on VREF", "a MOS gate and at most 2 pF, because VREF is the resistor tap itself"),
-    ("Trim", "none, the macro is untrimmed"),
+    ("TRIM1, TRIM0", "held at VSS or VDD, code 00 for every row unless the row names the trim"),
 ]
-PLOTS = ["vref_temperature.png", "vref_supply.png", "startup.png", "loop.png", "mismatch.png"]
+# trim codes as (code, TRIM1, TRIM0), in order of R1
+TRIM_CODES = [(code, *trim.bits(code)) for code in trim.CODES]
+PLOTS = ["vref_temperature.png", "vref_supply.png", "vref_trim.png", "startup.png", "loop.png", "mismatch.png"]
 
 
 def spec_table(config, rows, values, pending):
@@ -252,6 +256,49 @@ def integrator_table(runs):
     return table(["Figure", "Unit", *CORNERS], rows)
 
 
+def trim_figures(signoff):
+    """{corner: figures} of the nominal trim runs, with every code's figures at tt."""
+    found = {}
+    for corner in CORNERS:
+        log = pathlib.Path(signoff) / "powvane" / "spec" / "trim" / corner / "command.log"
+        figures = read_log_figures(log)
+        names = ["code", "tc05_ppm"]
+        if corner == "tt":
+            names += ["step_uvk", "step_min_uvk", "step_max_uvk"]
+            for code in trim.CODES:
+                names += [f"vref05_{code_name(code)}_v", f"slope_{code_name(code)}_uvk"]
+        if missing := [name for name in names if name not in figures]:
+            raise MeasureError(f"{log}: {', '.join(missing)} not printed")
+        found[corner] = figures
+    return found
+
+
+def code_name(code):
+    return f"m{-code}" if code < 0 else f"{code}"
+
+
+def trim_table(figures):
+    rows = []
+    for code, trim1, trim0 in TRIM_CODES:
+        name = code_name(code)
+        rows.append([f"{code:+d}" if code else "0", f"{trim1}{trim0}", f"{15 - 0.2 * code:g}",
+                     f"{figures[f'vref05_{name}_v']:.4f}", f"{figures[f'slope_{name}_uvk']:.1f}"])
+    return table(["Code", "TRIM1 TRIM0", "R1 (units of rppd)", "VREF05 at 27 C (V)", "Slope at 32.5 C (uV/K)"], rows)
+
+
+def crossing_trim(path):
+    """{crossing: (code, trimmed TC)} from the trim table of the crossing record."""
+    path = pathlib.Path(path)
+    for rows in list_tables(path.read_text()):
+        if rows and rows[0][0] == "Crossing" and "TC05 trimmed (ppm/C)" in rows[0]:
+            code, trimmed = rows[0].index("Code"), rows[0].index("TC05 trimmed (ppm/C)")
+            try:
+                return {row[0]: (int(row[code]), float(row[trimmed])) for row in rows[1:]}
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}: the trim table has a row without a number") from None
+    raise MeasureError(f"{path}: no table of the trim at the crossings")
+
+
 def model_table(folder):
     params = {corner: model.read_params(pathlib.Path(folder) / "spec" / "model" / corner / "params.txt")
               for corner in CORNERS}
@@ -271,6 +318,10 @@ def render(signoff, integrator, crossings, gds, captions, pending_path):
     low, high = min(spread.values()), max(spread.values())
     low_at = min(spread, key=spread.get)
     high_at = max(spread, key=spread.get)
+    trims = trim_figures(signoff)
+    trimmed = trims["tt"]
+    reach = crossing_trim(crossings)
+    beyond = {name: value for name, value in reach.items() if value[1] > TRIM_LIMIT}
     unit = runs["noise", "tt"]
 
     parts.append(f""".. Made by make datasheet (python3 -m powvane.datasheet) from the last sign-off runs.
@@ -279,13 +330,15 @@ def render(signoff, integrator, crossings, gds, captions, pending_path):
 Powvane datasheet
 =================
 
-Powvane is an untrimmed all-CMOS voltage reference macro for IHP SG13G2. It gives 0.5 V or 0.8 V
-on VREF, chosen by the static pin RSEL, from a 1.08 V to 1.32 V supply over -40 C to 105 C. Two
-stacks of weak-inversion NMOS diodes (M1, and M2 of eight units) set a PTAT current in R1 and a
-CTAT current in R2, a PMOS mirror copies their sum into R3, and R3 is tapped at 5/8 of its
-length for the 0.5 V range. Every resistor is one rppd unit, so the ratio of the ranges is 1.6 by
-construction. The macro holds no logic, because RSEL is a static pin that a transistor-level
-inverter buffers.
+Powvane is an all-CMOS voltage reference macro for IHP SG13G2. It gives 0.5 V or 0.8 V on VREF,
+chosen by the static pin RSEL, from a 1.08 V to 1.32 V supply over -40 C to 105 C. Two stacks of
+weak-inversion NMOS diodes (M1, and M2 of eight units) set a PTAT current in R1 and a CTAT
+current in R2, a PMOS mirror copies their sum into R3, and R3 is tapped at 5/8 of its length for
+the 0.5 V range. Every resistor is one rppd unit, so the ratio of the ranges is 1.6 by
+construction. Its level is untrimmed. A two-bit curvature trim on TRIM1 and TRIM0 changes R1 in
+steps of 0.2 unit, which tilts VREF against temperature, so that a production test can centre
+the curvature of each part in the temperature range. The macro holds no logic, because RSEL and
+the trim pins are static pins that transistor-level gates take directly or through an inverter.
 
 Pins
 ----
@@ -346,7 +399,7 @@ so a more negative number is better. The output impedance is that of the resisto
 the transmission gate, so VREF must drive a gate and no DC load.
 
 {integrator_table(runs)}
-The macro is untrimmed, so VREF carries the process spread of the NMOS threshold and the
+The level of VREF is untrimmed, so it carries the process spread of the NMOS threshold and the
 passives. In the crossing record (``make crossings``, doc/crossings.rst) VREF on the 0.5 V range
 lies between {low:.4f} V ({low_at}) and {high:.4f} V ({high_at}), which is {100 * (low / 0.5 - 1):+.1f}% to
 {100 * (high / 0.5 - 1):+.1f}% of 0.5 V. The drawn core measures {width:.2f} um by {height:.2f} um
@@ -354,18 +407,70 @@ lies between {low:.4f} V ({low_at}) and {high:.4f} V ({high_at}), which is {100 
 """)
 
     parts.append(f"""
+Curvature trim
+--------------
+
+At code 00 VREF05 against temperature is a convex bow, tilted by the process. The trim changes
+R1, and with it the PTAT share of the branch current, by 0.2 rppd unit (about 4 kohm) a code, so
+each code adds a nearly equal step to the slope of VREF05 and moves its level by about 0.6%.
+A higher code means a smaller R1 and a slope tilted up with temperature. The table gives the
+four codes at tt from the trim bench of ``signoff run signoff/powvane.toml`` (extracted core,
+schematic blocks). The slope is fitted through VREF05 at -40 C, 27 C and 105 C, as the
+production procedure fits it.
+
+{trim_table(trimmed)}
+The mean step there is {trimmed["step_uvk"]:.2f} uV/K, between {trimmed["step_min_uvk"]:.2f} and
+{trimmed["step_max_uvk"]:.2f} uV/K from one code to the next. The rows ``trim_step``,
+``trim_step_spread`` and ``trim_monotonic`` above hold the step at tt and the order of the codes
+at every corner, and ``tc05_trimmed`` holds the box TC at the chosen code in every one of 40
+mismatch seeds at each corner.
+
+Production trim
+~~~~~~~~~~~~~~~
+
+Trim each part once, from three reads of VREF at code 00. The procedure uses nothing but the
+reads.
+
+1. Power the part at 1.2 V with TRIM1, TRIM0 and RSEL at VSS, so that VREF is the untrimmed
+   0.5 V range. Load VREF with a high-impedance meter only, because VREF is a resistor tap.
+2. Read VREF at -40 C, 27 C and 105 C, each once the part has settled at its temperature.
+   Write the reads into a CSV file with the header ``temperature_c,vref05_v`` and one row for
+   each read, in any order.
+3. Run ``python3 -m powvane.trim READS.csv --step-uvk {trim.STEP_UVK:g}``. It fits
+   V(T) = a + b (T - 32.5 C) + c (T - 32.5 C)² exactly through the three reads, predicts the
+   box TC from -40 C to 105 C of each code with the slope b + k·{trim.STEP_UVK:g} uV/K, and
+   prints the predicted TC of each code and the code with the smallest (``code = k``). It stops
+   with a message and exit status 1 on a missing, repeated or garbled read.
+4. Store the code in the host chip's fuses or register, and drive TRIM1 and TRIM0 from it as the
+   table above gives.
+
+The step of {trim.STEP_UVK:g} uV/K is the step at tt. Because the slope b comes from the difference
+of the reads at -40 C and 105 C, an error of e in each of those reads moves b by up to
+2e / 145 K, so read VREF within about 70 uV to keep that below a tenth of a step. The curvature
+comes from all three reads, so the procedure holds for slow and fast parts alike, where a fixed
+curvature would not.
+
+On the nominal transistors the procedure chooses {", ".join(f"code {trims[corner]['code']:+.0f} at {corner} ({trims[corner]['tc05_ppm']:.1f} ppm/C)" for corner in CORNERS)}, in the trim
+bench of the same run. The trim reaches the tilt of matched process and passives. At the crossings of fast transistors with slow passives
+and the reverse the tilt lies beyond two bits, and the crossing record (``make crossings``)
+gives these trimmed box TCs above {TRIM_LIMIT} ppm/C: {", ".join(f"{name} {value[1]:.1f} ppm/C at code {value[0]}" for name, value in sorted(beyond.items())) or "none"}.
+""")
+
+    parts.append(f"""
 Model
 -----
 
-model/powvane.va gives VREF and the supply current against temperature, supply and RSEL, in
-continuous time. With VT = kT/q, dT = T - 27 C and r the rppd unit at T,
+model/powvane.va gives VREF and the supply current against temperature, supply, RSEL and the
+trim code k, in continuous time. With VT = kT/q, dT = T - 27 C and r the rppd unit at T,
 
 .. code-block:: text
 
+   R1     = (15 - 0.2 k) r
+   shift  = ln(15 / (15 - 0.2 k))
    n      = n0 + n1 dT + n2 dT^2
-   dVGS   = n VT ln 8
-   I1     = dVGS / (15 r)
-   VGS1   = vth0 - kvt dT + n VT (ln(I1 / ispec) - xti ln(T / 300.15 K))
+   dVGS   = n VT ln 8 (1 + kdvgs shift)
+   I1     = dVGS / R1
+   VGS1   = vth0 - kvt dT + n VT (ln(I1 / ispec) + kvgs shift - xti ln(T / 300.15 K))
    I      = VGS1 / (20 r) + I1
    VTOP   = mirror (1 + tcmirror dT) 32 r I (1 + kline (VDD - vfit))
    VREF   = VTOP (RSEL high) or 5/8 VTOP (RSEL low)
@@ -375,8 +480,11 @@ The model bench of ``signoff run signoff/powvane.toml`` fits these parameters at
 DC sweeps of the macro's transistors at -40 C, 27 C and 105 C (n from VA less the top of the M2 stack,
 not from the subthreshold slope), with kline from the ends of the supply range. It then builds the
 model with OpenVAF and runs it and the transistors at every 5 C from -40 C to 105 C, at 1.08 V
-and 1.32 V, on both ranges. The row ``model`` above gives the largest VREF difference. The
-parameters of that run are below.
+and 1.32 V, on both ranges. The row ``model`` above gives the largest VREF difference at code 00.
+The bench also runs the transistors at the other three codes at the corner's supply, fits kdvgs
+and kvgs from the change of VA less N2 and of VA against code 00 at -40 C, 27 C and 105 C, and
+compares every 5 C on both ranges, and the row ``model_codes`` gives the largest difference
+there. The parameters of that run are below.
 
 {model_table(signoff / "powvane")}""")
 
@@ -403,7 +511,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         print(f"datasheet: drawing the plots into {args.out}", flush=True)
-        captions = plots.main(["--run", str(args.signoff / "powvane"), "--model", str(args.model), "--out", str(args.out)])
+        captions = plots.main(["--run", str(args.signoff / "powvane"), "--model", str(args.model),
+                               "--trim", str(args.signoff / "powvane"), "--out", str(args.out)])
         print("datasheet: writing the tables", flush=True)
         text = render(args.signoff, args.integrator, args.crossings, args.gds, captions, args.pending)
         (args.out / "datasheet.rst").write_text(text)

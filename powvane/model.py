@@ -195,6 +195,28 @@ def check_started(data, nominal, where):
                                f"injector {1e9 * data['inj'][index]:.3g} nA)")
 
 
+# macro blocks as the top cell wires them, with the injector's current probed, and node sets near the
+# running state, which let the first point of most sweeps converge without ngspice's transient fallback
+MACRO = [
+    "* macro blocks, wired as in the top cell",
+    "Xcore vdd 0 pg va vb vat vbt vtap vtop trim1 trim0 pv_core",
+    "Xamp vdd 0 vbt vat pg pg pv_amp",
+    "Xstart vdd 0 pg vtop pv_startup",
+    "Xselect vdd 0 rsel vtap vtop vref pv_select",
+    ".probe i(Xstart,3)",
+    "Cload vref 0 2p",
+]
+NODESET = [
+    "* start each sweep near the running state, as the tc bench does",
+    ".nodeset v(va)=0.35 v(vb)=0.35 v(vat)=0.28 v(vbt)=0.28 v(vtap)=0.49 v(vtop)=0.78 v(pg)={vdd-0.4}",
+]
+
+
+def pin_resistors(pins=PINS):
+    """Each pin through 10 kohm to VSS, with an open resistor to VDD that tie() swaps in."""
+    return [line for pin in pins for line in (f"R{pin}low {pin} 0 10k", f"R{pin}high {pin} vdd 1e12")]
+
+
 def tie(pin, high):
     """Alter lines that tie a pin through 10 kohm to VDD when high, or else to VSS."""
     return [f"alter R{pin}low {'1e12' if high else '10k'}", f"alter R{pin}high {'10k' if high else '1e12'}"]
@@ -214,23 +236,13 @@ def transistor_deck(header, netlist, vfit):
         "* supply, RSEL and the trim pins, each pin through 10 kohm to one rail",
         f"Vsup vsup 0 {vfit}",
         "Rsup vsup vdd 1",
-    ]
-    for pin in PINS:
-        lines += [f"R{pin}low {pin} 0 10k", f"R{pin}high {pin} vdd 1e12"]
-    lines += [
+        *pin_resistors(),
         "",
-        "* macro blocks, wired as in the top cell",
-        "Xcore vdd 0 pg va vb vat vbt vtap vtop trim1 trim0 pv_core",
-        "Xamp vdd 0 vbt vat pg pg pv_amp",
-        "Xstart vdd 0 pg vtop pv_startup",
-        "Xselect vdd 0 rsel vtap vtop vref pv_select",
-        ".probe i(Xstart,3)",
-        "Cload vref 0 2p",
+        *MACRO,
         "",
-        "* Start each sweep near the running state, as the tc bench does. KLU halves the run time,",
-        "* and from these starts its sweeps match those of Sparse.",
-        ".nodeset v(va)=0.35 v(vb)=0.35 v(vat)=0.28 v(vbt)=0.28 v(vtap)=0.49 v(vtop)=0.78 v(pg)={vdd-0.4}",
-        ".options klu",
+        *NODESET,
+        "",
+        "* Keep the default solver. With KLU a sweep at tt settled in a state with the injector on.",
         "",
         "* one rppd unit, for the resistors' absolute value",
         f"Vunit unit 0 {UNIT_VOLTS}",
@@ -291,10 +303,7 @@ def model_deck(osdi, params):
         "* supply, RSEL and the trim pins",
         "Vsup vsup 0 1.2",
         "Rsup vsup vdd 1",
-    ]
-    for pin in PINS:
-        lines += [f"R{pin}low {pin} 0 10k", f"R{pin}high {pin} vdd 1e12"]
-    lines += [
+        *pin_resistors(),
         "Npv vdd 0 rsel trim1 trim0 vref pvmodel",
         "Cload vref 0 2p",
         "",

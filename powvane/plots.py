@@ -11,7 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from powvane import model  # noqa: E402
+from powvane import model, trim_bench  # noqa: E402
 from powvane.measure import MeasureError, join_sweeps, loop_margins, read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
@@ -188,6 +188,31 @@ def draw_mismatch(values, path):
     save(figure, path)
 
 
+def draw_trim(curves, path):
+    figure, axes = pyplot.subplots(1, 2, figsize=SIZE, sharey=True)
+
+    def draw(axis, data, style, color, label):
+        mean = sum(data["vref"]) / len(data["vref"])
+        axis.plot(data["temp-sweep"], [(value - mean) * 1e3 for value in data["vref"]], style, color=color,
+                  label=label)
+
+    # every code at tt
+    _, sweeps = curves["tt"]
+    for index, (code, data) in enumerate(sorted(sweeps.items())):
+        draw(axes[0], data, "-", f"C{index}", f"code {code:+d}" if code else "code 0")
+    axes[0].set(title="every code at tt", xlabel="temperature (C)", ylabel="VREF05 less its mean (mV)")
+
+    # code 00 and the chosen code at each corner
+    for index, corner in enumerate(CORNERS):
+        chosen, sweeps = curves[corner]
+        draw(axes[1], sweeps[0], "--", f"C{index}", f"{corner}, code 0")
+        if chosen:
+            draw(axes[1], sweeps[chosen], "-", f"C{index}", f"{corner}, code {chosen:+d}")
+    axes[1].set(title="code 00 and the chosen code", xlabel="temperature (C)")
+    axes[1].legend(fontsize=7)
+    save(figure, path)
+
+
 def draw_supply(curves, path):
     figure, axes = pyplot.subplots(1, 2, figsize=SIZE)
     for axis, name, title in zip(axes, ["vref05", "vref08"], ["0.5 V range", "0.8 V range"]):
@@ -257,6 +282,24 @@ def mismatch_plots(runs):
              f"({sigma / mean * 100:.2f}% of the mean).")]
 
 
+def trim_plots(runs):
+    """VREF05 at every code at tt, and at code 00 and the chosen code at each corner, from the trim bench."""
+    curves, folders = {}, []
+    for corner in CORNERS:
+        found = [folder for folder, _ in find_points(runs, "trim", corner)]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} trim runs, not one, match {corner} in {', '.join(map(str, runs))}")
+        lines = check_log(found[0] / "command.log")
+        chosen = int(read_figure(found[0] / "command.log", "code"))
+        codes = trim_bench.trim.CODES if corner == "tt" else sorted({0, chosen})
+        curves[corner] = chosen, {code: named(found[0], trim_bench.read_code, found[0], code)[0] for code in codes}
+        folders.append(found[0])
+        print(f"plots: {corner} trim run chose code {chosen} ({len(lines)} log lines)", flush=True)
+    return [("vref_trim.png", draw_trim, curves, folders, "VREF on the 0.5 V range less its mean over -40 C to "
+             "105 C, at every trim code at tt (left), and at code 00 (dashed) and the code that the production "
+             "procedure chooses (solid) at each corner (right) (trim bench).")]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from run folders.")
     parser.add_argument("--run", help="one run folder that holds every corner's runs and the mismatch samples")
@@ -264,12 +307,13 @@ def main(argv=None):
     parser.add_argument("--settle", help="run folder, or a folder of run folders, with the settle runs at tt")
     parser.add_argument("--mismatch", help="run folder with the vref bench's mismatch samples at tt")
     parser.add_argument("--model", type=pathlib.Path, help="folder that make model fills (build/model)")
+    parser.add_argument("--trim", help="run folder with the trim bench at every corner")
     parser.add_argument("--out", required=True, type=pathlib.Path)
     args = parser.parse_args(argv)
     corners, mismatch = args.corners or args.run, args.mismatch or args.run
     settle = args.settle or corners
-    if not (corners or mismatch or args.model):
-        parser.error("give --run, or --corners and --mismatch, or --model")
+    if not (corners or mismatch or args.model or args.trim):
+        parser.error("give --run, or --corners and --mismatch, or --model, or --trim")
     out = args.out
     try:
         # read every input before drawing, so that a bad file leaves no partial set
@@ -279,6 +323,8 @@ def main(argv=None):
             plots += mismatch_plots(run_folders(mismatch))
         if args.model:
             plots += supply_plots(args.model)
+        if args.trim:
+            plots += trim_plots(run_folders(args.trim))
         plots = [(name, draw, data, f"{text} {source(list(folders))}") for name, draw, data, folders, text in plots]
         out.mkdir(parents=True, exist_ok=True)
         for name, draw, data, caption in plots:

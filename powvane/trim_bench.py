@@ -5,9 +5,8 @@ import os
 import pathlib
 import sys
 
-from powvane import trim
+from powvane import model, trim
 from powvane.measure import MeasureError, box_tc_ppm, figure, join_sweeps, loop_started, read_wrdata
-from powvane.model import ngspice
 
 COLUMNS = ["temp-sweep", "vref", "va", "vb", "inj"]
 NOMINAL = 0.5
@@ -17,34 +16,21 @@ def code_name(code):
     return f"m{-code}" if code < 0 else f"{code}"
 
 
-def deck(header, netlist, codes):
+def deck(header, netlist, codes, nodeset=True):
     """Deck of the 27 C read and the -40 C to 105 C sweep at each code, on the 0.5 V range."""
     lines = [
         "* Powvane trim runs",
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
-        "* supply, RSEL low",
+        "* supply, RSEL low, trim pins through 10 kohm to either rail",
         "Vsup vsup 0 {vdd}",
         "Rsup vsup vdd 1",
-        "Rlow rsel 0 10k",
+        *model.pin_resistors(),
         "",
-        "* trim pins through 10 kohm to either rail",
-        "Rtrim1_low trim1 0 10k",
-        "Rtrim1_high trim1 vdd 1e12",
-        "Rtrim0_low trim0 0 10k",
-        "Rtrim0_high trim0 vdd 1e12",
+        *model.MACRO,
         "",
-        "* macro blocks, wired as in the top cell",
-        "Xcore vdd 0 pg va vb vat vbt vtap vtop trim1 trim0 pv_core",
-        "Xamp vdd 0 vbt vat pg pg pv_amp",
-        "Xstart vdd 0 pg vtop pv_startup",
-        "Xselect vdd 0 rsel vtap vtop vref pv_select",
-        ".probe i(Xstart,3)",
-        "Cload vref 0 2p",
-        "",
-        "* start each sweep near the running state, as the tc bench does",
-        ".nodeset v(va)=0.35 v(vb)=0.35 v(vat)=0.28 v(vbt)=0.28 v(vtap)=0.49 v(vtop)=0.78 v(pg)={vdd-0.4}",
+        *(model.NODESET if nodeset else []),
         "",
         "* Keep the default solver. With KLU some mismatch seeds at fast_hot fell back to a transient",
         "* at the first point of a sweep, and one of them failed there.",
@@ -55,12 +41,9 @@ def deck(header, netlist, codes):
         "save v(vref) v(va) v(vb) xstart:pg#branch",
     ]
     for code in codes:
-        trim1, trim0 = trim.bits(code)
         name = code_name(code)
         lines.append(f"* code {code}")
-        for pin, level in (("trim1", trim1), ("trim0", trim0)):
-            low, high = ("1e12", "10k") if level else ("10k", "1e12")
-            lines += [f"alter R{pin}_low {low}", f"alter R{pin}_high {high}"]
+        lines += model.set_code("".join(map(str, trim.bits(code))))
         for part, (start, stop, step) in (("read", (27, 27, 1)), ("hot", (25, 105, 5)), ("cold", (25, -40, -5))):
             lines += [f"dc temp {start} {stop} {step}",
                       "let vref = v(vref)", "let va = v(va)", "let vb = v(vb)", "let inj = xstart:pg#branch",
@@ -101,23 +84,40 @@ def steps(slopes):
     return mean, min(rises), max(rises)
 
 
+def simulate(folder, header, netlist, codes, name):
+    """Return {code: (sweep, reads)}, run once more without node sets where the first run went wrong.
+
+    Node sets near the running state let the first point of a sweep converge at fast_hot, but at some
+    mismatch seeds they mislead it into ngspice's transient fallback, and then the default start converges.
+    """
+    for nodeset in (True, False):
+        try:
+            model.ngspice(folder, deck(header, netlist, codes, nodeset), name)
+            if "Transient op started" in (folder / f"{name}.log").read_text(errors="replace"):
+                raise MeasureError(f"{folder / name}.log: ngspice fell back to a transient for an operating point")
+            return {code: read_code(folder, code) for code in codes}
+        except MeasureError as error:
+            print(f"trim: {error}", flush=True)
+        if nodeset:
+            print("trim: running the codes again without node sets", flush=True)
+    raise MeasureError(f"codes {', '.join(map(str, codes))} solve neither with node sets nor without them")
+
+
 def bench(folder, header, netlist, nominal_run):
     """Read at code 00, choose the code, sweep it; at the nominal run sweep every code for the step."""
     first = trim.CODES if nominal_run else (0,)
     print(f"trim: codes {', '.join(map(str, first))} at 27 C and from -40 C to 105 C", flush=True)
-    ngspice(folder, deck(header, netlist, first), "reads")
-    sweeps, reads = {}, {}
-    for code in first:
-        sweeps[code], reads[code] = read_code(folder, code)
+    runs = simulate(folder, header, netlist, first, "reads")
+    reads = {each: runs[each][1] for each in first}
 
     code = trim.choose(reads[0], trim.STEP_UVK * 1e-6)
     predicted = trim.predict(reads[0], trim.STEP_UVK * 1e-6)[code]
     print(f"trim: reads {', '.join(f'{reads[0][t]:.6f} V at {t:g} C' for t in trim.TEMPERATURES)} choose code {code}",
           flush=True)
-    if code not in sweeps:
+    if code not in runs:
         print(f"trim: sweeping code {code}", flush=True)
-        ngspice(folder, deck(header, netlist, (code,)), "chosen")
-        sweeps[code], reads[code] = read_code(folder, code)
+        runs |= simulate(folder, header, netlist, (code,), "chosen")
+    sweeps = {each: runs[each][0] for each in runs}
 
     _, slope, curvature = trim.fit(reads[0])
     figure("code", code)

@@ -92,3 +92,41 @@ def test_log_figures_read_both_forms(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("psrr05_1k_db        =  -4.280960e+01\nunit_kohm = 20.0068\n")
     assert datasheet.read_log_figures(path) == {"psrr05_1k_db": -42.8096, "unit_kohm": 20.0068}
+
+
+def test_trim_figures_read_every_corner():
+    print("reading the nominal trim runs")
+    found = datasheet.trim_figures(CASES / "signoff")
+    assert [found[corner]["code"] for corner in datasheet.CORNERS] == [0, 1, -2]
+    assert found["tt"]["vref05_m2_v"] == 0.49403 and found["tt"]["step_uvk"] == 9.8612
+
+
+def test_trim_table_orders_codes_by_r1():
+    print("writing the table of the four codes")
+    text = datasheet.trim_table(datasheet.trim_figures(CASES / "signoff")["tt"])
+    rows = datasheet.list_tables(text)[0]
+    assert [row[:3] for row in rows[1:]] == [["-2", "10", "15.4"], ["-1", "11", "15.2"], ["0", "00", "15"],
+                                             ["+1", "01", "14.8"]]
+    assert rows[1][3:] == ["0.4940", "-21.7"] and rows[4][3:] == ["0.5028", "7.9"]
+
+
+def test_trim_figures_missing_a_figure_fail(tmp_path):
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / "powvane" / "spec" / "trim" / corner
+        folder.mkdir(parents=True)
+        text = (CASES / "signoff" / "powvane" / "spec" / "trim" / corner / "command.log").read_text()
+        (folder / "command.log").write_text(text.replace("step_uvk", "step") if corner == "tt" else text)
+    with pytest.raises(MeasureError, match="step_uvk not printed"):
+        datasheet.trim_figures(tmp_path)
+
+
+def test_crossing_trim_takes_the_trim_table():
+    print("reading the trimmed TC at the crossings")
+    assert datasheet.crossing_trim(CASES / "crossings.rst") == {"ss_hot_low": (1, 20.4), "ff_wcs_hot": (-2, 72.8)}
+
+
+def test_crossing_trim_without_table_fails(tmp_path):
+    path = tmp_path / "crossings.rst"
+    path.write_text("Crossings\n=========\n")
+    with pytest.raises(MeasureError, match="no table of the trim"):
+        datasheet.crossing_trim(path)

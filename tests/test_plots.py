@@ -182,3 +182,36 @@ def test_supply_points_at_the_corner_temperature():
 def test_supply_without_model_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such waveform file"):
         plots.read_supply(tmp_path, tmp_path / "run", "tt", 27.0)
+
+
+def trim_run(run, chosen={"tt": 0, "slow_cold": 1, "fast_hot": -2}):
+    """A run folder with the nominal trim runs, every code at tt and code 00 and the chosen code elsewhere."""
+    from test_trim_bench import write_sweeps
+
+    for corner, code in chosen.items():
+        folder = point(run, "trim", corner)
+        (folder / "run.log").rename(folder / "command.log")
+        with open(folder / "command.log", "a") as log:
+            log.write(f"code = {code}\n")
+        for each in (-2, -1, 0, 1) if corner == "tt" else sorted({0, code}):
+            write_sweeps(folder, each, vref=lambda temp, each=each: 0.5 + 1e-5 * each * (temp - 32.5))
+    (run / "report.json").write_text("{}\n")
+    return run
+
+
+def test_trim_plot_reads_the_chosen_codes(tmp_path):
+    print("drawing VREF05 at every code at tt and at the chosen codes")
+    run = trim_run(tmp_path / "run")
+    captions = plots.main(["--trim", str(run), "--out", str(tmp_path / "plots")])
+    assert list(captions) == ["vref_trim.png"]
+    assert (tmp_path / "plots" / "vref_trim.png").stat().st_size > 1000
+    curves = plots.trim_plots([run])[0][2]
+    assert [curves[corner][0] for corner in plots.CORNERS] == [0, 1, -2]
+    assert sorted(curves["tt"][1]) == [-2, -1, 0, 1] and sorted(curves["fast_hot"][1]) == [-2, 0]
+
+
+def test_trim_plot_without_the_chosen_sweep_fails(tmp_path):
+    run = trim_run(tmp_path / "run")
+    (run / "spec" / "trim" / "slow_cold" / "code_1_hot.dat").unlink()
+    with pytest.raises(SystemExit, match="code_1_hot.dat: no such waveform file"):
+        plots.main(["--trim", str(run), "--out", str(tmp_path / "plots")])

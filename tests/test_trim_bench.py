@@ -82,6 +82,6 @@ def test_deck_sets_each_code_on_the_pins():
     text = trim_bench.deck("header.spice", "cells.spice", (-2, 1))
     minus_two = text.split("* code -2")[1].split("* code 1")[0]
     plus_one = text.split("* code 1")[1]
-    assert "alter Rtrim1_low 1e12\nalter Rtrim1_high 10k\nalter Rtrim0_low 10k\nalter Rtrim0_high 1e12" in minus_two
-    assert "alter Rtrim1_low 10k\nalter Rtrim1_high 1e12\nalter Rtrim0_low 1e12\nalter Rtrim0_high 10k" in plus_one
+    assert "alter Rtrim1low 1e12\nalter Rtrim1high 10k\nalter Rtrim0low 10k\nalter Rtrim0high 1e12" in minus_two
+    assert "alter Rtrim1low 10k\nalter Rtrim1high 1e12\nalter Rtrim0low 1e12\nalter Rtrim0high 10k" in plus_one
     assert "wrdata code_m2_cold.dat" in minus_two and "wrdata code_1_read.dat" in plus_one
