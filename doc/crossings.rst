@@ -2,8 +2,9 @@ Crossings
 =========
 
 The three corners of ``signoff run`` leave out the crossings that the specification's ranges
-allow. The shortest bench of every block was run once at each of the ten crossings below, with
-the rows of ``signoff/powvane.toml`` and fixed seeds, outside CI. You can repeat the record with
+allow. The shortest bench of every block, and the trim bench, were run once at each of the ten
+crossings below, with the rows of ``signoff/powvane.toml`` and fixed seeds, outside CI. You can
+repeat the record with
 
 .. code-block:: sh
 
@@ -13,15 +14,15 @@ which runs, for each crossing,
 
 .. code-block:: sh
 
-   signoff sim -j 8 tb/crossings.toml vref tc line loop injector startup headroom --corner CROSSING --samples 0
+   signoff sim -j 8 tb/crossings.toml vref tc line loop injector startup headroom trim --corner CROSSING --samples 0
    signoff sim -j 8 tb/crossings.toml settle --corner CROSSING --samples 0 --at ramp_us=10,1000 --at rsel=0,1
 
 and then prints the tables below with ``python3 -m powvane.crossings``. Every figure on this
-page comes from one run of ``make crossings`` on the revision that drew the core, before the
-vref and settle benches were shortened and set to the KLU solver (their figures at the three
-corners did not change in the digits shown). pv_core is simulated from its extraction by Magic
-(the netlist of each run says so), and the amplifier, the start-up and the selector from their
-schematics. signoff prints such mixed runs as "on the schematic".
+page, except the steps and widths at the end, comes from one run of ``make crossings`` (22
+minutes on 8 cores) on the revision that added the curvature trim and drew it into the core.
+pv_core is simulated from its extraction by Magic (the netlist of each run says so), and the
+amplifier, the start-up and the selector from their schematics. signoff prints such mixed runs
+as "on the schematic". Every bench except the trim bench runs at trim code 00.
 
 .. list-table::
    :header-rows: 1
@@ -102,14 +103,14 @@ figures are the change of VREF over a 1.08 V to 1.32 V ramp at the crossing's te
      - Line05 (mV)
      - Line08 (mV)
    * - ss_hot_low
-     - 0.5486
+     - 0.5485
      - 1.5999
      - 6.04
      - 0.202
-     - 36.2
+     - 36.4
      - 8.60
-     - 4.10
-     - 6.54
+     - 4.13
+     - 6.57
    * - ss_hot_high
      - 0.5527
      - 1.5999
@@ -117,44 +118,44 @@ figures are the change of VREF over a 1.08 V to 1.32 V ramp at the crossing's te
      - 0.436
      - 44.9
      - 8.60
-     - 4.10
-     - 6.54
+     - 4.13
+     - 6.57
    * - ff_cold_low
-     - 0.4520
+     - 0.4519
      - 1.6000
      - 5.17
      - 0.357
-     - 48.2
+     - 48.3
      - 5.35
      - 1.41
      - 2.25
    * - ff_cold_high
-     - 0.4534
+     - 0.4533
      - 1.6000
      - 5.18
      - 0.595
-     - 52.6
+     - 53.0
      - 5.35
      - 1.41
      - 2.25
    * - sf_cold
-     - 0.5237
+     - 0.5236
      - 1.6000
      - 5.98
      - 0.242
-     - 35.4
+     - 35.5
      - 7.76
-     - 2.83
-     - 4.52
+     - 2.87
+     - 4.58
    * - sf_hot
-     - 0.5275
+     - 0.5274
      - 1.5999
      - 5.82
      - 0.476
-     - 34.9
+     - 34.7
      - 7.76
-     - 2.41
-     - 3.84
+     - 2.42
+     - 3.86
    * - fs_cold
      - 0.4765
      - 1.6000
@@ -162,35 +163,35 @@ figures are the change of VREF over a 1.08 V to 1.32 V ramp at the crossing's te
      - 0.318
      - 36.8
      - 6.14
-     - 1.76
-     - 2.81
+     - 1.77
+     - 2.83
    * - fs_hot
-     - 0.4769
+     - 0.4768
      - 1.5999
      - 5.22
      - 0.557
-     - 41.2
+     - 41.7
      - 6.14
-     - 1.32
-     - 2.10
+     - 1.31
+     - 2.09
    * - ss_bcs_cold
-     - 0.5548
+     - 0.5547
      - 1.6000
      - 6.97
      - 0.192
-     - 71.4
+     - 72.0
      - 8.80
-     - 4.18
-     - 6.68
+     - 4.26
+     - 6.80
    * - ff_wcs_hot
-     - 0.4384
+     - 0.4383
      - 1.5998
      - 4.42
      - 0.619
-     - 116.4
+     - 117.4
      - 5.18
-     - 0.94
-     - 1.48
+     - 0.89
+     - 1.41
 
 Loop, start-up and headroom
 ---------------------------
@@ -214,7 +215,7 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
      - Pair (mV)
      - Sinks (mV)
    * - ss_hot_low
-     - 71.3
+     - 70.1
      - 70.4
      - 11.9
      - 0.202
@@ -224,39 +225,39 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
      - 133
      - 179
    * - ss_hot_high
-     - 70.9
+     - 69.7
      - 70.6
      - 5.3
      - 0.429
-     - 0.637
+     - 0.638
      - 0.216
      - 35
      - 133
      - 179
    * - ff_cold_low
-     - 62.9
+     - 61.9
      - 67.6
-     - 9.8
+     - 9.9
      - 0.231
      - 0.679
-     - 0.412
+     - 0.413
      - 248
      - 219
      - 184
    * - ff_cold_high
-     - 62.9
+     - 61.9
      - 67.7
-     - 12.9
+     - 13.3
      - 0.589
      - 0.775
-     - 0.411
+     - 0.412
      - 248
      - 219
      - 184
    * - sf_cold
-     - 60.0
-     - 72.8
-     - 13.5
+     - 59.0
+     - 70.4
+     - 13.4
      - 0.154
      - 0.649
      - 0.507
@@ -264,9 +265,9 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
      - 215
      - 272
    * - sf_hot
-     - 71.5
+     - 70.4
      - 62.2
-     - 4.8
+     - 4.7
      - 0.461
      - 0.662
      - 0.174
@@ -274,7 +275,7 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
      - 66
      - 153
    * - fs_cold
-     - 62.3
+     - 61.3
      - 73.5
      - 12.0
      - 0.203
@@ -284,35 +285,168 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
      - 286
      - 208
    * - fs_hot
-     - 74.1
+     - 72.9
      - 67.3
-     - 4.6
+     - 4.5
      - 0.535
      - 0.636
-     - 0.099
+     - 0.101
      - 157
      - 139
      - 87
    * - ss_bcs_cold
-     - 60.8
+     - 59.9
      - 75.9
-     - 16.3
+     - 16.1
      - 0.134
      - 0.598
-     - 0.533
+     - 0.534
      - 74
-     - 279
+     - 278
      - 303
    * - ff_wcs_hot
-     - 74.6
+     - 73.5
      - 57.7
-     - 5.0
+     - 4.7
      - 0.575
      - 0.680
-     - 0.070
-     - 224
+     - 0.074
+     - 225
      - 71
      - 53
+
+Curvature trim
+--------------
+
+The first two columns are the least-squares parabola about 32.5 C through the tc sweep at code
+00 (``slope05_uvk`` and ``curvature05_nvk2`` of ``tc``). The rest come from the trim bench, which
+fits the same parabola through VREF05 at -40 C, 27 C and 105 C, as the production procedure does,
+chooses the code with the step of 9.9 uV/K, and sweeps the chosen code from -40 C to 105 C. The
+step is the mean slope step of the four codes at the crossing, and the smallest step the least
+of the three, which is positive at every crossing, so the codes are monotonic everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Slope, tc fit (uV/K)
+     - Curvature, tc fit (nV/K2)
+     - Slope at 00 (uV/K)
+     - Curvature (nV/K2)
+     - TC05 at 00 (ppm/C)
+     - Code
+     - TC05 trimmed (ppm/C)
+     - Step (uV/K)
+     - Smallest step (uV/K)
+   * - ss_hot_low
+     - 16.3
+     - 288
+     - 15.9
+     - 286
+     - 36.4
+     - -2
+     - 19.4
+     - 8.27
+     - 8.09
+   * - ss_hot_high
+     - 18.2
+     - 389
+     - 18.5
+     - 387
+     - 44.9
+     - -2
+     - 24.6
+     - 9.92
+     - 9.63
+   * - ff_cold_low
+     - -15.0
+     - 355
+     - -16.4
+     - 354
+     - 48.3
+     - 1
+     - 36.6
+     - 9.80
+     - 9.48
+   * - ff_cold_high
+     - -17.7
+     - 369
+     - -19.1
+     - 368
+     - 53.0
+     - 1
+     - 41.2
+     - 9.63
+     - 9.18
+   * - sf_cold
+     - 9.9
+     - 367
+     - 9.8
+     - 365
+     - 35.5
+     - -1
+     - 24.8
+     - 9.55
+     - 9.40
+   * - sf_hot
+     - 6.6
+     - 408
+     - 6.7
+     - 406
+     - 34.7
+     - -1
+     - 30.2
+     - 9.89
+     - 9.59
+   * - fs_cold
+     - -6.2
+     - 388
+     - -6.7
+     - 386
+     - 36.8
+     - 1
+     - 34.2
+     - 9.82
+     - 9.54
+   * - fs_hot
+     - -9.4
+     - 405
+     - -9.9
+     - 404
+     - 41.7
+     - 1
+     - 31.8
+     - 9.78
+     - 9.42
+   * - ss_bcs_cold
+     - 41.7
+     - 264
+     - 40.0
+     - 266
+     - 72.0
+     - -2
+     - 52.4
+     - 6.22
+     - 5.76
+   * - ff_wcs_hot
+     - -50.2
+     - 281
+     - -51.8
+     - 280
+     - 117.4
+     - 1
+     - 95.7
+     - 9.20
+     - 8.74
+
+The two bits reach the slopes of the corners and of eight crossings, where the trimmed box TC is
+19.4 to 41.2 ppm/C, at most 45 ppm/C. Two crossings lie beyond the trim's reach. At ss_bcs_cold
+(slow transistors, fast passives, -40 C) the slope at code 00 is +40.0 uV/K, and code -2 leaves
+52.4 ppm/C. At ff_wcs_hot (fast transistors, slow passives, 105 C) the slope is -51.8 uV/K, and
+code +1 leaves 95.7 ppm/C. There the passives' corner tilts VREF against the transistors'
+corner, and the slope would need four to five codes more. The step also shrinks to 6.2 uV/K at
+ss_bcs_cold. The CI corners pair ss with wcs and ff with bcs passives, where the two tilts
+partly cancel, so the trimmed TC of ``tc05_trimmed`` holds at the matched corners only.
 
 Misses
 ------
@@ -320,33 +454,40 @@ Misses
 Every block works at every crossing. The supply current, ratio, TC, line, phase margin,
 settling, start-up and injector rows are met at all ten. The misses are these.
 
-- ``vref_corners`` (0.45 V to 0.55 V) is missed at three crossings: 0.5548 V at ss_bcs_cold,
-  0.5527 V at ss_hot_high and 0.4384 V at ff_wcs_hot. VREF05 follows the NMOS threshold through
-  VGS1 and the passives through the branch current, and the macro is untrimmed, so its process
-  spread at these crossings is -12.3% to +11.0% of 0.5 V. The design is not changed for it. The
-  misses are listed in signoff/pending and the datasheet states the untrimmed spread.
-- ``mirror_headroom`` (VSD of M12 at least 0.28 V) is missed wherever VREF08 sits high at
-  1.08 V: 0.192 V at ss_bcs_cold, 0.202 V at ss_hot_low and 0.242 V at sf_cold. VSD12 is
+- ``vref_corners`` (0.45 V to 0.55 V) is missed at three crossings: 0.5547 V at ss_bcs_cold,
+  0.5527 V at ss_hot_high and 0.4383 V at ff_wcs_hot. VREF05 follows the NMOS threshold through
+  VGS1 and the passives through the branch current, and its level is untrimmed, so its process
+  spread at these crossings is -12.3% to +10.9% of 0.5 V. The curvature trim moves the level by
+  0.6% a code and is chosen for the slope, so it does not mend the level. The misses are listed
+  in signoff/pending and the datasheet states the untrimmed spread.
+- ``mirror_headroom`` (VSD of M12 at least 0.28 V, out of reach) is missed wherever VREF08 sits
+  high at 1.08 V: 0.192 V at ss_bcs_cold, 0.202 V at ss_hot_low and 0.242 V at sf_cold. VSD12 is
   VDD - VTOP, and 0.28 V at 1.08 V needs VTOP at most 0.80 V, which the untrimmed spread above
   nominal rules out. It is listed in signoff/pending.
 - ``m12_saturation`` (M12 at least 50 mV above Vdsat at 1.08 V) is missed at ss, 105 C with
-  35 mV. The mirror still holds ``line08`` at 6.54 mV there. It is listed in signoff/pending.
-- The rows that apply to typical alone are also printed at the crossings and are not misses of
-  the specification there: ``vref_typ`` at every crossing, the stretch
-  TC ``tc05_typ`` at ss_bcs_cold (71.4 ppm/C) and ff_wcs_hot (116.4 ppm/C), and the stretch
-  current ``idd_hot`` at 105 C at ss_hot_low, ss_hot_high and ss_bcs_cold (6.04 to 6.88 uA).
+  35 mV. The mirror still holds ``line08`` at 6.57 mV there. It is listed in signoff/pending.
+- The rows that apply to tt alone are also printed at the crossings and are not misses of the
+  specification there: ``vref_typ`` at every crossing, the stretch TC ``tc05_typ`` at
+  ss_bcs_cold (72.0 ppm/C) and ff_wcs_hot (117.4 ppm/C), the stretch current ``idd_hot`` at
+  105 C at ss_hot_low, ss_hot_high and ss_bcs_cold (6.04 to 6.88 uA), and the trim's
+  ``trim_step`` (6.22 uV/K) and ``trim_step_spread`` (1.20) at ss_bcs_cold.
 
-The lowest margins that are met are ``line08`` at 6.68 mV at ss_bcs_cold, below 7 mV at every
+The lowest margins that are met are ``line08`` at 6.81 mV at ss_bcs_cold, below 7 mV at every
 crossing, the start-up's release at 0.065 of VTOP after the 2 mV point at ss_bcs_cold, the
 latest release at 0.775 of VTOP at ff_cold_high, the folding sinks at 53 mV above Vdsat at
 ff_wcs_hot, and the start-up block's idle current of 6.4 nA at ff_wcs_hot. The loop gain at DC
-is lowest at ff_wcs_hot (57.7 dB), where line08 is still only 1.48 mV.
+is lowest at ff_wcs_hot (57.7 dB), where line08 is still only 1.41 mV.
 
 Resistor steps
 --------------
 
 ``make steps`` runs ``vref`` and ``tc`` at tt on the schematic core with R1 and then R2 one unit
-of rppd longer (``tb/steps.toml``). The figures below come from that run.
+of rppd longer, and with R1 changed by -7.2, -4 and +8 kohm (``tb/steps.toml``). A fraction of a
+unit is the last unit of the fixed part of R1 drawn shorter, so that the kit's rppd model gives
+that share of a unit's resistance, heads included. Every step keeps the trim network at code 00.
+The figures below come from one run of ``make steps`` on the revision that added the trim. The
+slope and curvature are the least-squares parabola about 32.5 C that ``tc`` prints
+(``slope05_uvk``, ``curvature05_nvk2``).
 
 .. list-table::
    :header-rows: 1
@@ -357,34 +498,76 @@ of rppd longer (``tb/steps.toml``). The figures below come from that run.
      - VREF05 (V)
      - Change (mV)
      - TC05 (ppm/C)
+     - Slope (uV/K)
+     - Curvature (nV/K2)
      - Ratio
    * - base
      - 15
      - 20
-     - 0.49983
+     - 0.49980
      - 0
-     - 32.0
+     - 32.1
+     - -2.1
+     - 413
      - 1.6000
    * - r1_16
      - 16
      - 20
-     - 0.48589
+     - 0.48587
      - -13.9
-     - 101.0
+     - 101.1
+     - -49.0
+     - 331
      - 1.6000
    * - r2_21
      - 15
      - 21
-     - 0.48231
+     - 0.48228
      - -17.5
-     - 50.1
+     - 50.0
+     - +16.0
+     - 421
+     - 1.6000
+   * - r1_14.64
+     - 14.64 (-7.2 kohm)
+     - 20
+     - 0.50530
+     - +5.5
+     - 50.0
+     - +16.5
+     - 446
+     - 1.6000
+   * - r1_14.8
+     - 14.8 (-4 kohm)
+     - 20
+     - 0.50282
+     - +3.0
+     - 39.3
+     - +8.1
+     - 431
+     - 1.6000
+   * - r1_15.4
+     - 15.4 (+8 kohm)
+     - 20
+     - 0.49400
+     - -5.8
+     - 53.8
+     - -21.6
+     - 379
      - 1.6000
 
 One unit on R1 (6.7% of it) lowers the PTAT current enough to tip the box TC from 32 ppm/C to
 101 ppm/C, and one unit on each R2 (5%) moves the TC by 18 ppm/C. Each step moves VREF05 by 3 to
 4 times the 5 mV half-width of ``vref_typ``, so the resistors alone can't set the centre and
-slope finer than one unit. The base row on the schematic core gives the same TC as the
-extracted core at tt (32.0 ppm/C in ``make corners``).
+slope finer than one unit.
+
+The fractional steps size the curvature trim. R1 4 kohm shorter (a fifth of a unit, 1.3% of R1)
+raises the slope by 10.2 uV/K, and R1 8 kohm longer lowers it by 19.5 uV/K, 9.8 uV/K for each
+fifth of a unit. Both lie inside the 7.5 to 12.5 uV/K that one code may add, and they are nearly
+equal. The plan's 2.4% of
+R1 (-7.2 kohm) gives +18.6 uV/K. The trim's step is therefore 0.2 unit, and the trim bench
+measures it again on the trimmed netlist at every corner (below). The curvature changes by about
+10% over the trim's range, so the procedure fits it for each part rather than taking it as fixed.
 
 Width of the diode units
 ------------------------

@@ -184,3 +184,61 @@ and the figures quoted are from the extracted core.
      - None in the untrimmed design. The misses (0.4384 V, 0.5548 V and 0.5527 V) are listed
        in signoff/pending and stated as the untrimmed process spread.
      - ``vref`` in ``make crossings``.
+
+Review of the curvature trim
+----------------------------
+
+The plan for the two-bit curvature trim, the power-down and the drawn macro was read against the
+same requirements and the landed records, with single-device runs of the trim switch, and no
+whole-circuit bench. The trim's findings are below. M5 belongs to the drawn macro, which is not
+built yet, so it stays open and is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The step was sized from a PTAT share of 125 mV, but the core amplifies a change of R1
+       about 1.8 times, because VGS1 follows the branch current. The planned 2.4% of R1 (7.2
+       kohm) gives 18.6 uV/K a step in ``make steps``, beyond the step row's 12.5 uV/K.
+     - high
+     - ``make steps`` at tt on the schematic with R1 changed by -7.2, -4 and +8 kohm gave slopes
+       of +16.5, +8.1 and -21.6 uV/K against -2.1 uV/K at code 00, so the step is 0.2 rppd unit
+       (4 kohm, 1.3% of R1). R1 stays 15 units at code 00, built from the one unit.
+     - ``make steps`` (the steps table of the crossing record), and ``trim_step``,
+       ``trim_step_spread`` and ``trim_monotonic`` on the trim bench.
+   * - M2
+     - The model moved VREF05 by -8.5 mV for R1 one unit longer where the transistors moved
+       -13.9 mV, so it could not follow the code.
+     - medium
+     - The model bench runs the transistors at every code at its corner and fits two terms of
+       the code's effect (kdvgs on Delta VGS, kvgs on VGS1), both zero at code 00.
+     - ``model`` at code 00 and ``model_codes`` at the other three codes, at every corner.
+   * - M3
+     - Two reads with the curvature fixed at its tt value bias the slope by 67·(c - 4.1e-7)
+       uV/K, so a fast part with c = 4.8e-7 and b = +12 uV/K is given code -2 (47 ppm/C) where
+       code -1 gives 40 ppm/C.
+     - medium
+     - Three reads at -40 C, 27 C and 105 C, with the slope and curvature fitted for each part
+       by powvane/trim.py.
+     - tests/test_trim.py (the three cases of the finding and the two-read counter-case), and
+       the trim bench at ff_cold_low and ff_cold_high in ``make crossings``.
+   * - M4
+     - At the crossings of fast transistors with slow passives and the reverse the slope at code
+       00 reaches about 50 uV/K, beyond the reach of two bits.
+     - medium
+     - The range stays sized for the corners. The crossing record fits the slope and curvature
+       at the ten crossings from the tc runs and runs the trim bench there, and lists every
+       crossing beyond the trim's reach with its trimmed TC, as the datasheet does.
+     - ``tc`` and ``trim`` in ``make crossings``.
+   * - M5
+     - The project's measurement of LU.b and the wide-metal spacing (powvane.rules) runs only on
+       pv_core, so the macro's rails and the amplifier's sink rows would go unchecked.
+     - medium
+     - Open. It belongs to the drawn macro, whose layout and configuration are not built yet.
+     - Listed in signoff/pending (``macro_rules``).

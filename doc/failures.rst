@@ -207,3 +207,48 @@ Only a lower VTOP gives headroom, and it takes VREF05 out of ``vref_typ`` long b
 reaches 0.28 V. That needs VTOP at most 0.80 V at slow_cold, so VREF08 about 0.742 V and VREF05
 about 0.464 V at tt. A wider mirror leaves the node voltages where they are. The row stays
 listed with the design's 0.218 V.
+
+The tc bench fell back to a transient at its first point
+--------------------------------------------------------
+
+At fast_hot (ff, 1.32 V, bcs passives) the tc sweep starts at 25 C, and there gmin stepping and
+source stepping both failed, so ngspice took the operating point from its transient fallback in
+about one minute (``signoff sim signoff/powvane.toml tc --corner fast_hot``). The sweep then went
+on from a point that had not quite settled, and tc05 read 62.20 ppm/C. The deck now gives
+``.nodeset`` values near the running state (VA and VB 0.35 V, VTOP 0.78 V, PG 0.4 V below VDD),
+and the first point converges by gmin stepping at the three corners and at the ten crossings.
+tc05 at fast_hot is 61.96 ppm/C from that point.
+
+Wide trim switches leaked into the M2 branch
+--------------------------------------------
+
+The first trim switches were 10 um by 0.13 um NMOS, sized for a low on resistance. At code 00
+the TRIM1 switch is closed, and at fast_hot its gate passed 1.5 nA of tunnelling current into R1
+and so into M2. That current lowers M2's share of the density ratio, and VREF05 fell by 0.42 mV
+against the core without a trim (the vref bench at the three corners on the schematic, once
+with the core netlist of the revision before the trim and once with the trim at code 00). The switches are now 1.5 um wide. Each shunts its segment
+through a branch four times longer, so its on resistance reaches R1 scaled by 0.04, and at code
+00 VREF05 moves by at most 0.08 mV at any corner.
+
+KLU lost a mismatch seed of the trim bench
+------------------------------------------
+
+The first trim bench solved with KLU, as the vref and settle benches do. Over 40 seeds at the
+three corners on the schematic (``signoff sim signoff/powvane.toml trim --samples 40
+--schematic``), most runs took the first point of a sweep from ngspice's transient fallback, and
+at fast_hot seed 26 the sweep at code -2 failed there with "timestep too small", so the run gave
+no figure. With the default solver the same deck converged by gmin stepping with no fallback,
+took 5 s in place of 31 s, and moved the trimmed TC at fast_hot from 37.2 to 35.2 ppm/C, which
+shows that the fallback had left the sweep unsettled. The trim bench keeps the default solver.
+
+The model bench had used KLU too. With the tc bench's node sets its sweeps converged at the three
+corners with no fallback, but on the schematic at tt the sweep of code -1 on the 0.8 V range
+settled at -40 C in a state with the injector on (VREF 0.208 V, VB - VA 130 mV, 316 nA), and
+the bench refused it (``signoff sim signoff/powvane.toml model --corner tt --schematic``). The
+model bench now also keeps the default solver with the node sets, which costs about three
+minutes a corner on the extracted core in place of one.
+
+At one mismatch seed at tt the node sets themselves led the first point of the trim bench into
+the transient fallback, where the same deck without them converged in 8 s. The trim bench
+therefore runs a deck once more without node sets when ngspice falls back to a transient, fails,
+or ends in a state that is not a complete start, and fails when both starts go wrong.
