@@ -212,8 +212,11 @@ def run_settle(folder, ramp_end, nominal):
     figure("inj_na", injector * 1e9)
     figure("dvab_mv", dvab * 1e3)
     figure("istart_na", startup * 1e9)
-    release = release_fraction(data["time"], data["inj"], data["vtop"], 10e-9)
-    if release is None:
+    # An injector that still conducts at the end is a stuck start, which the row must refuse, not a broken run.
+    if abs(data["inj"][-1]) > 10e-9:
+        print("settle: the injector still carries more than 10 nA at the end, so no release figure is printed",
+              flush=True)
+    elif (release := release_fraction(data["time"], data["inj"], data["vtop"], 10e-9)) is None:
         print("settle: the injector never exceeded 10 nA, so no release figure is printed", flush=True)
     else:
         figure("release_frac", release)

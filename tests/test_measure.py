@@ -115,6 +115,19 @@ def test_settle_withheld_on_partial_start(read_figures):
     assert printed["inj_na"] == pytest.approx(4.0, rel=1e-4)
 
 
+def test_settle_withheld_on_a_stuck_injector(tmp_path, capsys):
+    print("reading a start whose injector still conducts at the end")
+    lines = (CASES / "settle_partial" / "settle.dat").read_text().splitlines()
+    fields = lines[-1].split()
+    fields[2] = "1.5e-6"
+    (tmp_path / "settle.dat").write_text("\n".join(lines[:-1] + [" ".join(fields)]) + "\n")
+    measure.main(["settle", "--dir", str(tmp_path), "--ramp-us", "10", "--rsel", "0"])
+    out = capsys.readouterr().out
+    assert "still carries more than 10 nA" in out and "no time printed" in out
+    assert "settle_us" not in out and "release_frac" not in out
+    assert "inj_na = 1500" in out
+
+
 def test_loop_margins(read_figures):
     measure.main(["loop", "--dir", str(CASES / "loop_good")])
     printed = read_figures()
