@@ -4,13 +4,15 @@
 Powvane datasheet
 =================
 
-Powvane is an untrimmed all-CMOS voltage reference macro for IHP SG13G2. It gives 0.5 V or 0.8 V
-on VREF, chosen by the static pin RSEL, from a 1.08 V to 1.32 V supply over -40 C to 105 C. Two
-stacks of weak-inversion NMOS diodes (M1, and M2 of eight units) set a PTAT current in R1 and a
-CTAT current in R2, a PMOS mirror copies their sum into R3, and R3 is tapped at 5/8 of its
-length for the 0.5 V range. Every resistor is one rppd unit, so the ratio of the ranges is 1.6 by
-construction. The macro holds no logic, because RSEL is a static pin that a transistor-level
-inverter buffers.
+Powvane is an all-CMOS voltage reference macro for IHP SG13G2. It gives 0.5 V or 0.8 V on VREF,
+chosen by the static pin RSEL, from a 1.08 V to 1.32 V supply over -40 C to 105 C. Two stacks of
+weak-inversion NMOS diodes (M1, and M2 of eight units) set a PTAT current in R1 and a CTAT
+current in R2, a PMOS mirror copies their sum into R3, and R3 is tapped at 5/8 of its length for
+the 0.5 V range. Every resistor is one rppd unit, so the ratio of the ranges is 1.6 by
+construction. Its level is untrimmed. A two-bit curvature trim on TRIM1 and TRIM0 changes R1 in
+steps of 0.2 unit, which tilts VREF against temperature, so that a production test can centre
+the curvature of each part in the temperature range. The macro holds no logic, because RSEL and
+the trim pins are static pins that transistor-level gates take directly or through an inverter.
 
 Pins
 ----
@@ -30,6 +32,9 @@ Pins
    * - RSEL
      - static CMOS input
      - low selects 0.5 V, high selects 0.8 V
+   * - TRIM1, TRIM0
+     - static CMOS inputs
+     - curvature trim code, two's complement from -2 to +1, 00 untrimmed
    * - VREF
      - output
      - drives a MOS gate, at most 2 pF, no DC load
@@ -50,8 +55,8 @@ Operating conditions
      - held at VSS or VDD
    * - Load on VREF
      - a MOS gate and at most 2 pF, because VREF is the resistor tap itself
-   * - Trim
-     - none, the macro is untrimmed
+   * - TRIM1, TRIM0
+     - held at VSS or VDD, code 00 for every row unless the row names the trim
 
 Specification
 -------------
@@ -92,23 +97,23 @@ Whole macro
      - VREF on the 0.5 V range, untrimmed, at every corner
      - 0.45 to 0.55 V
      - 0.4998
-     - 0.539
+     - 0.5389
      - slow_cold
      - extracted core, schematic blocks
      - met
    * - tc05
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C
      - at most 175 ppm/C
-     - 32.04
-     - 62.2
+     - 32.07
+     - 61.39
      - fast_hot
      - extracted core, schematic blocks
      - met
    * - tc05_typ
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C, at typical
      - at most 60 ppm/C
-     - 32.04
-     - 32.04
+     - 32.07
+     - 32.07
      - tt
      - extracted core, schematic blocks
      - met (stretch)
@@ -123,32 +128,32 @@ Whole macro
    * - spread05
      - Untrimmed mismatch spread of VREF at 27 C, 0.5 V range, as sigma over mean (3 sigma at most 5%)
      - at most 0.0166667
-     - 0.008301
-     - 0.008301
+     - 0.007748
+     - 0.007748
      - tt, sigma/mean of 40 samples
      - extracted core, schematic blocks
      - met
    * - line05
      - VREF change over 1.08 to 1.32 V, 0.5 V range
      - at most 10 mV
-     - 1.87
-     - 3.327
+     - 1.883
+     - 3.383
      - slow_cold
      - extracted core, schematic blocks
      - met
    * - line08
      - VREF change over 1.08 to 1.32 V, 0.8 V range
      - at most 10 mV
-     - 2.984
-     - 5.311
+     - 3.005
+     - 5.401
      - slow_cold
      - extracted core, schematic blocks
      - met
    * - idd
      - Supply current at 1.2 V, 27 C, typical
      - at most 12 uA
-     - 5.591
-     - 5.591
+     - 5.59
+     - 5.59
      - tt
      - extracted core, schematic blocks
      - met
@@ -163,40 +168,40 @@ Whole macro
    * - settle
      - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state
      - at most 200 us
-     - 7.76
-     - 17.7
+     - 7.908
+     - 17.82
      - slow_cold ramp_us=10 rsel=1
      - extracted core, schematic blocks
      - met
+   * - mirror_headroom
+     - Voltage across the output mirror M12 (VDD - VTOP), at least 0.28 V
+     - at least 0.28 V
+     - 0.4003
+     - 0.2177
+     - slow_cold
+     - extracted core, schematic blocks
+     - unmet, listed in signoff/pending
    * - pm
      - Loop phase margin, loop broken at the amplifier output
      - at least 50 deg
-     - 66.7
-     - 59.49
+     - 65.55
+     - 58.74
      - slow_cold
      - extracted core, schematic blocks
      - met
    * - model
      - Verilog-A model against the transistors on VREF over -40 to 105 C, both ranges
      - at most 3 mV
-     - 1.427
-     - 1.665
+     - 1.438
+     - 1.681
      - fast_hot
      - model against transistors
      - met
-   * - mirror_headroom
-     - Voltage across the output mirror M12, which the specification asks to be at least 0.28 V
-     - at least 0.28 V
-     - 0.4003
-     - 0.2176
-     - slow_cold
-     - extracted core, schematic blocks
-     - unmet, listed in signoff/pending
    * - m12_saturation
      - VSD of M12 above its Vdsat at 1.08 V
      - at least 50 mV
-     - 146.4
-     - 105.6
+     - 146.5
+     - 105.7
      - slow_cold vdd=1.08
      - extracted core, schematic blocks
      - met
@@ -220,7 +225,7 @@ Whole macro
      - Drop across the amplifier's folding sinks above their Vdsat at 1.08 V
      - at least 50 mV
      - 186.3
-     - 70.37
+     - 70.36
      - fast_hot vdd=1.08
      - extracted core, schematic blocks
      - met
@@ -243,16 +248,16 @@ Whole macro
    * - startup_idle
      - Supply current of the start-up block after release
      - at most 10 nA
-     - 0.01354
-     - 4.274
-     - fast_hot ramp_us=10 rsel=1
+     - 0.01355
+     - 4.279
+     - fast_hot ramp_us=1000 rsel=1
      - extracted core, schematic blocks
      - met
    * - injector_leak
      - Current that the released injector draws from PG
      - at most 0.5 nA
-     - 8.82e-07
-     - 8.052e-05
+     - 8.837e-07
+     - 8.053e-05
      - fast_hot ramp_us=1000 rsel=0
      - extracted core, schematic blocks
      - met
@@ -267,7 +272,7 @@ Whole macro
    * - startup_release_margin
      - Share of VTOP at release less the share at which the open loop's own drive (VAT - VBT) exceeds 2 mV, so that the loop holds the start against three sigma of amplifier offset
      - at least 0 V/V
-     - 0.3522
+     - 0.352
      - 0.06685
      - slow_cold
      - extracted core, schematic blocks
@@ -280,13 +285,53 @@ Whole macro
      - slow_cold ramp_us=1000 rsel=0 sample 1
      - extracted core, schematic blocks
      - met
+   * - model_codes
+     - Verilog-A model against the transistors on VREF over -40 to 105 C, both ranges, at trim codes -2, -1 and +1
+     - at most 3 mV
+     - 1.507
+     - 1.911
+     - slow_cold
+     - model fit
+     - met
    * - supply_multiple
      - Supply current over the branch current in the model's fit, which holds the supply current near four and a half branch currents at every corner
      - at most 5 A/A
      - 4.443
-     - 4.481
+     - 4.482
      - fast_hot
      - model fit
+     - met
+   * - tc05_trimmed
+     - Box TC of VREF on the 0.5 V range at the code that the production procedure chooses from three reads
+     - at most 45 ppm/C
+     - 36.32
+     - 43.63
+     - fast_hot sample 21
+     - extracted core, schematic blocks
+     - met
+   * - trim_step
+     - Slope of VREF05 added by one step of the trim code, mean of the three steps
+     - 7.5 to 12.5 uV/K
+     - 9.863
+     - 9.863
+     - tt
+     - extracted core, schematic blocks
+     - met
+   * - trim_step_spread
+     - Largest over smallest of the three steps of the trim code, equal within 20%
+     - at most 1.2
+     - 1.057
+     - 1.057
+     - tt
+     - extracted core, schematic blocks
+     - met
+   * - trim_monotonic
+     - Smallest slope step between neighbouring codes, positive when the codes are monotonic
+     - at least 0 uV/K
+     - 9.566
+     - 8.741
+     - slow_cold
+     - extracted core, schematic blocks
      - met
 
 Drawn core
@@ -306,8 +351,8 @@ Drawn core
    * - tc05_core
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C, with the core drawn and extracted
      - at most 175 ppm/C
-     - 32.04
-     - 62.2
+     - 32.07
+     - 61.39
      - fast_hot
      - extracted
      - met
@@ -349,17 +394,21 @@ Curves
 
    VREF against supply at each corner's temperature, from the Verilog-A model fitted at that corner (lines, make model), with the transistors' VREF at 0.5 V and VTOP at 0.8 V from the same model bench (dots). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff sim in build/model/run.
 
+.. figure:: vref_trim.png
+
+   VREF on the 0.5 V range less its mean over -40 C to 105 C, at every trim code at tt (left), and at code 00 (dashed) and the code that the production procedure chooses (solid) at each corner (right) (trim bench). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+
 .. figure:: startup.png
 
    VREF after a supply ramp of 10 us and of 1 ms at tt, with RSEL at 0 (0.5 V) and at 1 (0.8 V) (settle bench). Time counts from the ramp's start, and the dashed line marks its end. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: loop.png
 
-   Loop gain and phase, broken at the amplifier output (loop bench). Unity gain and phase margin are 322 kHz and 66.7 deg at tt, 432 kHz and 59.5 deg at slow_cold, 231 kHz and 75.3 deg at fast_hot. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+   Loop gain and phase, broken at the amplifier output (loop bench). Unity gain and phase margin are 316 kHz and 65.6 deg at tt, 419 kHz and 58.7 deg at slow_cold, 228 kHz and 74.2 deg at fast_hot. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: mismatch.png
 
-   VREF on the 0.5 V range over 40 mismatch samples at tt (vref bench), with a mean of 500.09 mV and a sigma of 4.15 mV (0.83% of the mean). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+   VREF on the 0.5 V range over 40 mismatch samples at tt (vref bench), with a mean of 498.79 mV and a sigma of 3.86 mV (0.77% of the mean). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: pv_core.png
 
@@ -390,7 +439,7 @@ the transmission gate, so VREF must drive a gate and no DC load.
      - nV/sqrt(Hz)
      - 1591
      - 1614
-     - 1598
+     - 1599
    * - Output noise density at 1 kHz, 0.8 V range
      - nV/sqrt(Hz)
      - 2544
@@ -423,24 +472,24 @@ the transmission gate, so VREF must drive a gate and no DC load.
      - 26.8
    * - Supply rejection at 1 kHz, 0.5 V range
      - dB
-     - -42.8
-     - -31.7
-     - -49.5
+     - -42.7
+     - -31.5
+     - -50.3
    * - Supply rejection at 100 kHz, 0.5 V range
      - dB
-     - -35.7
-     - -32.9
-     - -34.4
+     - -37.3
+     - -33.5
+     - -35.5
    * - Supply rejection at 1 kHz, 0.8 V range
      - dB
      - -38.7
-     - -27.6
-     - -45.6
+     - -27.4
+     - -46.4
    * - Supply rejection at 100 kHz, 0.8 V range
      - dB
-     - -32.9
-     - -29.6
-     - -31.5
+     - -34.5
+     - -30.2
+     - -32.6
    * - Output impedance at 1 Hz, 0.5 V range
      - kohm
      - 399
@@ -452,24 +501,104 @@ the transmission gate, so VREF must drive a gate and no DC load.
      - 660
      - 580
 
-The macro is untrimmed, so VREF carries the process spread of the NMOS threshold and the
+The level of VREF is untrimmed, so it carries the process spread of the NMOS threshold and the
 passives. In the crossing record (``make crossings``, doc/crossings.rst) VREF on the 0.5 V range
-lies between 0.4384 V (ff_wcs_hot) and 0.5548 V (ss_bcs_cold), which is -12.3% to
-+11.0% of 0.5 V. The drawn core measures 222.48 um by 108.94 um
-(24237 um2, from build/gds/pv_core.gds).
+lies between 0.4383 V (ff_wcs_hot) and 0.5547 V (ss_bcs_cold), which is -12.3% to
++10.9% of 0.5 V. The drawn core measures 256.85 um by 120.64 um
+(30986 um2, from build/gds/pv_core.gds).
+
+Curvature trim
+--------------
+
+At code 00 VREF05 against temperature is a convex bow, tilted by the process. The trim changes
+R1, and with it the PTAT share of the branch current, by 0.2 rppd unit (about 4 kohm) a code, so
+each code adds a nearly equal step to the slope of VREF05 and moves its level by about 0.6%.
+A higher code means a smaller R1 and a slope tilted up with temperature. The table gives the
+four codes at tt from the trim bench of ``signoff run signoff/powvane.toml`` (extracted core,
+schematic blocks). The slope is fitted through VREF05 at -40 C, 27 C and 105 C, as the
+production procedure fits it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - TRIM1 TRIM0
+     - R1 (units of rppd)
+     - VREF05 at 27 C (V)
+     - Slope at 32.5 C (uV/K)
+   * - -2
+     - 10
+     - 15.4
+     - 0.4940
+     - -21.7
+   * - -1
+     - 11
+     - 15.2
+     - 0.4969
+     - -12.2
+   * - 0
+     - 00
+     - 15
+     - 0.4998
+     - -2.2
+   * - +1
+     - 01
+     - 14.8
+     - 0.5028
+     - 7.9
+
+The mean step there is 9.86 uV/K, between 9.57 and 10.11 uV/K from
+one code to the next. The rows ``trim_step``,
+``trim_step_spread`` and ``trim_monotonic`` above hold the step at tt and the order of the codes
+at every corner, and ``tc05_trimmed`` holds the box TC at the chosen code in every one of 40
+mismatch seeds at each corner.
+
+Production trim
+~~~~~~~~~~~~~~~
+
+Trim each part once, from three reads of VREF at code 00. The procedure uses nothing but the
+reads.
+
+1. Power the part at 1.2 V with TRIM1, TRIM0 and RSEL at VSS, so that VREF is the untrimmed
+   0.5 V range. Load VREF with a high-impedance meter only, because VREF is a resistor tap.
+2. Read VREF at -40 C, 27 C and 105 C, each once the part has settled at its temperature.
+   Write the reads into a CSV file with the header ``temperature_c,vref05_v`` and one row for
+   each read, in any order.
+3. Run ``python3 -m powvane.trim READS.csv --step-uvk 9.9``. It fits
+   V(T) = a + b (T - 32.5 C) + c (T - 32.5 C)² exactly through the three reads, predicts the
+   box TC from -40 C to 105 C of each code with the slope b + k·9.9 uV/K, and
+   prints the predicted TC of each code and the code with the smallest (``code = k``). It stops
+   with a message and exit status 1 on a missing, repeated or garbled read.
+4. Store the code in the host chip's fuses or register, and drive TRIM1 and TRIM0 from it as the
+   table above gives.
+
+The step of 9.9 uV/K is the step at tt. Because the slope b comes from the difference
+of the reads at -40 C and 105 C, an error of e in each of those reads moves b by up to
+2e / 145 K, so read VREF within about 70 uV to keep that below a tenth of a step. The curvature
+comes from all three reads, so the procedure holds for slow and fast parts alike, where a fixed
+curvature would not.
+
+In the trim bench of the same run the procedure chooses, on the nominal transistors,
+code 0 at tt (32.1 ppm/C), code +1 at slow_cold (19.2 ppm/C), code -2 at fast_hot (35.2 ppm/C).
+The trim reaches the tilt of matched process and passives. At the crossings of fast transistors
+with slow passives and the reverse the tilt lies beyond two bits, and the crossing record
+(``make crossings``) gives these trimmed box TCs above 45 ppm/C:
+ff_wcs_hot 95.7 ppm/C at code +1, ss_bcs_cold 52.4 ppm/C at code -2.
 
 Model
 -----
 
-model/powvane.va gives VREF and the supply current against temperature, supply and RSEL, in
-continuous time. With VT = kT/q, dT = T - 27 C and r the rppd unit at T,
+model/powvane.va gives VREF and the supply current against temperature, supply, RSEL and the
+trim code k, in continuous time. With VT = kT/q, dT = T - 27 C and r the rppd unit at T,
 
 .. code-block:: text
 
+   R1     = (15 - 0.2 k) r
+   shift  = ln(15 / (15 - 0.2 k))
    n      = n0 + n1 dT + n2 dT^2
-   dVGS   = n VT ln 8
-   I1     = dVGS / (15 r)
-   VGS1   = vth0 - kvt dT + n VT (ln(I1 / ispec) - xti ln(T / 300.15 K))
+   dVGS   = n VT ln 8 (1 + kdvgs shift)
+   I1     = dVGS / R1
+   VGS1   = vth0 - kvt dT + n VT (ln(I1 / ispec) + kvgs shift - xti ln(T / 300.15 K))
    I      = VGS1 / (20 r) + I1
    VTOP   = mirror (1 + tcmirror dT) 32 r I (1 + kline (VDD - vfit))
    VREF   = VTOP (RSEL high) or 5/8 VTOP (RSEL low)
@@ -479,8 +608,11 @@ The model bench of ``signoff run signoff/powvane.toml`` fits these parameters at
 DC sweeps of the macro's transistors at -40 C, 27 C and 105 C (n from VA less the top of the M2 stack,
 not from the subthreshold slope), with kline from the ends of the supply range. It then builds the
 model with OpenVAF and runs it and the transistors at every 5 C from -40 C to 105 C, at 1.08 V
-and 1.32 V, on both ranges. The row ``model`` above gives the largest VREF difference. The
-parameters of that run are below.
+and 1.32 V, on both ranges. The row ``model`` above gives the largest VREF difference at code 00.
+The bench also runs the transistors at the other three codes at the corner's supply, fits kdvgs
+and kvgs from the change of VA less N2 and of VA against code 00 at -40 C, 27 C and 105 C, and
+compares every 5 C on both ranges, and the row ``model_codes`` gives the largest difference
+there. The parameters of that run are below.
 
 .. list-table::
    :header-rows: 1
@@ -502,58 +634,68 @@ parameters of that run are below.
      - 3.9873e-07
      - 3.9845e-07
    * - n0
-     - 1.7523
-     - 1.6802
-     - 1.7986
+     - 1.7522
+     - 1.6801
+     - 1.7984
    * - n1
-     - -0.00041435
-     - -0.00028621
-     - -0.00045322
+     - -0.00041438
+     - -0.00028523
+     - -0.00045489
    * - n2
-     - 7.8963e-06
-     - 7.0918e-06
-     - 8.1579e-06
+     - 7.8945e-06
+     - 7.0845e-06
+     - 8.1522e-06
    * - vth0
      - 0.11732
-     - 0.17909
-     - 0.061056
+     - 0.1791
+     - 0.061092
    * - kvt
-     - 0.000434
-     - 0.00044192
-     - 0.00043787
+     - 0.00043408
+     - 0.00044228
+     - 0.00043803
    * - xti
-     - 6.1773
-     - 6.128
-     - 6.1439
+     - 6.1767
+     - 6.126
+     - 6.1414
+   * - kdvgs
+     - 0.26
+     - 0.25401
+     - 0.26737
+   * - kvgs
+     - 0.32468
+     - 0.31042
+     - 0.3404
    * - mirror
-     - 0.99232
-     - 0.98735
-     - 0.99434
+     - 0.99229
+     - 0.9873
+     - 0.99432
    * - tcmirror
-     - 1.4368e-05
-     - 1.8646e-05
-     - 8.0468e-06
+     - 1.4334e-05
+     - 1.8851e-05
+     - 7.979e-06
    * - kline
-     - 0.016095
-     - 0.023597
-     - 0.01213
+     - 0.01622
+     - 0.023886
+     - 0.012028
    * - vfit
      - 1.2
      - 1.08
      - 1.32
    * - kdd
-     - 4.4427
-     - 4.4149
-     - 4.4815
+     - 4.4426
+     - 4.4146
+     - 4.4818
 
 Open items
 ----------
 
 The rows below stand in signoff/pending, each with its reason.
 
-- ``powvane:spec:mirror_headroom``: unmet at slow_cold with 0.218 V of VSD across M12 against 0.28 V (0.192 V at ss, bcs, -40 C, 1.08 V in make crossings); VSD12 is VDD - VTOP, so 0.28 V at 1.08 V needs VTOP at most 0.80 V, while the untrimmed process spread puts VREF08 up to 7.8% above nominal at ss; no untrimmed change of the mirror or R3 gives back that headroom, and M12 stays in saturation there (106 mV above Vdsat at slow_cold); three recorded changes (R2 one unit longer, wider diode units, a wider mirror) give at most 0.250 V while VREF05 leaves vref_typ, as doc/failures.rst records
-- ``crossing_vref``: vref_corners is unmet at three crossings in make crossings: 0.5548 V at ss, bcs, -40 C, 1.08 V, 0.5527 V at ss, 105 C, 1.32 V and 0.4384 V at ff, wcs, 105 C, 1.32 V, against 0.45 to 0.55 V; the spread comes from the NMOS threshold through VGS1 and from the passives through the branch current, and the macro has no trim
-- ``crossing_m12``: m12_saturation is unmet at ss, 105 C, 1.08 V in make crossings, with M12 35 mV above its Vdsat against 50 mV; line08 is still 6.54 mV there
+- ``powvane:spec:mirror_headroom``: out of reach, best figure 0.218 V of VSD across M12 at slow_cold against 0.28 V (0.192 V at ss, bcs, -40 C, 1.08 V in make crossings); VSD12 is VDD - VTOP, so 0.28 V at 1.08 V needs VTOP at most 0.80 V, while the untrimmed process spread puts VREF08 up to 7.8% above nominal at ss, and the curvature trim moves the slope, not the level; M12 stays in saturation there (106 mV above Vdsat at slow_cold); the three attempts in doc/attempts (R2 one unit longer 0.250 V, wider diode units 0.234 V, a wider mirror 0.217 V) each leave the row unmet or move VREF05 out of vref_typ
+- ``crossing_vref``: vref_corners is unmet at three crossings in make crossings: 0.5547 V at ss, bcs, -40 C, 1.08 V, 0.5527 V at ss, 105 C, 1.32 V and 0.4383 V at ff, wcs, 105 C, 1.32 V, against 0.45 to 0.55 V; the spread comes from the NMOS threshold through VGS1 and from the passives through the branch current, and the level of VREF is untrimmed, because the curvature trim moves the slope and only 0.6% of the level a code
+- ``crossing_m12``: m12_saturation is unmet at ss, 105 C, 1.08 V in make crossings, with M12 35 mV above its Vdsat against 50 mV; line08 is still 6.57 mV there
+- ``crossing_trim``: the trimmed box TC exceeds tc05_trimmed's 45 ppm/C at two crossings in make crossings: 52.4 ppm/C at ss, bcs, -40 C (code -2, slope +40.0 uV/K at code 00) and 95.7 ppm/C at ff, wcs, 105 C (code +1, slope -51.8 uV/K); there the passives tilt VREF against the transistors, four to five codes beyond the reach of two bits, while the rows' corners pair ss with wcs and ff with bcs passives
 - ``amp_gain``: the loop gain at DC is 58.1 dB at fast_hot and 57.7 dB at ff, wcs, 105 C in make crossings, because gate tunnelling of the PMOS gates on PG (M10 to M12 and the tail) loads the amplifier's output; line08 is 1.5 to 2 mV there, and no row measures the amplifier alone
 - ``pg_gate_leak``: M10 to M12 draw about 0.1 nA of gate current each from PG at tt, and more at fast_hot, which adds about 0.07 mV of amplifier input error there; the released injector's own 0.5 nA budget does not count it
-- ``kit_deck_rules``: the kit's DRC deck, in its source, flags LU.b only for an N+ area that no substrate tie reaches at all, and checks wide-metal spacing with shielding on, which hides a pair of two wide lines (two 0.5 um Metal1 lines 0.20 um apart); powvane.rules measures both cases on pv_core, the project's tests do not run the kit's deck on them, and the deck is not the project's file to change
+- ``kit_deck_rules``: tool: the kit's DRC deck that signoff runs flags LU.b only for an N+ area that no substrate tie reaches at all, and checks wide-metal spacing with shielding on, which hides a pair of two wide lines (two 0.5 um Metal1 lines 0.20 um apart), as read in the deck's source; the project's tests do not run the deck on those cases, and the deck is not the project's file to change; powvane.rules stands in, measuring both rules on the drawn core (rows latchup_core, latchup_distance_core and wide_space_core of pv_core)
+- ``macro_rules``: the design review's finding M5 (LU.b and wide-metal spacing measured by powvane.rules on the whole macro, with a test GDS of two 0.22 um apart rails) belongs to the drawn macro, whose layout and configuration are not built yet; powvane.rules runs on pv_core alone

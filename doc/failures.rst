@@ -252,3 +252,14 @@ At one mismatch seed at tt the node sets themselves led the first point of the t
 the transient fallback, where the same deck without them converged in 8 s. The trim bench
 therefore runs a deck once more without node sets when ngspice falls back to a transient, fails,
 or ends in a state that is not a complete start, and fails when both starts go wrong.
+
+A stuck start stopped the settle measurement
+--------------------------------------------
+
+With the trim in the core, the planted fault of a 20 times wider injector left the injector
+conducting at the end of the 10 us ramp at slow_cold with RSEL low (1544 nA, VB - VA 56 mV), and
+the settle measurement stopped with "the injector never released", because it looked for a
+release before it judged the start. signoff counts a stopped measurement as an error and not as a
+refused start, so the fault was no longer caught (``signoff run signoff/powvane.toml``, faults).
+The measurement now treats an injector that still conducts at the end as a stuck start. It prints
+the state, withholds the release figure and the settling time, and the row fails there.

@@ -277,11 +277,15 @@ def code_name(code):
     return f"m{-code}" if code < 0 else f"{code}"
 
 
+def code_text(code):
+    return f"{code:+.0f}" if code else "0"
+
+
 def trim_table(figures):
     rows = []
     for code, trim1, trim0 in TRIM_CODES:
         name = code_name(code)
-        rows.append([f"{code:+d}" if code else "0", f"{trim1}{trim0}", f"{15 - 0.2 * code:g}",
+        rows.append([code_text(code), f"{trim1}{trim0}", f"{15 - 0.2 * code:g}",
                      f"{figures[f'vref05_{name}_v']:.4f}", f"{figures[f'slope_{name}_uvk']:.1f}"])
     return table(["Code", "TRIM1 TRIM0", "R1 (units of rppd)", "VREF05 at 27 C (V)", "Slope at 32.5 C (uV/K)"], rows)
 
@@ -419,8 +423,8 @@ schematic blocks). The slope is fitted through VREF05 at -40 C, 27 C and 105 C, 
 production procedure fits it.
 
 {trim_table(trimmed)}
-The mean step there is {trimmed["step_uvk"]:.2f} uV/K, between {trimmed["step_min_uvk"]:.2f} and
-{trimmed["step_max_uvk"]:.2f} uV/K from one code to the next. The rows ``trim_step``,
+The mean step there is {trimmed["step_uvk"]:.2f} uV/K, between {trimmed["step_min_uvk"]:.2f} and {trimmed["step_max_uvk"]:.2f} uV/K from
+one code to the next. The rows ``trim_step``,
 ``trim_step_spread`` and ``trim_monotonic`` above hold the step at tt and the order of the codes
 at every corner, and ``tc05_trimmed`` holds the box TC at the chosen code in every one of 40
 mismatch seeds at each corner.
@@ -450,10 +454,12 @@ of the reads at -40 C and 105 C, an error of e in each of those reads moves b by
 comes from all three reads, so the procedure holds for slow and fast parts alike, where a fixed
 curvature would not.
 
-On the nominal transistors the procedure chooses {", ".join(f"code {trims[corner]['code']:+.0f} at {corner} ({trims[corner]['tc05_ppm']:.1f} ppm/C)" for corner in CORNERS)}, in the trim
-bench of the same run. The trim reaches the tilt of matched process and passives. At the crossings of fast transistors with slow passives
-and the reverse the tilt lies beyond two bits, and the crossing record (``make crossings``)
-gives these trimmed box TCs above {TRIM_LIMIT} ppm/C: {", ".join(f"{name} {value[1]:.1f} ppm/C at code {value[0]}" for name, value in sorted(beyond.items())) or "none"}.
+In the trim bench of the same run the procedure chooses, on the nominal transistors,
+{", ".join(f"code {code_text(trims[corner]['code'])} at {corner} ({trims[corner]['tc05_ppm']:.1f} ppm/C)" for corner in CORNERS)}.
+The trim reaches the tilt of matched process and passives. At the crossings of fast transistors
+with slow passives and the reverse the tilt lies beyond two bits, and the crossing record
+(``make crossings``) gives these trimmed box TCs above {TRIM_LIMIT} ppm/C:
+{", ".join(f"{name} {value[1]:.1f} ppm/C at code {code_text(value[0])}" for name, value in sorted(beyond.items())) or "none"}.
 """)
 
     parts.append(f"""

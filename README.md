@@ -1,6 +1,6 @@
 # Powvane
 
-Powvane is an untrimmed all-CMOS voltage reference macro for IHP SG13G2. It delivers 0.5 V or 0.8 V on VREF, chosen by the static pin RSEL, from a 1.08 V to 1.32 V supply over -40 C to 105 C, and draws 5.6 uA at typical. It is meant to feed the reference buffer of an ADC in a sensor-interface chip.
+Powvane is an all-CMOS voltage reference macro for IHP SG13G2. It delivers 0.5 V or 0.8 V on VREF, chosen by the static pin RSEL, from a 1.08 V to 1.32 V supply over -40 C to 105 C, and draws 5.6 uA at typical. Its level is untrimmed, and a two-bit curvature trim on TRIM1 and TRIM0 lets a production test centre the temperature curve of each part. It is meant to feed the reference buffer of an ADC in a sensor-interface chip.
 
 The core is a current-summing reference built on weak-inversion NMOS diodes. M1 and an array M2 of eight units of M1's size carry equal currents, and an amplifier holds their branch nodes VA and VB at the same voltage. R1 then carries the PTAT current n·VT·ln(8)/R1, and two equal resistors R2A and R2B carry the CTAT current VGS1/R2. A long-channel PMOS mirror copies the branch current into R3, so that
 
@@ -11,12 +11,12 @@ Every resistor is the same rppd unit, so the sheet resistance and its temperatur
 ```
             VDD ─────┬──────────────┬─────────────────┬───────────────
                      │              │                 │
-               ┌─────┴─────┐  ┌─────┴──────┐    ┌─────┴──────┐
+               ┌─────┴─────┐  ┌─────┴──────┐    ┌─────┴──────┐◄── TRIM1 TRIM0
                │ pv_startup│  │  pv_amp    │    │  pv_core   │
                │ sense inv │  │ folded amp │ PG │ M10 M11 M12│
                │ + injector├─►│ OUT ───────┼───►│ M1, M2 x8  │
-               └─────┬─────┘  │ INP ◄─VBT──┼────┤ R1 R2A R2B │
-                     │  PG    │ INN ◄─VAT──┼────┤ R3 (8 grp) │
+               └─────┬─────┘  │ INP ◄─VBT──┼────┤ R1 + trim  │
+                     │  PG    │ INN ◄─VAT──┼────┤ R2A R2B R3 │
                      └─VTOP◄──┴────────────┘    └──┬─────┬───┘
                                                VTAP│     │VTOP
                                                ┌───┴─────┴────┐
@@ -32,10 +32,12 @@ Every resistor is the same rppd unit, so the sheet resistance and its temperatur
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | |
 | RSEL | static CMOS input | 0 selects 0.5 V, 1 selects 0.8 V |
+| TRIM1, TRIM0 | static CMOS inputs | curvature trim code k, two's complement from -2 to +1, 00 untrimmed |
 | VREF | output | to a MOS gate, 2 pF at most, no DC load |
 
-The macro holds no logic. RSEL is a static pin, buffered by a transistor-level inverter in the
-selector, so the project has no SystemVerilog and no logic flow.
+The macro holds no logic. RSEL, TRIM1 and TRIM0 are static pins that drive transistor-level
+gates (RSEL and TRIM1 through an inverter each), and the host chip holds the trim code in fuses or
+a register, so the project has no SystemVerilog and no logic flow.
 
 ## Results
 
@@ -45,7 +47,9 @@ follow it. They come from `make test` on this revision, that is `signoff run
 signoff/powvane.toml` (SIGNOFF OPEN, with only `mirror_headroom` listed) and `signoff run
 signoff/pv_core.toml` (SIGNOFF PASS), whose benches print more figures than their rows judge
 (VREF08, the unity-gain frequency, the loop gain at DC, the supply current at every corner).
-The last four lines come from the benches of tb/datasheet.toml, run by `make datasheet`.
+`make test` took 20.8 minutes on 8 cores (1202 s for powvane, 40 s for pv_core). Every row but
+the trim's is taken at trim code 00. The last four lines come from the benches of
+tb/datasheet.toml, run by `make datasheet`.
 pv_core is simulated from its extraction by Magic, with wiring capacitance, and the amplifier,
 start-up and selector from their schematics, with the kit's junction areas. The model row
 compares the Verilog-A model with those transistors. The corners are tt (1.2 V, 27 C),
@@ -55,57 +59,94 @@ doc/crossings.rst.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| VREF, 0.5 V range | 0.495 to 0.505 V at tt, 0.45 to 0.55 V | 0.4998 V | 0.5390 V | 0.4651 V |
-| VREF, 0.8 V range | | 0.7997 V | 0.8624 V | 0.7441 V |
+| VREF, 0.5 V range | 0.495 to 0.505 V at tt, 0.45 to 0.55 V | 0.4998 V | 0.5389 V | 0.4650 V |
+| VREF, 0.8 V range | | 0.7997 V | 0.8623 V | 0.7440 V |
 | Ratio of the ranges | 1.584 to 1.616 | 1.6000 | 1.6000 | 1.5999 |
-| Box TC, 0.5 V range, -40 to 105 C | 175 ppm/C (60 at tt, stretch) | 32.0 ppm/C | 29.3 ppm/C | 62.2 ppm/C |
-| VREF change, 1.08 to 1.32 V, 0.5 V range | 10 mV | 1.87 mV | 3.33 mV | 1.22 mV |
-| VREF change, 1.08 to 1.32 V, 0.8 V range | 10 mV | 2.98 mV | 5.31 mV | 1.94 mV |
+| Box TC, 0.5 V range, -40 to 105 C, code 00 | 175 ppm/C (60 at tt, stretch) | 32.1 ppm/C | 28.9 ppm/C | 61.4 ppm/C |
+| Trim code that the procedure chooses | | 0 | +1 | -2 |
+| Box TC at that code | | 32.1 ppm/C | 19.2 ppm/C | 35.2 ppm/C |
+| Box TC at the chosen code, 40 seeds, worst | 45 ppm/C (project's own) | 36.3 ppm/C | 35.2 ppm/C | 43.6 ppm/C |
+| Slope step of one trim code | 7.5 to 12.5 uV/K at tt (project's own) | 9.86 uV/K | 8.89 uV/K | 10.16 uV/K |
+| Smallest step between neighbouring codes | above 0 (project's own) | 9.57 uV/K | 8.74 uV/K | 9.71 uV/K |
+| VREF change, 1.08 to 1.32 V, 0.5 V range | 10 mV | 1.88 mV | 3.38 mV | 1.19 mV |
+| VREF change, 1.08 to 1.32 V, 0.8 V range | 10 mV | 3.01 mV | 5.40 mV | 1.88 mV |
 | Supply current | 12 uA at tt | 5.59 uA | 5.54 uA | 5.71 uA |
 | Supply current at 105 C | 6 uA at tt (stretch) | 5.52 uA | | |
-| Mismatch sigma over mean of VREF at tt, 40 seeds | 1.67% (3 sigma at most 5%) | 0.83% (3 sigma 2.5%) | | |
-| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 7.8 us | 17.7 us | 4.3 us |
+| Mismatch sigma over mean of VREF at tt, 40 seeds | 1.67% (3 sigma at most 5%) | 0.77% (3 sigma 2.3%) | | |
+| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 7.9 us | 17.8 us | 4.1 us |
 | Settling after a 1 ms ramp, 40 seeds, worst | 200 us | | 0 us (40 of 40 start) | 0 us (40 of 40 start) |
-| Loop phase margin | 50 deg | 66.7 deg | 59.5 deg | 75.3 deg |
-| Loop unity-gain frequency | | 322 kHz | 432 kHz | 231 kHz |
-| Loop gain at DC | | 68.3 dB | 76.2 dB | 58.1 dB |
+| Loop phase margin | 50 deg | 65.6 deg | 58.7 deg | 74.2 deg |
+| Loop unity-gain frequency | | 316 kHz | 419 kHz | 228 kHz |
+| Loop gain at DC | | 68.3 dB | 76.2 dB | 58.0 dB |
 | VDS of M2 over VT at 105 C | | 6.9 | 8.4 | 5.5 |
-| VSD of M12 | 0.28 V (unmet, see below) | 0.400 V | 0.218 V | 0.576 V |
-| M12 above its Vdsat at 1.08 V | 50 mV | 146 mV | 106 mV | 176 mV |
+| VSD of M12 | 0.28 V (out of reach, see below) | 0.400 V | 0.218 V | 0.576 V |
+| M12 above its Vdsat at 1.08 V | 50 mV | 147 mV | 106 mV | 176 mV |
 | Input pair above its Vdsat at 1.08 V | 50 mV | 189 mV | 280 mV | 71 mV |
 | Folding sinks above their Vdsat at 1.08 V | 50 mV | 186 mV | 292 mV | 70 mV |
-| Start-up block current after release | 10 nA | 0.01 nA | 0.00 nA | 4.27 nA |
+| Start-up block current after release | 10 nA | 0.01 nA | 0.00 nA | 4.28 nA |
 | Injector current at zero core current | at least 0.1 uA | 0.33 uA | 0.13 uA | 0.58 uA |
 | Start-up release, share of VTOP | at most 0.85 | 0.672 | 0.607 | 0.636 |
-| Loop's 2 mV point, share of VTOP | below the release | 0.319 | 0.540 | 0.075 |
-| Model against transistors, largest VREF difference | 3 mV | 1.43 mV | 1.34 mV | 1.66 mV |
+| Loop's 2 mV point, share of VTOP | below the release | 0.320 | 0.540 | 0.078 |
+| Model against transistors, largest VREF difference, code 00 | 3 mV | 1.44 mV | 1.34 mV | 1.68 mV |
+| The same at codes -2, -1 and +1 | 3 mV (project's own) | 1.51 mV | 1.91 mV | 1.61 mV |
 | Supply current over branch current, model's fit | 5 (project's own) | 4.44 | 4.41 | 4.48 |
 | Output noise at 1 kHz, 0.5 / 0.8 V range | | 1.59 / 2.54 uV/√Hz | 1.61 / 2.58 uV/√Hz | 1.60 / 2.56 uV/√Hz |
-| Output noise, 0.1 Hz to 10 Hz, 0.5 / 0.8 V range | | 84 / 134 uV rms | 88 / 142 uV rms | 81 / 130 uV rms |
-| Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.8 / -35.7 dB | -31.7 / -32.9 dB | -49.5 / -34.4 dB |
+| Output noise, 0.1 Hz to 10 Hz, 0.5 / 0.8 V range | | 84 / 134 uV rms | 88.5 / 142 uV rms | 81 / 130 uV rms |
+| Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.7 / -37.3 dB | -31.5 / -33.5 dB | -50.3 / -35.5 dB |
 | Output impedance at 1 Hz, 0.5 / 0.8 V range | | 399 / 629 kohm | 543 / 660 kohm | 365 / 580 kohm |
 
 Settling is counted from the end of the supply ramp, so 0 us means that VREF was within 1% when
-the ramp ended. The rows of 50 mV above Vdsat, the start-up window and VSD12 of 0.28 V are the
-project's own. The last follows the specification's words on the mirror and is unmet at
-slow_cold, because VSD12 is VDD - VTOP and the untrimmed spread lifts VTOP to 0.862 V at ss. It
-stays listed in signoff/pending with that analysis. VREF05 also leaves 0.45 V to 0.55 V at three
-crossings (0.4384 V to 0.5548 V), which is the untrimmed process spread and is listed too.
+the ramp ended. The rows of 50 mV above Vdsat and the start-up window are the project's own.
+VSD12 of 0.28 V follows the specification's words on the mirror and is unmet at slow_cold,
+because VSD12 is VDD - VTOP and the untrimmed spread lifts VTOP to 0.862 V at ss. It is locked as
+out of reach, with its three attempts in doc/attempts/, and stays listed in signoff/pending with
+its best figure. VREF05 also leaves 0.45 V to 0.55 V at three crossings (0.4383 V to 0.5547 V),
+which is the untrimmed process spread of the level and is listed too.
 
 Most of the output noise is flicker noise of the core's transistors, and the poly resistors make
 5% to 8% of its power at 1 kHz (the share of each device group is in doc/datasheet.rst).
 
+## Curvature trim
+
+At code 00 VREF05 against temperature is a convex bow that the process tilts. TRIM1 and TRIM0
+set a two's-complement code k from -2 to +1, and R1 becomes (15 - 0.2·k) rppd units, so each code
+adds about 10 uV/K to the slope of VREF05 and moves its level by about 0.6%. R1 is the one rppd
+unit in series and in parallel: twelve units, three branches that make 0.4 unit, one unit that a
+shunt of four units through the TRIM0 switch takes to 0.8 unit, and two units that a shunt of
+eight units through the switch on TRIM1's complement takes to 1.6 units. At code 00 that second
+switch is closed. The switches are 1.5 um NMOS at the N2 end of R1, small because their gate
+current flows into the M2 branch, and each reaches R1 through a branch four times longer, so at
+code 00 VREF05 moves by at most 0.08 mV from the core without a trim at any corner.
+
+The production procedure reads VREF05 at code 00 at -40 C, 27 C and 105 C, fits the slope and
+the curvature of each part exactly through the three reads, predicts the box TC of every code
+with the step at tt (9.9 uV/K) and picks the smallest:
+
+    python3 -m powvane.trim READS.csv --step-uvk 9.9
+
+doc/datasheet.rst gives the procedure step by step for the test engineer, with the table of the
+four codes. The trim bench (`trim` in signoff/powvane.toml, `python3 -m powvane.trim_bench`)
+runs the procedure on the transistors: the three reads, the choice, then the sweep at the chosen
+code, at every corner over 40 mismatch seeds, and at the nominal run of each corner every code
+for the step. The two bits reach the tilt of the matched corners. At the crossings of fast
+transistors with slow passives and the reverse the tilt is four to five codes beyond their reach
+(52.4 and 95.7 ppm/C after trim, in doc/crossings.rst), which signoff/pending lists.
+
 ## Model
 
 model/powvane.va is a Verilog-A model of VREF and the supply current against temperature,
-supply and RSEL, built with OpenVAF and continuous in time. It follows the equation above, with
-VGS1 as a threshold falling linearly with temperature plus n·VT·ln of M1's current density,
-ΔVGS = n·VT·ln 8, the resistor counts 15, 20 and 32 units, the tap at 5/8, a gain and line term
-of the output mirror, and the supply current as kdd times the branch current. The model bench
+supply, RSEL and the trim code, built with OpenVAF and continuous in time. It follows the equation
+above, with VGS1 as a threshold falling linearly with temperature plus n·VT·ln of M1's current
+density, ΔVGS = n·VT·ln 8, the resistor counts 15 - 0.2·k, 20 and 32 units, the tap at 5/8, a
+gain and line term of the output mirror, and the supply current as kdd times the branch current.
+Two terms that are zero at code 00 (kdvgs on ΔVGS and kvgs on VGS1) carry the code's effect
+beyond the change of R1, because the stacks are not deep in weak inversion. The model bench
 (`model` in signoff/powvane.toml, `python3 -m powvane.model bench`) fits its parameters at each
 corner from DC sweeps of the macro's transistors at -40 C, 27 C and 105 C, takes n from VA less
 the top of the M2 stack rather than from the subthreshold slope, and then runs the model and the
-transistors at every 5 C on both ranges at 1.08 V and 1.32 V. The doc/datasheet.rst lists the
+transistors at every 5 C on both ranges at 1.08 V and 1.32 V. It also runs the transistors at
+the other three codes at the corner's own supply, fits the two code terms from them and compares
+every 5 C on both ranges there (row `model_codes`, the project's own). The doc/datasheet.rst lists the
 equations and the fitted parameters. `make model` writes the parameter sets of the three corners
 to build/model/CORNER.params.
 
@@ -113,17 +154,20 @@ to build/model/CORNER.params.
 
 ![pv_core](doc/pv_core.png)
 
-pv_core is 222.5 um by 108.9 um (24237 um²). The stack column on the left holds M1 at its
-centre between the eight M2 stacks, with a dummy strip at each end. The 87 rppd units of R1, R2A,
-R2B and R3 stand to the right of it in a palindrome order about R1, with dummies at both ends, and
-the mirror M10 to M12 lies above the resistor array in one n-well as twelve fingers in the order
-A B C C B A twice, with a dummy finger at each end. Every dummy is poly without active or has
-every terminal on one net, so LVS drops it.
+pv_core is 256.85 um by 120.64 um (30986 um²). The stack column on the left holds M1 at its
+centre between the eight M2 stacks, with a dummy strip at each end. The 103 rppd units of R1 with
+its trim branches, R2A, R2B and R3 stand to the right of it in an order that mirrors about its
+centre unit, which belongs to R1, so that all 31 units of R1, R2A, R2B and R3 share a centroid,
+with a dummy at each end. The mirror M10 to M12 lies above the resistor array in one n-well as
+twelve fingers in the order A B C C B A twice, with a dummy finger at each end. The two trim
+switches and the TRIM1 inverter stand in a small row below the stack column, with the
+inverter's PMOS in an n-well of its own. Every dummy is poly without active or has every
+terminal on one net, so LVS drops it.
 
 `signoff run signoff/pv_core.toml` of this revision gives no DRC violation in the kit's deck
-(density and antenna rules are not run), an LVS match of 630 devices and 9 ports, 1618 fF of
-extracted wiring capacitance, and a box TC (tc05_core) of 32.0 ppm/C at tt, 29.3 ppm/C at
-slow_cold and 62.2 ppm/C at fast_hot on the extracted core.
+(density and antenna rules are not run), an LVS match of 650 devices and 11 ports, 2083 fF of
+extracted wiring capacitance, and a box TC (tc05_core) of 32.1 ppm/C at tt, 28.9 ppm/C at
+slow_cold and 61.4 ppm/C at fast_hot on the extracted core.
 
 The project measures two of the kit's rules on the GDS itself (`python3 -m powvane.rules`, the
 bench `rules` of signoff/pv_core.toml): every part of an N+ area outside a well lies within
@@ -135,13 +179,13 @@ beside a wide line is 0.26 um, with no violation of either.
 
 | Block | File | Contents |
 |---|---|---|
-| Core | spice/pv_core.spice | M1 and eight M2 units as stacks of 60 short NMOS, R1, R2A, R2B, R3 of one rppd unit, mirror M10 to M12 |
+| Core | spice/pv_core.spice | M1 and eight M2 units as stacks of 60 short NMOS, R1 with its trim switches and TRIM1 inverter, R2A, R2B, R3 of one rppd unit, mirror M10 to M12 |
 | Amplifier | spice/pv_amp.spice | PMOS input pair with its tail on PG, boosted NMOS cascodes over folding sinks, PMOS mirror load |
 | Start-up | spice/pv_startup.spice | inverter sensing VTOP with six thick-oxide NMOS in series, thick-oxide NMOS injector on PG |
 | Output selector | spice/pv_select.spice | RSEL inverter and two CMOS transmission gates |
-| Top | spice/powvane.spice | the four blocks, amplifier output tied to PG |
+| Top | spice/powvane.spice | the four blocks, amplifier output tied to PG, ports VDD VSS RSEL TRIM1 TRIM0 VREF |
 
-The core's netlist is typed out by spice/pv_core.py from its sizes (`make netlist`), because its stacks hold 540 transistors. The drawn core is made by layout/pv_core.py with gdstk (`make gds`), and the other block files are hand-written.
+The core's netlist is typed out by spice/pv_core.py from its sizes (`make netlist`), because its stacks hold 540 transistors and R1 is a network of 31 units. The drawn core is made by layout/pv_core.py with gdstk (`make gds`), and the other block files are hand-written.
 
 The amplifier senses taps at 0.8 of R2A and R2B (VAT and VBT), which lowers its input level to about 0.30 V at tt and keeps the input stack inside 1.08 V at slow_cold. The start-up senses VTOP, which is the branch current times R3, so its inverter is on at zero current. Its thick-oxide sense stack lets go at 0.56 to 0.78 of the corner's own VTOP, always after the point where the open loop's own drive (VAT - VBT) passes 2 mV, so the loop can finish the start against three sigma of amplifier offset. Once released, its thick-oxide pull-up sees only VDD - VTOP of gate drive and draws a few nA at most.
 
@@ -167,13 +211,14 @@ Run the unit tests and then `signoff run` on every configuration in signoff/ (th
 | `make gds` | draws pv_core into build/gds/pv_core.gds |
 | `make png` | draws doc/pv_core.png from the GDS |
 | `make layout` | draws and extracts the core, then runs vref and tc at tt on the extracted netlist |
-| `make crossings JOBS=8` | the shortest benches at the ten crossings, with the tables of doc/crossings.rst (about 25 minutes, outside CI) |
-| `make steps` | vref and tc at tt with R1 and then R2 one unit longer, on the schematic core |
+| `make crossings JOBS=8` | the shortest benches and the trim bench at the ten crossings, with the tables of doc/crossings.rst (outside CI) |
+| `make steps` | vref and tc at tt with R1 and then R2 one unit longer, and with R1 changed by -7.2, -4 and +8 kohm, on the schematic core |
+| `make trim SEEDS=40` | the trim bench at the three corners over the given number of mismatch seeds |
 | `make widths` | vref and tc at tt with the width of the M1 and M2 units swept from 4.5 um to 7 um, on the schematic core |
 | `make model` | fits the model at the three corners and writes build/model/CORNER.params (about 1 minute) |
 | `make datasheet` | after `make test`, runs the noise, supply-rejection and output-impedance benches (tb/datasheet.toml) at the three corners and writes doc/datasheet.rst and its plots (about 5 minutes) |
 
-The benches are plain ngspice decks in tb/. Each feeds VDD through 1 ohm, drives RSEL through 10 kohm and loads VREF with 2 pF. The decks vref and settle set no initial conditions, and take the supply current from a transient. Python in powvane/measure.py turns the waveform files of tc, line, settle and loop into figures, and settle prints its time only when the injector carries at most 0.5 nA, VB - VA is within 3 mV, the start-up block draws at most 10 nA and VREF is within 15% of nominal.
+The benches are plain ngspice decks in tb/. Each feeds VDD through 1 ohm, drives RSEL through 10 kohm, ties TRIM1 and TRIM0 to VSS through 10 kohm (code 00, at which every row of the specification is taken) and loads VREF with 2 pF. The decks vref and settle set no initial conditions, and take the supply current from a transient. Python in powvane/measure.py turns the waveform files of tc, line, settle and loop into figures, and settle prints its time only when the injector carries at most 0.5 nA, VB - VA is within 3 mV, the start-up block draws at most 10 nA and VREF is within 15% of nominal.
 
 Three planted faults are patches under tests/faults/ that `signoff run` applies to a copy of
 the project. In tests/faults/injector_wide.patch the start-up injector is 20 times wider, and
