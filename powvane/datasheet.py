@@ -9,6 +9,7 @@ import re
 import tomllib
 
 from powvane import model, plots, trim
+from powvane.trim_bench import code_name
 from powvane.measure import MeasureError
 
 CONFIGS = ["powvane", "pv_core"]
@@ -273,10 +274,6 @@ def trim_figures(signoff):
     return found
 
 
-def code_name(code):
-    return f"m{-code}" if code < 0 else f"{code}"
-
-
 def code_text(code):
     return f"{code:+.0f}" if code else "0"
 
@@ -285,7 +282,7 @@ def trim_table(figures):
     rows = []
     for code, trim1, trim0 in TRIM_CODES:
         name = code_name(code)
-        rows.append([code_text(code), f"{trim1}{trim0}", f"{15 - 0.2 * code:g}",
+        rows.append([code_text(code), f"{trim1}{trim0}", f"{model.r1_units(code):g}",
                      f"{figures[f'vref05_{name}_v']:.4f}", f"{figures[f'slope_{name}_uvk']:.1f}"])
     return table(["Code", "TRIM1 TRIM0", "R1 (units of rppd)", "VREF05 at 27 C (V)", "Slope at 32.5 C (uV/K)"], rows)
 

@@ -11,7 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from powvane import model, trim_bench  # noqa: E402
+from powvane import model, trim, trim_bench  # noqa: E402
 from powvane.measure import MeasureError, join_sweeps, loop_margins, read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
@@ -289,12 +289,11 @@ def trim_plots(runs):
         found = [folder for folder, _ in find_points(runs, "trim", corner)]
         if len(found) != 1:
             raise MeasureError(f"{len(found)} trim runs, not one, match {corner} in {', '.join(map(str, runs))}")
-        lines = check_log(found[0] / "command.log")
         chosen = int(read_figure(found[0] / "command.log", "code"))
-        codes = trim_bench.trim.CODES if corner == "tt" else sorted({0, chosen})
+        codes = trim.CODES if corner == "tt" else sorted({0, chosen})
         curves[corner] = chosen, {code: named(found[0], trim_bench.read_code, found[0], code)[0] for code in codes}
         folders.append(found[0])
-        print(f"plots: {corner} trim run chose code {chosen} ({len(lines)} log lines)", flush=True)
+        print(f"plots: {corner} trim run chose code {chosen}", flush=True)
     return [("vref_trim.png", draw_trim, curves, folders, "VREF on the 0.5 V range less its mean over -40 C to "
              "105 C, at every trim code at tt (left), and at code 00 (dashed) and the code that the production "
              "procedure chooses (solid) at each corner (right) (trim bench).")]
