@@ -201,10 +201,11 @@ MACRO = [
     "* macro blocks, wired as in the top cell",
     "Xcore vdd 0 pg va vb vat vbt vtap vtop trim1 trim0 pv_core",
     "Xamp vdd 0 vbt vat pg pg pv_amp",
-    "Xstart vdd 0 pg vtop pv_startup",
+    "Xstart vdd 0 pg vtop en pv_startup",
     "Xselect vdd 0 rsel vtap vtop vref pv_select",
     ".probe i(Xstart,3)",
     "Cload vref 0 2p",
+    "Ren en vdd 10k",
 ]
 NODESET = [
     "* start each sweep near the running state, as the tc bench does",

@@ -1,5 +1,5 @@
 * Start-up
-.subckt pv_startup VDD VSS PG VTOP
+.subckt pv_startup VDD VSS PG VTOP EN
 
 * sense inverter on VTOP
 * Thick-oxide sense units are used because 30 to 60 short thin-oxide units release at only 53% of VTOP
@@ -15,5 +15,9 @@ XSN6 SN5 VTOP VSS VSS sg13_hv_nmos w=0.6u l=0.45u $ same unit
 * injector
 * Keep the injector weak. A 2 um long one drives PG to VSS during a 1 ms ramp at slow_cold, and the core and amplifier then latch at full current.
 * With the later release a 10 um one overshoots at slow_cold on a 10 us ramp with RSEL high, and the core and amplifier then collapse to zero and restart without end.
-XINJ PG SENSE VSS VSS sg13_hv_nmos w=0.15u l=12u $ 0.13 to 0.6 uA when on, and well below 1 pA from PG at fast_hot once released
+XINJ PG SENSE FOOT VSS sg13_hv_nmos w=0.15u l=12u $ 0.13 to 0.6 uA when on, and well below 1 pA from PG at fast_hot once released
+
+* power-down
+XFOOT FOOT EN VSS VSS sg13_hv_nmos w=0.6u l=0.45u $ thick oxide for pA of leakage when off, over 100 times the injector's W/L so it drops a few mV
+XOFF PG EN VDD VDD sg13_lv_pmos w=0.15u l=2u $ pulls PG up with about 2 uA at slow_cold against the amplifier's sinks, and leaks under 0.1 nA into PG at fast_hot
 .ends

@@ -8,6 +8,9 @@ Rsup vsup vdd 1
 * RSEL low through 10 kohm
 Rlow rsel 0 10k
 
+* EN high through 10 kohm
+Ren en vdd 10k
+
 * trim code 00, TRIM1 and TRIM0 through 10 kohm to VSS
 Rtrim1 trim1 0 10k
 Rtrim0 trim0 0 10k
@@ -15,7 +18,7 @@ Rtrim0 trim0 0 10k
 * macro blocks, with the amplifier output taken apart from PG
 Xcore vdd 0 pg va vb vat vbt vtap vtop trim1 trim0 pv_core
 Xamp vdd 0 vbt vat out pg pv_amp
-Xstart vdd 0 pg vtop pv_startup
+Xstart vdd 0 pg vtop en pv_startup
 Xselect vdd 0 rsel vtap vtop vref pv_select
 
 * load

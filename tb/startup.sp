@@ -5,6 +5,9 @@
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 
+* EN high through 10 kohm
+Ren en vdd 10k
+
 * trim code 00, TRIM1 and TRIM0 through 10 kohm to VSS
 Rtrim1 trim1 0 10k
 Rtrim0 trim0 0 10k
@@ -15,7 +18,7 @@ Xopen vdd 0 pg_open va_open vb_open vat_open vbt_open vtap_open vtop_open trim1 
 
 * start-up block alone on that VTOP, PG held at mid-supply
 Vpg pg_held 0 {vdd/2}
-Xsense vdd 0 pg_held vtop_open pv_startup
+Xsense vdd 0 pg_held vtop_open en pv_startup
 
 * whole macro, closed loop, RSEL low through 10 kohm
 * The injector is fed through a 0 V source so that its current can be read at the operating point.
@@ -23,7 +26,7 @@ Rlow rsel 0 10k
 Vinj pg pg_inj 0
 Xcore vdd 0 pg va vb vat vbt vtap vtop trim1 trim0 pv_core
 Xamp vdd 0 vbt vat pg pg pv_amp
-Xstart vdd 0 pg_inj vtop pv_startup
+Xstart vdd 0 pg_inj vtop en pv_startup
 Xselect vdd 0 rsel vtap vtop vref pv_select
 Cload vref 0 2p
 

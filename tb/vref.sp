@@ -10,6 +10,9 @@ Rsup vsup vdd 1
 Vsel vsel 0 pwl(0 0 200u 0 200.1u {vdd})
 Rsel vsel rsel 10k
 
+* EN high through 10 kohm
+Ren en vdd 10k
+
 * trim code 00, TRIM1 and TRIM0 through 10 kohm to VSS
 Rtrim1 trim1 0 10k
 Rtrim0 trim0 0 10k
@@ -17,7 +20,7 @@ Rtrim0 trim0 0 10k
 * macro blocks, wired as in the top cell so that the start-up currents can be probed
 Xcore vdd 0 pg va vb vat vbt vtap vtop trim1 trim0 pv_core
 Xamp vdd 0 vbt vat pg pg pv_amp
-Xstart vdd 0 pg vtop pv_startup
+Xstart vdd 0 pg vtop en pv_startup
 Xselect vdd 0 rsel vtap vtop vref pv_select
 .probe i(Xstart,1) i(Xstart,3)
 

@@ -5,7 +5,7 @@ import pathlib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PORTS = {"vdd": "vdd", "vss": "0", "rsel": "rsel", "vref": "vref"}
+PORTS = {"vdd": "vdd", "vss": "0", "en": "en", "rsel": "rsel", "vref": "vref"}
 DECKS = ["vref", "tc", "line", "settle", "loop", "headroom"]
 
 # the loop bench opens PG at the amplifier output on purpose
