@@ -227,6 +227,77 @@ def run_settle(folder, ramp_end, nominal):
     figure("settle_us", settle_time(data["time"], data["vref"], ramp_end, 0.01) * 1e6)
 
 
+def crossings(times, values, level):
+    """Interpolated times at which values pass level, as (rising, falling) lists."""
+    rising, falling = [], []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) or (before > level >= after):
+            share = (level - before) / (after - before)
+            (rising if after > before else falling).append(
+                times[index - 1] + share * (times[index] - times[index - 1]))
+    return rising, falling
+
+
+def window_average(times, values, start, stop):
+    """Time average of a piecewise-linear waveform from start to stop."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start * 1e6:g} us to {stop * 1e6:g} us lies outside the run, "
+                           f"{times[0] * 1e6:g} us to {times[-1] * 1e6:g} us")
+
+    def at(moment):
+        index = next(i for i in range(1, len(times)) if times[i] >= moment)
+        share = (moment - times[index - 1]) / (times[index] - times[index - 1])
+        return values[index - 1] + share * (values[index] - values[index - 1])
+
+    points = [(start, at(start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, at(stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def run_enable(folder, nominal, off_wait=100e-6, off_window=10e-6, guard=1e-6):
+    """enable bench: wake-up after EN rises, then the off current and VREF after EN falls."""
+    path = folder / "enable.dat"
+    data = read_wrdata(path, ["time", "vref", "supply", "en", "idd", "inj", "start", "dvab"])
+    times, supply, enable = data["time"], data["supply"], data["en"]
+    level = supply[-1]
+    if level <= 0:
+        raise MeasureError(f"{path}: the supply ends at {level:g} V")
+
+    # find the power-down edge and the start of the wake-up
+    rising, falling = crossings(times, enable, level / 2)
+    if not falling or (rising and rising[-1] > falling[-1]):
+        raise MeasureError(f"{path}: EN does not end low")
+    fall = falling[-1]
+    powered = next((t for t, v in zip(times, supply) if v >= 0.999 * level), None)
+    if powered is None or powered >= fall:
+        raise MeasureError(f"{path}: the supply reaches its level only after EN falls")
+    wake = max([powered] + [t for t in rising if t < fall])
+    if enable[next(i for i, t in enumerate(times) if t >= wake)] < level / 2:
+        raise MeasureError(f"{path}: EN is low when the supply reaches its level and never rises")
+
+    # check the start just before EN begins to fall
+    end = max((i for i, t in enumerate(times) if t < fall - guard), default=None)
+    if end is None or times[end] <= wake:
+        raise MeasureError(f"{path}: EN falls {(fall - wake) * 1e6:.3g} us after the wake-up starts")
+    first = next(i for i, t in enumerate(times) if t >= wake)
+    injector, dvab, startup = abs(data["inj"][end]), abs(data["dvab"][end]), abs(data["start"][end])
+    figure("inj_na", injector * 1e9)
+    figure("dvab_mv", dvab * 1e3)
+    figure("istart_na", startup * 1e9)
+    if not (loop_started(injector, dvab, data["vref"][end], nominal) and startup <= 10e-9):
+        print("enable: no wake-up time printed, because the start is incomplete", flush=True)
+    else:
+        figure("wake_us", settle_time(times[first:end + 1], data["vref"][first:end + 1], wake, 0.01) * 1e6)
+
+    # off current and VREF after EN has been low for the wait
+    start, stop = fall + off_wait, fall + off_wait + off_window
+    figure("idd_off_na", window_average(times, data["idd"], start, stop) * 1e9)
+    figure("vref_off_mv", window_average(times, data["vref"], start, stop) * 1e3)
+
+
 def run_startup(folder, nominal, drive_mv):
     """startup bench: trip point and loop drive point as shares of the closed-loop VTOP."""
     closed_path = folder / "closed.dat"
@@ -271,9 +342,18 @@ def run_loop(folder):
     figure("gain_db", low)
 
 
+def nominal(rsel):
+    """Nominal VREF of the range that RSEL selects."""
+    if rsel is None:
+        raise MeasureError("RSEL is not set (SIGNOFF_RSEL)")
+    if float(rsel) not in (0.0, 1.0):
+        raise MeasureError(f"RSEL must be 0 or 1, not {rsel}")
+    return 0.8 if float(rsel) else 0.5
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its waveform files.")
-    parser.add_argument("bench", choices=["tc", "settle", "loop", "startup"])
+    parser.add_argument("bench", choices=["tc", "settle", "enable", "loop", "startup"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--ramp-us", type=float, default=os.environ.get("SIGNOFF_RAMP_US"))
     parser.add_argument("--rsel", type=float, default=os.environ.get("SIGNOFF_RSEL"))
@@ -285,9 +365,9 @@ def main(argv=None):
         elif args.bench == "settle":
             if args.ramp_us is None or args.rsel is None:
                 raise MeasureError("the ramp time and RSEL are not set (SIGNOFF_RAMP_US, SIGNOFF_RSEL)")
-            if float(args.rsel) not in (0.0, 1.0):
-                raise MeasureError(f"RSEL must be 0 or 1, not {args.rsel}")
-            run_settle(folder, float(args.ramp_us) * 1e-6, 0.8 if float(args.rsel) else 0.5)
+            run_settle(folder, float(args.ramp_us) * 1e-6, nominal(args.rsel))
+        elif args.bench == "enable":
+            run_enable(folder, nominal(args.rsel))
         elif args.bench == "startup":
             run_startup(folder, 0.5, 2.0)
         else:

@@ -197,3 +197,92 @@ def test_tc_without_the_hot_sweep_fails(tmp_path):
     (tmp_path / "tc_cold.dat").write_text((CASES / "tc_good/tc_cold.dat").read_text())
     with pytest.raises(SystemExit, match="tc_hot.dat: no such waveform file"):
         measure.main(["tc", "--dir", str(tmp_path)])
+
+
+def enable_case(tmp_path, edit):
+    """Copy of the enable case with its rows changed by edit(rows), each row a list of fields."""
+    lines = (CASES / "enable_good" / "enable.dat").read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    edit(rows)
+    (tmp_path / "enable.dat").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    return tmp_path
+
+
+def test_enable_bench_known_answer(read_figures):
+    print("reading a wake-up at 10.05 us and a power-down at 60.05 us")
+    measure.main(["enable", "--dir", str(CASES / "enable_good"), "--rsel", "0"])
+    printed = read_figures()
+    # 0.495 V is entered between 14 us (0.49 V) and 16 us (0.499 V), counted from the EN edge at 10.05 us
+    assert printed["wake_us"] == pytest.approx(14 + 2 * 0.005 / 0.009 - 10.05, rel=1e-6)
+    # the start is judged at 58 us, the last point more than 1 us before EN falls
+    assert printed["inj_na"] == pytest.approx(0.2, rel=1e-6)
+    assert printed["istart_na"] == pytest.approx(3.0, rel=1e-6)
+    assert printed["dvab_mv"] == pytest.approx(0.4, rel=1e-6)
+    # 160.05 us to 170.05 us on lines falling from 4 to 2 nA and 2 to 1 mV over 150.05 us to 180.05 us
+    assert printed["idd_off_na"] == pytest.approx(3.0, rel=1e-6)
+    assert printed["vref_off_mv"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_enable_withholds_wake_on_partial_start(tmp_path, read_figures):
+    print("reading a wake-up whose injector still conducts before EN falls")
+
+    def stuck(rows):
+        rows[7][5] = "4.0e-09"
+
+    measure.main(["enable", "--dir", str(enable_case(tmp_path, stuck)), "--rsel", "0"])
+    printed = read_figures()
+    assert "wake_us" not in printed
+    assert printed["inj_na"] == pytest.approx(4.0, rel=1e-6)
+    assert printed["idd_off_na"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_enable_on_the_high_range_judges_against_0_8_volt(read_figures):
+    measure.main(["enable", "--dir", str(CASES / "enable_good"), "--rsel", "1"])
+    assert "wake_us" not in read_figures()
+
+
+def test_enable_needs_en_to_end_low(tmp_path):
+    def stays_high(rows):
+        del rows[9:]
+
+    with pytest.raises(SystemExit, match="EN does not end low"):
+        measure.main(["enable", "--dir", str(enable_case(tmp_path, stays_high)), "--rsel", "0"])
+
+
+def test_enable_needs_100_us_of_power_down(tmp_path):
+    def short(rows):
+        del rows[-1]
+
+    with pytest.raises(SystemExit, match="outside the run"):
+        measure.main(["enable", "--dir", str(enable_case(tmp_path, short)), "--rsel", "0"])
+
+
+def test_enable_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(SystemExit, match="enable.dat: no such waveform file"):
+        measure.main(["enable", "--dir", str(tmp_path), "--rsel", "0"])
+
+    def garble(rows):
+        rows[4][4] = "5.6e-O6"
+
+    with pytest.raises(SystemExit, match=r"enable.dat:6: not a number"):
+        measure.main(["enable", "--dir", str(enable_case(tmp_path, garble)), "--rsel", "0"])
+
+
+def test_enable_needs_rsel(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RSEL", raising=False)
+    with pytest.raises(SystemExit, match="RSEL is not set"):
+        measure.main(["enable", "--dir", str(CASES / "enable_good")])
+
+
+def test_window_average_known_answer():
+    print("averaging a ramp and a step on an uneven grid")
+    times = [0.0, 1.0, 4.0, 10.0]
+    values = [0.0, 2.0, 2.0, 8.0]
+    # from 0.5 to 5: 1.0 to 2.0 over 0.5, 2.0 over 3, 2.0 to 3.0 over 1
+    assert measure.window_average(times, values, 0.5, 5.0) == pytest.approx((0.75 + 6.0 + 2.5) / 4.5, rel=1e-9)
+
+
+def test_crossings_in_both_directions():
+    rising, falling = measure.crossings([0, 1, 2, 3, 4], [0.0, 1.2, 1.2, 0.0, 0.6], 0.6)
+    assert rising == pytest.approx([0.5, 4.0])
+    assert falling == pytest.approx([2.5])
