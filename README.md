@@ -11,15 +11,16 @@ Every resistor is the same rppd unit, so the sheet resistance and its temperatur
 ```
             VDD ─────┬──────────────┬─────────────────┬───────────────
                      │              │                 │
-               ┌─────┴─────┐  ┌─────┴──────┐    ┌─────┴──────┐◄── TRIM1 TRIM0
-               │ pv_startup│  │  pv_amp    │    │  pv_core   │
-               │ sense inv │  │ folded amp │ PG │ M10 M11 M12│
-               │ + injector├─►│ OUT ───────┼───►│ M1, M2 x8  │
-               └─────┬─────┘  │ INP ◄─VBT──┼────┤ R1 + trim  │
-                     │  PG    │ INN ◄─VAT──┼────┤ R2A R2B R3 │
-                     └─VTOP◄──┴────────────┘    └──┬─────┬───┘
-                                               VTAP│     │VTOP
-                                               ┌───┴─────┴────┐
+  EN ──────────►┌────┴──────┐  ┌────┴───────┐    ┌────┴───────┐◄── TRIM1 TRIM0
+                │ pv_startup│  │  pv_amp    │    │  pv_core   │
+                │ sense inv │  │ folded amp │ PG │ M10 M11 M12│
+                │ injector  ├─►│ OUT ───────┼───►│ M1, M2 x8  │
+                │ PG pull-up│  │ INP ◄─VBT──┼────┤ R1 + trim  │
+                └─────▲─────┘  │ INN ◄─VAT──┼────┤ R2A R2B R3 │
+                      │  PG    └────────────┘    └──┬─────┬───┘
+                      └─────────── VTOP ────────────┼─────┤
+                                                VTAP│     │VTOP
+                                               ┌────┴─────┴───┐
                               RSEL ───────────►│  pv_select   │──► VREF (2 pF)
                                                └──────────────┘
             VSS ──────────────────────────────────────────────────────
@@ -31,12 +32,13 @@ Every resistor is the same rppd unit, so the sheet resistance and its temperatur
 |---|---|---|
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | |
+| EN | static CMOS input | 1 runs the reference, 0 powers it down with VREF at VSS |
 | RSEL | static CMOS input | 0 selects 0.5 V, 1 selects 0.8 V |
 | TRIM1, TRIM0 | static CMOS inputs | curvature trim code k, two's complement from -2 to +1, 00 untrimmed |
 | VREF | output | to a MOS gate, 2 pF at most, no DC load |
 
-The macro holds no logic. RSEL, TRIM1 and TRIM0 are static pins that drive transistor-level
-gates (RSEL and TRIM1 through an inverter each), and the host chip holds the trim code in fuses or
+The macro holds no logic. EN, RSEL, TRIM1 and TRIM0 are static pins that drive transistor-level
+gates (RSEL and TRIM1 through an inverter each, EN directly), and the host chip holds the trim code in fuses or
 a register, so the project has no SystemVerilog and no logic flow.
 
 ## Results
@@ -181,9 +183,9 @@ beside a wide line is 0.26 um, with no violation of either.
 |---|---|---|
 | Core | spice/pv_core.spice | M1 and eight M2 units as stacks of 60 short NMOS, R1 with its trim switches and TRIM1 inverter, R2A, R2B, R3 of one rppd unit, mirror M10 to M12 |
 | Amplifier | spice/pv_amp.spice | PMOS input pair with its tail on PG, boosted NMOS cascodes over folding sinks, PMOS mirror load |
-| Start-up | spice/pv_startup.spice | inverter sensing VTOP with six thick-oxide NMOS in series, thick-oxide NMOS injector on PG |
+| Start-up | spice/pv_startup.spice | inverter sensing VTOP with six thick-oxide NMOS in series, thick-oxide NMOS injector on PG with a foot switch on EN, PMOS pull-up of PG on EN |
 | Output selector | spice/pv_select.spice | RSEL inverter and two CMOS transmission gates |
-| Top | spice/powvane.spice | the four blocks, amplifier output tied to PG, ports VDD VSS RSEL TRIM1 TRIM0 VREF |
+| Top | spice/powvane.spice | the four blocks, amplifier output tied to PG, ports VDD VSS EN RSEL TRIM1 TRIM0 VREF |
 
 The core's netlist is typed out by spice/pv_core.py from its sizes (`make netlist`), because its stacks hold 540 transistors and R1 is a network of 31 units. The drawn core is made by layout/pv_core.py with gdstk (`make gds`), and the other block files are hand-written.
 
@@ -218,7 +220,7 @@ Run the unit tests and then `signoff run` on every configuration in signoff/ (th
 | `make model` | fits the model at the three corners and writes build/model/CORNER.params (about 1 minute) |
 | `make datasheet` | after `make test`, runs the noise, supply-rejection and output-impedance benches (tb/datasheet.toml) at the three corners and writes doc/datasheet.rst and its plots (about 5 minutes) |
 
-The benches are plain ngspice decks in tb/. Each feeds VDD through 1 ohm, drives RSEL through 10 kohm, ties TRIM1 and TRIM0 to VSS through 10 kohm (code 00, at which every row of the specification is taken) and loads VREF with 2 pF. The decks vref and settle set no initial conditions, and take the supply current from a transient. Python in powvane/measure.py turns the waveform files of tc, line, settle and loop into figures, and settle prints its time only when the injector carries at most 0.5 nA, VB - VA is within 3 mV, the start-up block draws at most 10 nA and VREF is within 15% of nominal.
+The benches are plain ngspice decks in tb/. Each feeds VDD through 1 ohm, drives RSEL through 10 kohm, ties EN to VDD through 10 kohm unless it exercises the power-down, ties TRIM1 and TRIM0 to VSS through 10 kohm (code 00, at which every row of the specification is taken) and loads VREF with 2 pF. The decks vref and settle set no initial conditions, and take the supply current from a transient. Python in powvane/measure.py turns the waveform files of tc, line, settle and loop into figures, and settle prints its time only when the injector carries at most 0.5 nA, VB - VA is within 3 mV, the start-up block draws at most 10 nA and VREF is within 15% of nominal.
 
 Three planted faults are patches under tests/faults/ that `signoff run` applies to a copy of
 the project. In tests/faults/injector_wide.patch the start-up injector is 20 times wider, and
