@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PACKAGES := pytest gdstk klayout matplotlib
 CONFIG := signoff/powvane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := vref tc line settle loop headroom injector startup trim
+BENCHES := vref tc line settle loop headroom injector startup enable dip trim
 CORNERS := tt slow_cold fast_hot
 RSEL ?= 0
 SEEDS ?= 40
@@ -63,7 +63,7 @@ crossings: gds
 	mkdir -p build/crossings
 	missed=0; \
 	for corner in $(CROSSINGS); do \
-		signoff sim -j $(JOBS) tb/crossings.toml vref tc line loop injector startup headroom trim --corner $$corner --samples 0 \
+		signoff sim -j $(JOBS) tb/crossings.toml vref tc line loop injector startup headroom enable dip trim --corner $$corner --samples 0 \
 			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || missed=1; \
 		signoff sim -j $(JOBS) tb/crossings.toml settle --corner $$corner --samples 0 --at ramp_us=10,1000 --at rsel=0,1 \
 			--out build/crossings/$$corner.settle >> build/crossings/$$corner.log 2>&1 || missed=1; \

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module powvane(VDD, VSS, RSEL, TRIM1, TRIM0, VREF);
-    inout VDD, VSS, RSEL, TRIM1, TRIM0, VREF;
-    electrical VDD, VSS, RSEL, TRIM1, TRIM0, VREF;
+module powvane(VDD, VSS, EN, RSEL, TRIM1, TRIM0, VREF);
+    inout VDD, VSS, EN, RSEL, TRIM1, TRIM0, VREF;
+    electrical VDD, VSS, EN, RSEL, TRIM1, TRIM0, VREF;
 
     // Defaults are the fit at tt (make model). The model bench fits them at
     // every corner.
@@ -42,6 +42,9 @@ module powvane(VDD, VSS, RSEL, TRIM1, TRIM0, VREF);
     parameter real kdd = 4.443 from (0:inf);
     parameter real ron = 4e3 from [0:inf);
 
+    // leakage with EN low
+    parameter real ioff = 3e-9 from [0:inf);
+
     // fixed by the design
     parameter real tnom = 300.15 from (0:inf);
     parameter real units1 = 15;
@@ -53,7 +56,7 @@ module powvane(VDD, VSS, RSEL, TRIM1, TRIM0, VREF);
     parameter real vlogic = 0.02 from (0:inf);
     parameter real vdropout = 0.8 from (0:inf);
 
-    real temp, dtemp, thermal, supply, trim1, trim0, code, r1units, shift;
+    real temp, dtemp, thermal, supply, enable, trim1, trim0, code, r1units, shift;
     real r, n, dvgs, i1, vgs1, ibranch, on, vtop, select, vout, rout;
 
     analog begin
@@ -61,6 +64,7 @@ module powvane(VDD, VSS, RSEL, TRIM1, TRIM0, VREF);
         dtemp = temp - tnom;
         thermal = $vt(temp);
         supply = V(VDD, VSS);
+        enable = 1 / (1 + exp(-(V(EN, VSS) - 0.5 * supply) / vlogic));
 
         // trim code, two's complement from -2 to +1
         trim1 = 1 / (1 + exp(-(V(TRIM1, VSS) - 0.5 * supply) / vlogic));
@@ -86,11 +90,11 @@ module powvane(VDD, VSS, RSEL, TRIM1, TRIM0, VREF);
         // output mirror into R3 and the tap
         vtop = on * mirror * (1 + tcmirror * dtemp) * units3 * r * ibranch * (1 + kline * (supply - vfit));
         select = 1 / (1 + exp(-(V(RSEL, VSS) - 0.5 * supply) / vlogic));
-        vout = vtop * (tap + (1 - tap) * select);
+        vout = enable * vtop * (tap + (1 - tap) * select);
         // M12 is a current source, so VREF sees R3 below the chosen node
         rout = ron + units3 * r * (tap + select * (1 - tap));
 
         I(VREF, VSS) <+ (V(VREF, VSS) - vout) / rout;
-        I(VDD, VSS) <+ on * kdd * ibranch;
+        I(VDD, VSS) <+ on * (enable * kdd * ibranch + (1 - enable) * ioff);
     end
 endmodule

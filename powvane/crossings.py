@@ -43,11 +43,18 @@ COLUMNS = {
         ("trim", "step_uvk", "Step (uV/K)", "{:.2f}"),
         ("trim", "step_min_uvk", "Smallest step (uV/K)", "{:.2f}"),
     ],
+    "power-down": [
+        ("enable", "wake_us", "Wake-up, worst (us)", "{:.1f}"),
+        ("enable", "idd_off_na", "Off current (nA)", "{:.2f}"),
+        ("enable", "vref_off_mv", "VREF off (mV)", "{:.3f}"),
+        ("dip", "dip_us", "Dip recovery, worst (us)", "{:.1f}"),
+        ("injector", "pullup_leak_na", "Pull-up leakage (nA)", "{:.2g}"),
+    ],
 }
 
 
 # benches that run only under conditions at the crossings
-CONDITIONED = {"settle", "headroom"}
+CONDITIONED = {"settle", "headroom", "enable", "dip"}
 
 
 class CrossingError(Exception):

@@ -463,7 +463,7 @@ with slow passives and the reverse the tilt lies beyond two bits, and the crossi
 Model
 -----
 
-model/powvane.va gives VREF and the supply current against temperature, supply, RSEL and the
+model/powvane.va gives VREF and the supply current against temperature, supply, EN, RSEL and the
 trim code k, in continuous time. With VT = kT/q, dT = T - 27 C and r the rppd unit at T,
 
 .. code-block:: text
@@ -476,8 +476,8 @@ trim code k, in continuous time. With VT = kT/q, dT = T - 27 C and r the rppd un
    VGS1   = vth0 - kvt dT + n VT (ln(I1 / ispec) + kvgs shift - xti ln(T / 300.15 K))
    I      = VGS1 / (20 r) + I1
    VTOP   = mirror (1 + tcmirror dT) 32 r I (1 + kline (VDD - vfit))
-   VREF   = VTOP (RSEL high) or 5/8 VTOP (RSEL low)
-   IDD    = kdd I
+   VREF   = VTOP (RSEL high) or 5/8 VTOP (RSEL low), 0 V with EN low
+   IDD    = kdd I, ioff with EN low
 
 The model bench of ``signoff run signoff/powvane.toml`` fits these parameters at each corner from
 DC sweeps of the macro's transistors at -40 C, 27 C and 105 C (n from VA less the top of the M2 stack,
@@ -487,7 +487,10 @@ and 1.32 V, on both ranges. The row ``model`` above gives the largest VREF diffe
 The bench also runs the transistors at the other three codes at the corner's supply, fits kdvgs
 and kvgs from the change of VA less N2 and of VA against code 00 at -40 C, 27 C and 105 C, and
 compares every 5 C on both ranges, and the row ``model_codes`` gives the largest difference
-there. The parameters of that run are below.
+there. Last, the transistors run for 100 us with EN tied low through 10 kohm at the corner's
+supply and temperature, and ioff is their average supply current over the last 10 us. The model
+runs the same transient, and the bench prints the difference of VREF between the two. The
+parameters of that run are below.
 
 {model_table(signoff / "powvane")}""")
 

@@ -298,6 +298,74 @@ def run_enable(folder, nominal, off_wait=100e-6, off_window=10e-6, guard=1e-6):
     figure("vref_off_mv", window_average(times, data["vref"], start, stop) * 1e3)
 
 
+def recovery_time(times, values, start, target, band):
+    """Time after start at which values last enter and then stay within band of target.
+
+    Returns None when the last value lies outside the band, because then they never recover.
+    """
+    limit = band * abs(target)
+    if abs(values[-1] - target) > limit:
+        return None
+    outside = [index for index, value in enumerate(values) if abs(value - target) > limit]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+
+    # interpolate the entry into the band
+    t0, t1 = times[last], times[last + 1]
+    e0 = abs(values[last] - target) - limit
+    e1 = abs(values[last + 1] - target) - limit
+    entry = t0 + (t1 - t0) * e0 / (e0 - e1)
+    return max(0.0, entry - start)
+
+
+def run_dip(folder, nominal, before_window=10e-6, guard=1e-6):
+    """dip bench: time from the supply's return until VREF is back within 1% of its level before the dip."""
+    path = folder / "dip.dat"
+    data = read_wrdata(path, ["time", "vdd", "vref", "inj", "start", "dvab"])
+    times, supply, vref = data["time"], data["vdd"], data["vref"]
+    level = supply[-1]
+    if level <= 0:
+        raise MeasureError(f"{path}: the supply ends at {level:g} V")
+
+    # one dip below 90% of the final supply, after the ramp
+    powered = next((t for t, v in zip(times, supply) if v >= 0.999 * level), None)
+    _, falling = crossings(times, supply, 0.9 * level)
+    falling = [t for t in falling if powered is not None and t > powered]
+    if len(falling) != 1:
+        raise MeasureError(f"{path}: the supply falls below 90% of {level:.4g} V {len(falling)} times "
+                           "after its ramp, not once")
+    dip = falling[0]
+    # the supply ends at its level, so it returns at the latest on the last point
+    back = next(t for t, v in zip(times, supply) if t > dip and v >= 0.999 * level)
+    start, stop = dip - guard - before_window, dip - guard
+    if start < powered:
+        raise MeasureError(f"{path}: the dip starts {(dip - powered) * 1e6:.3g} us after the ramp, "
+                           f"before a {before_window * 1e6:g} us window of VREF")
+    before = window_average(times, vref, start, stop)
+    figure("vref_before_v", before)
+
+    # the macro must run before the dip, and again at the end
+    ahead = max(index for index, time in enumerate(times) if time <= stop)
+    if not loop_started(data["inj"][ahead], data["dvab"][ahead], vref[ahead], nominal):
+        print("dip: no recovery time printed, because the macro is not running before the dip", flush=True)
+        return
+    injector, dvab, startup = abs(data["inj"][-1]), abs(data["dvab"][-1]), abs(data["start"][-1])
+    figure("inj_na", injector * 1e9)
+    figure("dvab_mv", dvab * 1e3)
+    figure("istart_na", startup * 1e9)
+    if not (loop_started(injector, dvab, vref[-1], nominal) and startup <= 10e-9):
+        print("dip: no recovery time printed, because the restart is incomplete", flush=True)
+        return
+    first = next(index for index, time in enumerate(times) if time >= back)
+    recovery = recovery_time(times[first:], vref[first:], back, before, 0.01)
+    if recovery is None:
+        print(f"dip: no recovery time printed, because VREF ends {(vref[-1] - before) * 1e3:.4g} mV "
+              "from its level before the dip", flush=True)
+        return
+    figure("dip_us", recovery * 1e6)
+
+
 def run_startup(folder, nominal, drive_mv):
     """startup bench: trip point and loop drive point as shares of the closed-loop VTOP."""
     closed_path = folder / "closed.dat"
@@ -353,7 +421,7 @@ def nominal(rsel):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its waveform files.")
-    parser.add_argument("bench", choices=["tc", "settle", "enable", "loop", "startup"])
+    parser.add_argument("bench", choices=["tc", "settle", "enable", "dip", "loop", "startup"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--ramp-us", type=float, default=os.environ.get("SIGNOFF_RAMP_US"))
     parser.add_argument("--rsel", type=float, default=os.environ.get("SIGNOFF_RSEL"))
@@ -368,6 +436,8 @@ def main(argv=None):
             run_settle(folder, float(args.ramp_us) * 1e-6, nominal(args.rsel))
         elif args.bench == "enable":
             run_enable(folder, nominal(args.rsel))
+        elif args.bench == "dip":
+            run_dip(folder, nominal(args.rsel))
         elif args.bench == "startup":
             run_startup(folder, 0.5, 2.0)
         else:

@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 
-from powvane.measure import MeasureError, figure, join_sweeps, loop_started, read_wrdata, solve
+from powvane.measure import MeasureError, figure, join_sweeps, loop_started, read_wrdata, solve, window_average
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -26,8 +26,12 @@ DIODES = 8
 ISPEC = 1e-9
 UNIT_VOLTS = 0.05
 PARAMETERS = ("runit", "tcr1", "tcr2", "n0", "n1", "n2", "vth0", "kvt", "xti", "kdvgs", "kvgs",
-              "mirror", "tcmirror", "kline", "vfit", "kdd")
+              "mirror", "tcmirror", "kline", "vfit", "kdd", "ioff")
 COLUMNS = ["temp-sweep", "vref", "va", "vb", "n2", "vtop", "idd", "inj", "runit"]
+OFF_COLUMNS = ["time", "vref", "idd"]
+OFF_STOP = 100e-6
+OFF_WINDOW = 10e-6
+OFF_RUN = f"tran 0.5u {OFF_STOP * 1e6:g}u 0 0.5u"
 ERRORS = re.compile(r"(?im)^\s*(?:error|fatal)\b(?!\s*=).*$|^.*(?:simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|is not a valid|undefined parameter).*$")
 SOURCE = pathlib.Path(__file__).resolve().parent.parent / "model" / "powvane.va"
@@ -205,7 +209,8 @@ MACRO = [
     "Xselect vdd 0 rsel vtap vtop vref pv_select",
     ".probe i(Xstart,3)",
     "Cload vref 0 2p",
-    "Ren en vdd 10k",
+    "Renlow en 0 1e12",
+    "Renhigh en vdd 10k",
 ]
 NODESET = [
     "* start each sweep near the running state, as the tc bench does",
@@ -287,8 +292,24 @@ def transistor_deck(header, netlist, vfit):
         lines += set_code(bits) + tie("rsel", False) + [f"alter Vsup {vfit}"]
         fit_sweeps(f"trim{bits}_fit", vfit)
         grid_sweeps(f"trim{bits}_grid", [vfit])
-    lines += [".endc", ".end", ""]
+
+    lines += off_run(vfit, "off") + [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def off_run(supply, name):
+    """Control lines of a transient with EN low, at code 00, RSEL low and the corner's temperature.
+
+    It runs after the sweeps, which put the temperature back when they end.
+    """
+    # every pin low, at the corner's supply
+    lines = [*set_code("00"), *tie("rsel", False), *tie("en", False), f"alter Vsup {supply}"]
+
+    # Open the pull-ups further, because at 1e12 ohm the four of them draw 5 pA of supply current.
+    lines += [f"alter R{pin}high 1e15" for pin in (*PINS, "en")]
+
+    # transient
+    return lines + [OFF_RUN, "let vref = v(vref)", "let idd = -i(Vsup)", f"wrdata {name}.dat vref idd"]
 
 
 def model_card(title, osdi, params):
@@ -297,15 +318,18 @@ def model_card(title, osdi, params):
     return [title, ".control", f"pre_osdi {osdi}", ".endc", f".model pvmodel powvane {card}"]
 
 
-def model_deck(osdi, params):
-    """Deck of the model over the same grids as the transistors."""
+def model_deck(osdi, params, celsius=27.0):
+    """Deck of the model over the same grids as the transistors, and with EN low at the corner's temperature."""
     lines = model_card("* Powvane model runs", osdi, params) + [
+        f".temp {celsius:g}",
         "",
-        "* supply, RSEL and the trim pins",
+        "* supply, EN, RSEL and the trim pins",
         "Vsup vsup 0 1.2",
         "Rsup vsup vdd 1",
         *pin_resistors(),
-        "Npv vdd 0 rsel trim1 trim0 vref pvmodel",
+        "Renlow en 0 1e12",
+        "Renhigh en vdd 10k",
+        "Npv vdd 0 en rsel trim1 trim0 vref pvmodel",
         "Cload vref 0 2p",
         "",
         ".control",
@@ -324,7 +348,8 @@ def model_deck(osdi, params):
     for bits in TRIMMED:
         lines.extend(set_code(bits))
         grid_sweeps(f"trim{bits}_model", [params["vfit"]])
-    lines += [".endc", ".end", ""]
+
+    lines += off_run(params["vfit"], "model_off") + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -383,6 +408,29 @@ def grid(folder, prefix, names, joined, supplies=SUPPLIES):
     return values
 
 
+def off_state(path):
+    """VREF and supply current with EN low, averaged over the last 10 us of the 100 us run."""
+    data = read_wrdata(path, OFF_COLUMNS)
+    end = data["time"][-1]
+    if abs(end - OFF_STOP) > 1e-3 * OFF_STOP:
+        raise MeasureError(f"{path}: the run with EN low ends at {end * 1e6:g} us, not at {OFF_STOP * 1e6:g} us")
+    try:
+        return tuple(window_average(data["time"], data[name], OFF_STOP - OFF_WINDOW, OFF_STOP)
+                     for name in ("vref", "idd"))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def fit_off(path):
+    """Off current ioff from the transistors' run with EN low."""
+    _, current = off_state(path)
+
+    # A supply current that flows out of VDD means a broken deck, not a small leakage.
+    if current <= 0:
+        raise MeasureError(f"{path}: supply current with EN low is {current:.3g} A, not above zero")
+    return current
+
+
 def build(folder):
     osdi = folder / "powvane.osdi"
     done = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
@@ -407,18 +455,21 @@ def worst_code(errors):
     return errors[bits], bits
 
 
-def bench(folder, header, netlist, vfit):
+def bench(folder, header, netlist, vfit, celsius):
     """Fit at one corner, then compare the model with the transistors at every code."""
     print(f"model: transistor runs of code 00 at {vfit:g} V and at {SUPPLIES[0]:g} and {SUPPLIES[1]:g} V, "
-          f"and of codes {', '.join(TRIMMED)} at {vfit:g} V", flush=True)
+          f"of codes {', '.join(TRIMMED)} at {vfit:g} V, and with EN low at {vfit:g} V, {celsius:g} C", flush=True)
     ngspice(folder, transistor_deck(header, netlist, vfit), "transistors")
     points, ends = fit_points(folder, vfit)
     params = fit_code(fit(points, ends, vfit), points, code_points(folder, vfit))
+    params["ioff"] = fit_off(folder / "off.dat")
+    print(f"model: off current {params['ioff'] * 1e9:.4g} nA, the average over the last "
+          f"{OFF_WINDOW * 1e6:g} us of {OFF_STOP * 1e6:g} us with EN low", flush=True)
     (folder / "params.txt").write_text("".join(f"{name} = {params[name]:.10g}\n" for name in PARAMETERS))
 
     print("model: building it with OpenVAF and running it over the same grids", flush=True)
     osdi = build(folder)
-    ngspice(folder, model_deck(osdi.name, params), "model")
+    ngspice(folder, model_deck(osdi.name, params, celsius), "model")
 
     # code 00 on both ranges at both ends of the supply range
     (error, (rsel, supply, temp)), transistors, model = vref_error(folder, "", SUPPLIES)
@@ -434,9 +485,17 @@ def bench(folder, header, netlist, vfit):
     worst, bits = worst_code(errors)
     print(f"model: code {bits} differs most of the codes other than 00", flush=True)
 
+    # EN low
+    vref_off, _ = off_state(folder / "off.dat")
+    model_off, model_idd = off_state(folder / "model_off.dat")
+    print(f"model: with EN low VREF is {vref_off * 1e3:.4g} mV on the transistors and {model_off * 1e3:.4g} mV "
+          f"on the model, which draws {model_idd * 1e9:.4g} nA", flush=True)
+
     figure("err_mv", error * 1e3)
     figure("err_codes_mv", worst * 1e3)
     figure("idd_err_ua", current * 1e6)
+    figure("ioff_na", params["ioff"] * 1e9)
+    figure("vref_off_err_mv", abs(model_off - vref_off) * 1e3)
     for name in PARAMETERS:
         figure(name, params[name])
 
@@ -464,10 +523,11 @@ def supply_deck(osdi, params, celsius):
     return "\n".join(model_card("* Powvane model against supply", osdi, params) + [
         f".temp {celsius}",
         "Vsup vdd 0 1.2",
+        "Ren en vdd 10k",
         "Vsel rsel 0 0",
         "Vtrim1 trim1 0 0",
         "Vtrim0 trim0 0 0",
-        "Npv vdd 0 rsel trim1 trim0 vref pvmodel",
+        "Npv vdd 0 en rsel trim1 trim0 vref pvmodel",
         "Cload vref 0 2p",
         ".control",
         "set wr_singlescale",
@@ -513,6 +573,7 @@ def main(argv=None):
     bench_parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     bench_parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     bench_parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    bench_parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
     record_parser = commands.add_parser("record", help="collect the fitted parameters of a run of the model bench")
     record_parser.add_argument("run", help="signoff output folder of the model bench")
     record_parser.add_argument("out")
@@ -520,11 +581,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
-            if not all([args.dir, args.header, args.netlist, args.vdd]):
-                raise MeasureError("the run folder, header, netlist and supply are not all set (SIGNOFF_DIR, "
-                                   "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD)")
+            if not all([args.dir, args.header, args.netlist, args.vdd]) or args.temp is None:
+                raise MeasureError("the run folder, header, netlist, supply and temperature are not all set "
+                                   "(SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP)")
             bench(pathlib.Path(args.dir).resolve(), pathlib.Path(args.header).resolve(),
-                  pathlib.Path(args.netlist).resolve(), float(args.vdd))
+                  pathlib.Path(args.netlist).resolve(), float(args.vdd), args.temp)
         else:
             corners = list(CORNER_TEMPS.items())
             if args.corner:

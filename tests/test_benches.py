@@ -6,7 +6,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PORTS = {"vdd": "vdd", "vss": "0", "en": "en", "rsel": "rsel", "vref": "vref"}
-DECKS = ["vref", "tc", "line", "settle", "loop", "headroom"]
+DECKS = ["vref", "tc", "line", "settle", "loop", "headroom", "enable", "dip"]
 
 # the loop bench opens PG at the amplifier output on purpose
 BROKEN = {"loop": {"xamp": ["vdd", "0", "vbt", "vat", "out", "pg", "pv_amp"]}}

@@ -49,3 +49,19 @@ def test_garbled_figure_names_the_line():
 def test_missing_log_fails():
     with pytest.raises(SystemExit, match="no such log"):
         crossings.main([str(CASES / "absent.log"), "hot_a"])
+
+
+def test_power_down_takes_the_worst_sequence_in_both_orders():
+    print("taking the slowest wake-up and the largest off current over EN sequences in either order")
+    runs = crossings.parse(CASES / "good.log")
+    for corner in ("cold_b", "hot_a"):
+        assert crossings.largest(runs, "enable", corner, "wake_us", conditioned=True) == pytest.approx(20.08)
+    assert crossings.largest(runs, "enable", "hot_a", "idd_off_na", conditioned=True) == pytest.approx(49.0)
+    assert crossings.largest(runs, "enable", "cold_b", "idd_off_na", conditioned=True) == pytest.approx(3.36)
+
+
+def test_dip_without_a_recovery_time_is_shown_as_failed():
+    print("printing the dip column where the restart printed no recovery time")
+    runs = crossings.parse(CASES / "good.log")
+    text = crossings.table(runs, ["hot_a"], crossings.COLUMNS["power-down"][3:4])
+    assert "failed (dip at hot_a printed no dip_us)" in text

@@ -286,3 +286,112 @@ def test_crossings_in_both_directions():
     rising, falling = measure.crossings([0, 1, 2, 3, 4], [0.0, 1.2, 1.2, 0.0, 0.6], 0.6)
     assert rising == pytest.approx([0.5, 4.0])
     assert falling == pytest.approx([2.5])
+
+
+def dip_case(tmp_path, edit):
+    """Copy of the dip case with its rows changed by edit(rows), each row a list of fields."""
+    lines = (CASES / "dip_good" / "dip.dat").read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    edit(rows)
+    (tmp_path / "dip.dat").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    return tmp_path
+
+
+def test_dip_bench_known_answer(read_figures):
+    print("reading a dip that starts at 100 us and a supply back at 122 us")
+    measure.main(["dip", "--dir", str(CASES / "dip_good"), "--rsel", "0"])
+    printed = read_figures()
+    # VDD passes 1.08 V at 100.343 us, so VREF is averaged from 89.343 us to 99.343 us, a line
+    # from 0.502 V at 80 us to 0.498 V at 100 us, whose value at the window's middle is the average
+    dip = 100e-6 + 2e-6 * 0.12 / 0.7
+    before = 0.502 - 0.004 * (dip - 6e-6 - 80e-6) / 20e-6
+    assert printed["vref_before_v"] == pytest.approx(before, rel=1e-6)
+    # VREF enters 1% of that level between 130 us and 140 us, counted from 122 us
+    band = 0.01 * before
+    e0, e1 = abs(0.490 - before) - band, abs(0.497 - before) - band
+    assert printed["dip_us"] == pytest.approx(130 + 10 * e0 / (e0 - e1) - 122, rel=1e-5)
+    # the restart is judged at the last point
+    assert printed["inj_na"] == pytest.approx(0.1, rel=1e-6)
+    assert printed["istart_na"] == pytest.approx(2.0, rel=1e-6)
+    assert printed["dvab_mv"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_dip_withholds_time_on_partial_restart(tmp_path, read_figures):
+    def stuck(rows):
+        rows[-1][3] = "4.0e-09"
+
+    measure.main(["dip", "--dir", str(dip_case(tmp_path, stuck)), "--rsel", "0"])
+    printed = read_figures()
+    assert "dip_us" not in printed
+    assert printed["inj_na"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_dip_withholds_time_when_vref_stays_away(tmp_path, read_figures):
+    print("reading a restart that ends 9 mV below the level before the dip")
+
+    def low(rows):
+        rows[-1][2] = "0.490"
+        rows[-2][2] = "0.490"
+
+    measure.main(["dip", "--dir", str(dip_case(tmp_path, low)), "--rsel", "0"])
+    assert "dip_us" not in read_figures()
+
+
+def test_dip_withholds_time_when_not_running_before(tmp_path, read_figures):
+    def stopped(rows):
+        rows[3][5] = "0.01"
+
+    measure.main(["dip", "--dir", str(dip_case(tmp_path, stopped)), "--rsel", "0"])
+    printed = read_figures()
+    assert "dip_us" not in printed and "inj_na" not in printed
+
+
+def test_dip_on_the_high_range_judges_against_0_8_volt(read_figures):
+    measure.main(["dip", "--dir", str(CASES / "dip_good"), "--rsel", "1"])
+    assert "dip_us" not in read_figures()
+
+
+def test_dip_needs_one_dip(tmp_path):
+    def second(rows):
+        rows.insert(4, ["9.000000e-05", "0.9", "0.502", "2.0e-10", "3.0e-09", "0.0001"])
+
+    with pytest.raises(SystemExit, match="falls below 90% of 1.2 V 2 times"):
+        measure.main(["dip", "--dir", str(dip_case(tmp_path, second)), "--rsel", "0"])
+
+    def none(rows):
+        for row in rows[5:7]:
+            row[1] = "1.2"
+
+    with pytest.raises(SystemExit, match="0 times"):
+        measure.main(["dip", "--dir", str(dip_case(tmp_path, none)), "--rsel", "0"])
+
+
+def test_dip_needs_the_supply_back(tmp_path):
+    print("refusing a supply that stays at 0.5 V after the dip")
+
+    def stays_low(rows):
+        for row in rows[7:]:
+            row[1] = "0.5"
+
+    with pytest.raises(SystemExit, match="falls below 90% of 0.5 V 0 times"):
+        measure.main(["dip", "--dir", str(dip_case(tmp_path, stays_low)), "--rsel", "0"])
+
+
+def test_dip_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(SystemExit, match="dip.dat: no such waveform file"):
+        measure.main(["dip", "--dir", str(tmp_path), "--rsel", "0"])
+
+    def garble(rows):
+        rows[6][2] = "0.4O0"
+
+    with pytest.raises(SystemExit, match=r"dip.dat:8: not a number"):
+        measure.main(["dip", "--dir", str(dip_case(tmp_path, garble)), "--rsel", "0"])
+
+
+def test_recovery_time_in_both_directions():
+    print("entering a 1% band of 1.0 from above and from below")
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert measure.recovery_time(times, [0.5, 0.97, 1.0, 1.0], 0.0, 1.0, 0.01) == pytest.approx(1 + 0.02 / 0.03)
+    assert measure.recovery_time(times, [1.5, 1.03, 1.0, 1.0], 0.0, 1.0, 0.01) == pytest.approx(1 + 0.02 / 0.03)
+    assert measure.recovery_time(times, [1.0, 1.0, 1.0, 1.0], 0.0, 1.0, 0.01) == 0.0
+    assert measure.recovery_time(times, [1.0, 1.0, 1.0, 0.98], 0.0, 1.0, 0.01) is None

@@ -12,7 +12,7 @@ from powvane.measure import MeasureError
 CASES = pathlib.Path(__file__).parent / "cases"
 KNOWN = {"runit": 20e3, "tcr1": 1.7e-4, "tcr2": 4e-7, "n0": 1.75, "n1": -4e-4, "n2": 8e-6,
          "vth0": 0.12, "kvt": 4.3e-4, "xti": 6.0, "kdvgs": 0.26, "kvgs": 0.32, "mirror": 0.992, "tcmirror": 1.4e-5,
-         "kline": 0.016, "vfit": 1.2, "kdd": 4.44}
+         "kline": 0.016, "vfit": 1.2, "kdd": 4.44, "ioff": 2.5e-9}
 
 
 def synthetic(params):
@@ -52,10 +52,18 @@ def test_line_fit_known_slope():
     assert model.line_fit([0, 1, 2], [3, 1, -1]) == pytest.approx((3, -2))
 
 
-def test_fit_recovers_known_parameters():
-    print("fitting points made by the model's own equations, at every code")
+def synthetic_off(path, params):
+    """Run with EN low whose supply current is the model's own off current throughout."""
+    rows = [f"{step * 1e-6:.8e} 0 {params['ioff']:.8e}" for step in range(101)]
+    path.write_text("\n".join([" ".join(model.OFF_COLUMNS), *rows, ""]))
+    return path
+
+
+def test_fit_recovers_known_parameters(tmp_path):
+    print("fitting points made by the model's own equations, at every code and with EN low")
     points, ends = synthetic(KNOWN)
     fitted = model.fit_code(model.fit(points, ends, KNOWN["vfit"]), points, synthetic_codes(KNOWN))
+    fitted["ioff"] = model.fit_off(synthetic_off(tmp_path / "off.dat", KNOWN))
     for name in model.PARAMETERS:
         assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-6, abs=1e-12), name
 
@@ -199,10 +207,10 @@ def test_code_pins():
 def test_model_decks_use_the_trim_pins():
     print("checking the model's ports in both decks")
     deck = model.model_deck("powvane.osdi", KNOWN)
-    assert "Npv vdd 0 rsel trim1 trim0 vref pvmodel" in deck
+    assert "Npv vdd 0 en rsel trim1 trim0 vref pvmodel" in deck
     assert all(f"wrdata trim{bits}_model_{rsel}_1.2.dat" in deck for bits in model.TRIMMED for rsel in model.RANGES)
     supply = model.supply_deck("powvane.osdi", KNOWN, 27.0)
-    assert "Npv vdd 0 rsel trim1 trim0 vref pvmodel" in supply and "Vtrim0 trim0 0 0" in supply
+    assert "Npv vdd 0 en rsel trim1 trim0 vref pvmodel" in supply and "Vtrim0 trim0 0 0" in supply
 
 
 def test_read_params_garbled_fails(tmp_path):
@@ -216,4 +224,60 @@ def test_read_params_incomplete_fails(tmp_path):
     path = tmp_path / "params.txt"
     path.write_text("runit = 2e4\n")
     with pytest.raises(MeasureError, match="no value for tcr1"):
+        model.read_params(path)
+
+
+def test_off_current_known_answer():
+    print("averaging the supply current and VREF over the last 10 us of a run with EN low")
+    path = CASES / "model_off" / "good" / "off.dat"
+    assert model.fit_off(path) == pytest.approx(3.5e-9, rel=1e-6)
+    assert model.off_state(path) == pytest.approx((28e-6, 3.5e-9), rel=1e-6)
+
+
+def test_missing_off_run_fails(tmp_path):
+    print("refusing a bench folder without the run with EN low")
+    with pytest.raises(MeasureError, match=r"off.dat: no such waveform file"):
+        model.fit_off(tmp_path / "off.dat")
+
+
+def test_garbled_off_run_fails():
+    print("refusing a run with EN low that has a letter in a number")
+    with pytest.raises(MeasureError, match=r"off.dat:4: not a number"):
+        model.fit_off(CASES / "model_off" / "garbled" / "off.dat")
+
+
+def test_short_off_run_fails(tmp_path):
+    print("refusing a run with EN low that stops at 60 us")
+    lines = (CASES / "model_off" / "good" / "off.dat").read_text().splitlines()
+    path = tmp_path / "off.dat"
+    path.write_text("\n".join([*lines[:3], " 6.00000000e-05  2.00000000e-05  3.00000000e-09", ""]))
+    with pytest.raises(MeasureError, match="ends at 60 us, not at 100 us"):
+        model.fit_off(path)
+
+
+def test_reversed_off_current_fails(tmp_path):
+    print("refusing a supply current with EN low that flows out of VDD")
+    path = synthetic_off(tmp_path / "off.dat", dict(KNOWN, ioff=-2.5e-9))
+    with pytest.raises(MeasureError, match="not above zero"):
+        model.fit_off(path)
+
+
+def test_decks_switch_en_low_last():
+    print("checking that both decks tie EN low only for the run after the sweeps")
+    decks = {"off": model.transistor_deck("/run/header.spice", "/run/cells.spice", 1.08),
+             "model_off": model.model_deck("powvane.osdi", KNOWN, 105.0)}
+    for name, deck in decks.items():
+        lines = deck.splitlines()
+        assert "Renhigh en vdd 10k" in lines and "Renlow en 0 1e12" in lines
+        low = lines.index("alter Renlow 10k")
+        assert low > max(index for index, line in enumerate(lines) if line.startswith("dc temp"))
+        assert {"alter Renhigh 1e15", model.OFF_RUN, f"wrdata {name}.dat vref idd"} <= set(lines[low:])
+    assert ".temp 105" in decks["model_off"] and "ioff=2.5e-09" in decks["model_off"]
+
+
+def test_read_params_needs_off_current(tmp_path):
+    print("refusing a parameter file without ioff")
+    path = tmp_path / "params.txt"
+    path.write_text("".join(f"{name} = {KNOWN[name]}\n" for name in model.PARAMETERS if name != "ioff"))
+    with pytest.raises(MeasureError, match="no value for ioff"):
         model.read_params(path)

@@ -137,10 +137,13 @@ transistors with slow passives and the reverse the tilt is four to five codes be
 ## Model
 
 model/powvane.va is a Verilog-A model of VREF and the supply current against temperature,
-supply, RSEL and the trim code, built with OpenVAF and continuous in time. It follows the equation
-above, with VGS1 as a threshold falling linearly with temperature plus n·VT·ln of M1's current
-density, ΔVGS = n·VT·ln 8, the resistor counts 15 - 0.2·k, 20 and 32 units, the tap at 5/8, a
-gain and line term of the output mirror, and the supply current as kdd times the branch current.
+supply, EN, RSEL and the trim code, built with OpenVAF and continuous in time. Its ports are
+those of the top cell in the same order (VDD, VSS, EN, RSEL, TRIM1, TRIM0, VREF). It follows the
+equation above, with VGS1 as a threshold falling linearly with temperature plus n·VT·ln of M1's
+current density, ΔVGS = n·VT·ln 8, the resistor counts 15 - 0.2·k, 20 and 32 units, the tap at
+5/8, a gain and line term of the output mirror, and the supply current as kdd times the branch
+current. With EN low the model pulls VREF to 0 V through the same output resistance and draws
+the off current ioff.
 Two terms that are zero at code 00 (kdvgs on ΔVGS and kvgs on VGS1) carry the code's effect
 beyond the change of R1, because the stacks are not deep in weak inversion. The model bench
 (`model` in signoff/powvane.toml, `python3 -m powvane.model bench`) fits its parameters at each
@@ -148,8 +151,13 @@ corner from DC sweeps of the macro's transistors at -40 C, 27 C and 105 C, takes
 the top of the M2 stack rather than from the subthreshold slope, and then runs the model and the
 transistors at every 5 C on both ranges at 1.08 V and 1.32 V. It also runs the transistors at
 the other three codes at the corner's own supply, fits the two code terms from them and compares
-every 5 C on both ranges there (row `model_codes`, the project's own). The doc/datasheet.rst lists the
-equations and the fitted parameters. `make model` writes the parameter sets of the three corners
+every 5 C on both ranges there (row `model_codes`, the project's own). Last, the transistors and
+the model run for 100 us with EN tied low through 10 kohm at the corner's supply and temperature.
+ioff is the transistors' average supply current over the last 10 us, and the bench prints it
+(`ioff_na`) with the difference of VREF between the model and the transistors there
+(`vref_off_err_mv`). The off current is taken from a transient, because ngspice replaces an
+operating point that fails with a transient one without a message. The doc/datasheet.rst lists
+the equations and the fitted parameters. `make model` writes the parameter sets of the three corners
 to build/model/CORNER.params.
 
 ## Drawn core
