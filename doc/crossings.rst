@@ -2,7 +2,8 @@ Crossings
 =========
 
 The three corners of ``signoff run`` leave out the crossings that the specification's ranges
-allow. The shortest bench of every block, and the trim bench, were run once at each of the ten
+allow. The shortest bench of every block, the trim bench and the power-down and brown-out benches
+(enable and dip) were run once at each of the ten
 crossings below, with the rows of ``signoff/powvane.toml`` and fixed seeds, outside CI. You can
 repeat the record with
 
@@ -14,12 +15,12 @@ which runs, for each crossing,
 
 .. code-block:: sh
 
-   signoff sim -j 8 tb/crossings.toml vref tc line loop injector startup headroom trim --corner CROSSING --samples 0
+   signoff sim -j 8 tb/crossings.toml vref tc line loop injector startup headroom enable dip trim --corner CROSSING --samples 0
    signoff sim -j 8 tb/crossings.toml settle --corner CROSSING --samples 0 --at ramp_us=10,1000 --at rsel=0,1
 
 and then prints the tables below with ``python3 -m powvane.crossings``. Every figure on this
-page, except the steps and widths at the end, comes from one run of ``make crossings`` (22
-minutes on 8 cores) on the revision that added the curvature trim and drew it into the core.
+page, except the steps and widths at the end, comes from one run of ``make crossings`` (26
+minutes on 8 cores) on the revision that added EN, the power-down and the brown-out bench.
 pv_core is simulated from its extraction by Magic (the netlist of each run says so), and the
 amplifier, the start-up and the selector from their schematics. signoff prints such mixed runs
 as "on the schematic". Every bench except the trim bench runs at trim code 00.
@@ -134,7 +135,7 @@ figures are the change of VREF over a 1.08 V to 1.32 V ramp at the crossing's te
      - 1.6000
      - 5.18
      - 0.595
-     - 53.0
+     - 53.1
      - 5.35
      - 1.41
      - 2.25
@@ -143,7 +144,7 @@ figures are the change of VREF over a 1.08 V to 1.32 V ramp at the crossing's te
      - 1.6000
      - 5.98
      - 0.242
-     - 35.5
+     - 35.4
      - 7.76
      - 2.87
      - 4.58
@@ -152,7 +153,7 @@ figures are the change of VREF over a 1.08 V to 1.32 V ramp at the crossing's te
      - 1.5999
      - 5.82
      - 0.476
-     - 34.7
+     - 34.6
      - 7.76
      - 2.42
      - 3.86
@@ -184,11 +185,11 @@ figures are the change of VREF over a 1.08 V to 1.32 V ramp at the crossing's te
      - 4.26
      - 6.80
    * - ff_wcs_hot
-     - 0.4383
+     - 0.4382
      - 1.5998
      - 4.42
      - 0.619
-     - 117.4
+     - 117.8
      - 5.18
      - 0.89
      - 1.41
@@ -216,9 +217,9 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
      - Sinks (mV)
    * - ss_hot_low
      - 70.1
-     - 70.4
-     - 11.9
-     - 0.202
+     - 71.2
+     - 12.0
+     - 0.199
      - 0.558
      - 0.217
      - 35
@@ -227,8 +228,8 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
    * - ss_hot_high
      - 69.7
      - 70.6
-     - 5.3
-     - 0.429
+     - 5.4
+     - 0.423
      - 0.638
      - 0.216
      - 35
@@ -238,7 +239,7 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
      - 61.9
      - 67.6
      - 9.9
-     - 0.231
+     - 0.229
      - 0.679
      - 0.413
      - 248
@@ -247,8 +248,8 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
    * - ff_cold_high
      - 61.9
      - 67.7
-     - 13.3
-     - 0.589
+     - 13.1
+     - 0.583
      - 0.775
      - 0.412
      - 248
@@ -258,7 +259,7 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
      - 59.0
      - 70.4
      - 13.4
-     - 0.154
+     - 0.153
      - 0.649
      - 0.507
      - 129
@@ -268,7 +269,7 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
      - 70.4
      - 62.2
      - 4.7
-     - 0.461
+     - 0.455
      - 0.662
      - 0.174
      - 76
@@ -277,8 +278,8 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
    * - fs_cold
      - 61.3
      - 73.5
-     - 12.0
-     - 0.203
+     - 12.1
+     - 0.201
      - 0.631
      - 0.445
      - 207
@@ -287,8 +288,8 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
    * - fs_hot
      - 72.9
      - 67.3
-     - 4.5
-     - 0.535
+     - 4.6
+     - 0.528
      - 0.636
      - 0.101
      - 157
@@ -297,8 +298,8 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
    * - ss_bcs_cold
      - 59.9
      - 75.9
-     - 16.1
-     - 0.134
+     - 16.2
+     - 0.133
      - 0.598
      - 0.534
      - 74
@@ -308,7 +309,7 @@ headroom figures are VDS less Vdsat at 1.08 V, so ss_hot_high repeats ss_hot_low
      - 73.5
      - 57.7
      - 4.7
-     - 0.575
+     - 0.568
      - 0.680
      - 0.074
      - 225
@@ -340,7 +341,7 @@ of the three, which is positive at every crossing, so the codes are monotonic ev
      - Smallest step (uV/K)
    * - ss_hot_low
      - 16.3
-     - 288
+     - 287
      - 15.9
      - 286
      - 36.4
@@ -352,48 +353,48 @@ of the three, which is positive at every crossing, so the codes are monotonic ev
      - 18.2
      - 389
      - 18.5
-     - 387
+     - 386
      - 44.9
      - -2
      - 24.6
      - 9.92
      - 9.63
    * - ff_cold_low
-     - -15.0
-     - 355
-     - -16.4
-     - 354
+     - -15.1
+     - 353
+     - -16.6
+     - 352
      - 48.3
      - 1
      - 36.6
      - 9.80
      - 9.48
    * - ff_cold_high
-     - -17.7
-     - 369
-     - -19.1
-     - 368
-     - 53.0
+     - -17.9
+     - 367
+     - -19.3
+     - 366
+     - 53.1
      - 1
      - 41.2
      - 9.63
      - 9.18
    * - sf_cold
-     - 9.9
-     - 367
      - 9.8
-     - 365
-     - 35.5
+     - 366
+     - 9.8
+     - 364
+     - 35.4
      - -1
-     - 24.8
+     - 24.7
      - 9.55
      - 9.40
    * - sf_hot
      - 6.6
-     - 408
+     - 407
      - 6.7
-     - 406
-     - 34.7
+     - 405
+     - 34.6
      - -1
      - 30.2
      - 9.89
@@ -405,7 +406,7 @@ of the three, which is positive at every crossing, so the codes are monotonic ev
      - 386
      - 36.8
      - 1
-     - 34.2
+     - 34.1
      - 9.82
      - 9.54
    * - fs_hot
@@ -429,33 +430,119 @@ of the three, which is positive at every crossing, so the codes are monotonic ev
      - 6.22
      - 5.76
    * - ff_wcs_hot
-     - -50.2
-     - 281
-     - -51.8
-     - 280
-     - 117.4
+     - -50.3
+     - 279
+     - -52.0
+     - 278
+     - 117.8
      - 1
-     - 95.7
+     - 96.1
      - 9.20
      - 8.74
 
 The two bits reach the slopes of the corners and of eight crossings, where the trimmed box TC is
 19.4 to 41.2 ppm/C, at most 45 ppm/C. Two crossings lie beyond the trim's reach. At ss_bcs_cold
 (slow transistors, fast passives, -40 C) the slope at code 00 is +40.0 uV/K, and code -2 leaves
-52.4 ppm/C. At ff_wcs_hot (fast transistors, slow passives, 105 C) the slope is -51.8 uV/K, and
-code +1 leaves 95.7 ppm/C. There the passives' corner tilts VREF against the transistors'
+52.4 ppm/C. At ff_wcs_hot (fast transistors, slow passives, 105 C) the slope is -52.0 uV/K, and
+code +1 leaves 96.1 ppm/C. There the passives' corner tilts VREF against the transistors'
 corner, and the slope would need four to five codes more. The step also shrinks to 6.2 uV/K at
 ss_bcs_cold. The CI corners pair ss with wcs and ff with bcs passives, where the two tilts
 partly cancel, so the trimmed TC of ``tc05_trimmed`` holds at the matched corners only.
+
+Power-down and brown-out
+------------------------
+
+The enable bench runs its four EN sequences on both ranges, and the columns give the slowest
+wake-up of the eight runs, and the largest supply current and VREF 100 us after EN falls. The dip
+bench lowers the supply of the running macro to 0.5 V for 18 us on both ranges, and the column
+gives the slower recovery to within 1% of VREF before the dip, from the supply's return. The
+pull-up's leakage into PG while the macro runs comes from the injector bench. Every wake-up and
+every restart after the dip was complete.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Wake-up, worst (us)
+     - Off current (nA)
+     - VREF off (mV)
+     - Dip recovery, worst (us)
+     - Pull-up leakage (nA)
+   * - ss_hot_low
+     - 14.1
+     - 10.22
+     - 0.724
+     - 3.6
+     - 0.0025
+   * - ss_hot_high
+     - 7.6
+     - 11.47
+     - 0.907
+     - 2.9
+     - 0.0025
+   * - ff_cold_low
+     - 11.7
+     - 2.94
+     - 0.047
+     - 2.3
+     - 7.9e-05
+   * - ff_cold_high
+     - 15.4
+     - 3.52
+     - 0.124
+     - 2.4
+     - 7.9e-05
+   * - sf_cold
+     - 15.7
+     - 2.96
+     - 0.015
+     - 2.7
+     - 2.7e-05
+   * - sf_hot
+     - 7.0
+     - 19.11
+     - 1.423
+     - 3.1
+     - 0.021
+   * - fs_cold
+     - 13.9
+     - 3.32
+     - 0.016
+     - 4.1
+     - 5.5e-06
+   * - fs_hot
+     - 6.8
+     - 25.09
+     - 1.101
+     - 3.9
+     - 0.0041
+   * - ss_bcs_cold
+     - 18.3
+     - 3.37
+     - 0.003
+     - 12.7
+     - 2.6e-06
+   * - ff_wcs_hot
+     - 7.0
+     - 48.99
+     - 2.269
+     - 2.6
+     - 0.057
+
+The off current is largest hot with fast NMOS (49 nA at ff_wcs_hot), within the 100 nA of
+``idd_off``, and the wake-up is slowest cold (18.3 us at ss_bcs_cold), within 200 us. The
+slowest recovery from the dip is 12.7 us at ss_bcs_cold, and the pull-up leaks at most 0.057 nA
+into PG, at ff_wcs_hot.
 
 Misses
 ------
 
 Every block works at every crossing. The supply current, ratio, TC, line, phase margin,
-settling, start-up and injector rows are met at all ten. The misses are these.
+settling, start-up, injector, power-down and brown-out rows are met at all ten. The misses are
+these.
 
 - ``vref_corners`` (0.45 V to 0.55 V) is missed at three crossings: 0.5547 V at ss_bcs_cold,
-  0.5527 V at ss_hot_high and 0.4383 V at ff_wcs_hot. VREF05 follows the NMOS threshold through
+  0.5527 V at ss_hot_high and 0.4382 V at ff_wcs_hot. VREF05 follows the NMOS threshold through
   VGS1 and the passives through the branch current, and its level is untrimmed, so its process
   spread at these crossings is -12.3% to +10.9% of 0.5 V. The curvature trim moves the level by
   0.6% a code and is chosen for the slope, so it does not mend the level. The misses are listed
@@ -468,9 +555,11 @@ settling, start-up and injector rows are met at all ten. The misses are these.
   35 mV. The mirror still holds ``line08`` at 6.57 mV there. It is listed in signoff/pending.
 - The rows that apply to tt alone are also printed at the crossings and are not misses of the
   specification there: ``vref_typ`` at every crossing, the stretch TC ``tc05_typ`` at
-  ss_bcs_cold (72.0 ppm/C) and ff_wcs_hot (117.4 ppm/C), the stretch current ``idd_hot`` at
-  105 C at ss_hot_low, ss_hot_high and ss_bcs_cold (6.04 to 6.88 uA), and the trim's
-  ``trim_step`` (6.22 uV/K) and ``trim_step_spread`` (1.20) at ss_bcs_cold.
+  ss_bcs_cold (72.0 ppm/C) and ff_wcs_hot (117.8 ppm/C), the stretch current ``idd_hot`` at
+  105 C at ss_hot_low, ss_hot_high and ss_bcs_cold (6.04 to 6.88 uA), the trim's
+  ``trim_step`` (6.22 uV/K) and ``trim_step_spread`` (1.20) at ss_bcs_cold, and the off current
+  at typical ``idd_off_typ`` (10 nA) at the five hot crossings (10.2 to 49.0 nA), where
+  ``idd_off`` holds 100 nA.
 
 The lowest margins that are met are ``line08`` at 6.81 mV at ss_bcs_cold, below 7 mV at every
 crossing, the start-up's release at 0.065 of VTOP after the 2 mV point at ss_bcs_cold, the

@@ -13,6 +13,8 @@ construction. Its level is untrimmed. A two-bit curvature trim on TRIM1 and TRIM
 steps of 0.2 unit, which tilts VREF against temperature, so that a production test can centre
 the curvature of each part in the temperature range. The macro holds no logic, because RSEL and
 the trim pins are static pins that transistor-level gates take directly or through an inverter.
+EN powers the macro down: it pulls PG to VDD, which turns off the mirror and the amplifier, and
+opens the injector's foot, so the macro draws only leakage and VREF falls to 0 V.
 
 Pins
 ----
@@ -29,6 +31,9 @@ Pins
    * - VSS
      - ground
      - 
+   * - EN
+     - static CMOS input
+     - high runs the reference, low powers it down with VREF at 0 V
    * - RSEL
      - static CMOS input
      - low selects 0.5 V, high selects 0.8 V
@@ -51,6 +56,8 @@ Operating conditions
      - 1.08 V to 1.32 V
    * - Temperature
      - -40 C to 105 C
+   * - EN
+     - held at VDD for every row but the power-down rows, which drive it
    * - RSEL
      - held at VSS or VDD
    * - Load on VREF
@@ -105,7 +112,7 @@ Whole macro
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C
      - at most 175 ppm/C
      - 32.07
-     - 61.39
+     - 61.04
      - fast_hot
      - extracted core, schematic blocks
      - met
@@ -168,8 +175,8 @@ Whole macro
    * - settle
      - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state
      - at most 200 us
-     - 7.908
-     - 17.82
+     - 7.947
+     - 17.9
      - slow_cold ramp_us=10 rsel=1
      - extracted core, schematic blocks
      - met
@@ -192,8 +199,8 @@ Whole macro
    * - model
      - Verilog-A model against the transistors on VREF over -40 to 105 C, both ranges
      - at most 3 mV
-     - 1.438
-     - 1.681
+     - 1.439
+     - 1.691
      - fast_hot
      - model against transistors
      - met
@@ -217,7 +224,7 @@ Whole macro
      - VSD of the amplifier's input pair above its Vdsat at 1.08 V
      - at least 50 mV
      - 188.7
-     - 71.17
+     - 71.16
      - fast_hot vdd=1.08
      - extracted core, schematic blocks
      - met
@@ -232,8 +239,8 @@ Whole macro
    * - startup_on
      - Injector current at zero core current, so that the start-up fires from the zero state
      - at least 0.1 uA
-     - 0.3297
-     - 0.1339
+     - 0.326
+     - 0.1327
      - slow_cold
      - extracted core, schematic blocks
      - met
@@ -241,24 +248,32 @@ Whole macro
      - Injector current at zero core current over 40 mismatch seeds at fast_hot
      - at least 0.1 uA
      - 
-     - 0.5568
+     - 0.5495
      - fast_hot sample 16
+     - extracted core, schematic blocks
+     - met
+   * - pullup_leak
+     - Leakage of the power-down pull-up into PG with EN high, which adds to the gate currents on PG
+     - at most 0.1 nA
+     - 0.0001657
+     - 0.05699
+     - fast_hot
      - extracted core, schematic blocks
      - met
    * - startup_idle
      - Supply current of the start-up block after release
      - at most 10 nA
-     - 0.01355
-     - 4.279
-     - fast_hot ramp_us=1000 rsel=1
+     - 0.0137
+     - 4.337
+     - fast_hot ramp_us=10 rsel=1
      - extracted core, schematic blocks
      - met
    * - injector_leak
-     - Current that the released injector draws from PG
+     - Net current that the released start-up block draws from PG, the injector's less the power-down pull-up's leakage
      - at most 0.5 nA
-     - 8.837e-07
-     - 8.053e-05
-     - fast_hot ramp_us=1000 rsel=0
+     - 0.0001639
+     - 0.0565
+     - fast_hot ramp_us=10 rsel=0
      - extracted core, schematic blocks
      - met
    * - startup_release_late
@@ -288,7 +303,7 @@ Whole macro
    * - model_codes
      - Verilog-A model against the transistors on VREF over -40 to 105 C, both ranges, at trim codes -2, -1 and +1
      - at most 3 mV
-     - 1.507
+     - 1.509
      - 1.911
      - slow_cold
      - model fit
@@ -304,8 +319,8 @@ Whole macro
    * - tc05_trimmed
      - Box TC of VREF on the 0.5 V range at the code that the production procedure chooses from three reads
      - at most 45 ppm/C
-     - 36.32
-     - 43.63
+     - 36.27
+     - 43.33
      - fast_hot sample 21
      - extracted core, schematic blocks
      - met
@@ -320,8 +335,8 @@ Whole macro
    * - trim_step_spread
      - Largest over smallest of the three steps of the trim code, equal within 20%
      - at most 1.2
-     - 1.057
-     - 1.057
+     - 1.058
+     - 1.058
      - tt
      - extracted core, schematic blocks
      - met
@@ -331,6 +346,46 @@ Whole macro
      - 9.566
      - 8.741
      - slow_cold
+     - extracted core, schematic blocks
+     - met
+   * - idd_off_typ
+     - Supply current with EN low, from the transient 100 us after EN falls
+     - at most 10 nA
+     - 2.532
+     - 2.532
+     - tt rsel=0 seq=3
+     - extracted core, schematic blocks
+     - met
+   * - idd_off
+     - Supply current with EN low, from the transient 100 us after EN falls
+     - at most 100 nA
+     - 2.532
+     - 49.02
+     - fast_hot rsel=0 seq=0
+     - extracted core, schematic blocks
+     - met
+   * - wake_settle
+     - Settling within 1% after EN rises, or after the supply ramp where EN rose first, printed only for a complete start
+     - at most 200 us
+     - 9.943
+     - 20.08
+     - slow_cold rsel=1 seq=2
+     - extracted core, schematic blocks
+     - met
+   * - vref_off
+     - VREF with EN low, 100 us after EN falls
+     - at most 10 mV
+     - 0.04042
+     - 1.859
+     - fast_hot rsel=1 seq=0
+     - extracted core, schematic blocks
+     - met
+   * - dip_settle
+     - VREF back within 1% of its level before the dip, from the supply's return after 18 us at 0.5 V, printed only for a complete restart
+     - at most 200 us
+     - 1.302
+     - 15.55
+     - slow_cold rsel=1
      - extracted core, schematic blocks
      - met
 
@@ -352,7 +407,7 @@ Drawn core
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C, with the core drawn and extracted
      - at most 175 ppm/C
      - 32.07
-     - 61.39
+     - 61.04
      - fast_hot
      - extracted
      - met
@@ -402,6 +457,10 @@ Curves
 
    VREF after a supply ramp of 10 us and of 1 ms at tt, with RSEL at 0 (0.5 V) and at 1 (0.8 V) (settle bench). Time counts from the ramp's start, and the dashed line marks its end. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
 
+.. figure:: powerdown.png
+
+   VREF on the 0.5 V range at tt, slow_cold and fast_hot: after EN rises through 10 kohm with the supply steady (left, enable bench, sequence 0), and around a supply dip to 0.5 V for 18 us with the supply (dashed) (right, dip bench). Time counts from EN's rise and from the supply's return. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+
 .. figure:: loop.png
 
    Loop gain and phase, broken at the amplifier output (loop bench). Unity gain and phase margin are 316 kHz and 65.6 deg at tt, 419 kHz and 58.7 deg at slow_cold, 228 kHz and 74.2 deg at fast_hot. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
@@ -444,7 +503,7 @@ the transmission gate, so VREF must drive a gate and no DC load.
      - nV/sqrt(Hz)
      - 2544
      - 2581
-     - 2556
+     - 2557
    * - Output noise from 0.1 Hz to 10 Hz, 0.5 V range
      - uV rms
      - 84
@@ -503,9 +562,73 @@ the transmission gate, so VREF must drive a gate and no DC load.
 
 The level of VREF is untrimmed, so it carries the process spread of the NMOS threshold and the
 passives. In the crossing record (``make crossings``, doc/crossings.rst) VREF on the 0.5 V range
-lies between 0.4383 V (ff_wcs_hot) and 0.5547 V (ss_bcs_cold), which is -12.3% to
+lies between 0.4382 V (ff_wcs_hot) and 0.5547 V (ss_bcs_cold), which is -12.4% to
 +10.9% of 0.5 V. The drawn core measures 256.85 um by 120.64 um
 (30986 um2, from build/gds/pv_core.gds).
+
+Power-down and brown-out
+------------------------
+
+EN is 1 to run. With EN at 0, a PMOS in the start-up pulls PG to VDD, which turns off the output
+mirror, the core's mirror and the amplifier, and an NMOS in series with the injector opens, so
+the start-up draws nothing either. VREF falls to VSS through the selector and R3. When EN rises,
+the pull-up lets go and the injector starts the loop from VTOP at 0 V as at power-up, so EN may
+rise before, during or after the supply ramp, and may toggle. The enable bench holds EN low
+through the supply ramp and raises it 100 us later, toggles it low three times for 20 us, raises
+it before the supply, or raises it with the supply steady, at every corner on both ranges, and
+each wake-up must be a complete start. It then lowers EN, and the off current and VREF are
+averaged from 100 us to 110 us after EN falls, from the transient. The dip bench lowers the
+supply of the running macro to 0.5 V in 2 us, holds it there 18 us and raises it again in 2 us.
+The table gives the value nearest the limit at each corner, from ``signoff run
+signoff/powvane.toml`` by ``make test`` (extracted core, schematic blocks). The model's off
+current ioff comes from the model bench of the same run: the transistors' supply current over
+the last 10 us of 100 us with EN low, run from an operating point with EN already low. It is
+lower than the figure 100 us after EN falls from the running state, because then PG is still
+closing on VDD through the pull-up and the mirror still conducts a little.
+
+In a transient of the macro, write a fast supply edge with corners at most 0.1 us apart, or hold
+ngspice's step there to 0.1 us. With one straight piece for a 2 us edge and steps of up to 1 us,
+ngspice stopped with "timestep too small" at some cold crossings while the start-up's sensing
+loop was closed (doc/failures.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Supply current 100 us after EN falls
+     - nA
+     - 2.53
+     - 3.36
+     - 49
+   * - VREF 100 us after EN falls
+     - mV
+     - 0.0404
+     - 0.00373
+     - 1.86
+   * - Settling to 1% after EN rises, slowest of the four sequences and both ranges
+     - us
+     - 9.94
+     - 20.1
+     - 6.48
+   * - Back within 1% of the level before a dip to 0.5 V for 18 us, both ranges
+     - us
+     - 1.3
+     - 15.5
+     - 2.11
+   * - Leakage of the PG pull-up into PG while the macro runs
+     - nA
+     - 0.000166
+     - 2.61e-06
+     - 0.057
+   * - Off current of the model (ioff), settled
+     - nA
+     - 0.934
+     - 0.0321
+     - 49
 
 Curvature trim
 --------------
@@ -540,14 +663,14 @@ production procedure fits it.
      - 00
      - 15
      - 0.4998
-     - -2.2
+     - -2.3
    * - +1
      - 01
      - 14.8
      - 0.5028
-     - 7.9
+     - 7.8
 
-The mean step there is 9.86 uV/K, between 9.57 and 10.11 uV/K from
+The mean step there is 9.86 uV/K, between 9.57 and 10.12 uV/K from
 one code to the next. The rows ``trim_step``,
 ``trim_step_spread`` and ``trim_monotonic`` above hold the step at tt and the order of the codes
 at every corner, and ``tc05_trimmed`` holds the box TC at the chosen code in every one of 40
@@ -583,12 +706,12 @@ code 0 at tt (32.1 ppm/C), code +1 at slow_cold (19.2 ppm/C), code -2 at fast_ho
 The trim reaches the tilt of matched process and passives. At the crossings of fast transistors
 with slow passives and the reverse the tilt lies beyond two bits, and the crossing record
 (``make crossings``) gives these trimmed box TCs above 45 ppm/C:
-ff_wcs_hot 95.7 ppm/C at code +1, ss_bcs_cold 52.4 ppm/C at code -2.
+ff_wcs_hot 96.1 ppm/C at code +1, ss_bcs_cold 52.4 ppm/C at code -2.
 
 Model
 -----
 
-model/powvane.va gives VREF and the supply current against temperature, supply, RSEL and the
+model/powvane.va gives VREF and the supply current against temperature, supply, EN, RSEL and the
 trim code k, in continuous time. With VT = kT/q, dT = T - 27 C and r the rppd unit at T,
 
 .. code-block:: text
@@ -601,8 +724,8 @@ trim code k, in continuous time. With VT = kT/q, dT = T - 27 C and r the rppd un
    VGS1   = vth0 - kvt dT + n VT (ln(I1 / ispec) + kvgs shift - xti ln(T / 300.15 K))
    I      = VGS1 / (20 r) + I1
    VTOP   = mirror (1 + tcmirror dT) 32 r I (1 + kline (VDD - vfit))
-   VREF   = VTOP (RSEL high) or 5/8 VTOP (RSEL low)
-   IDD    = kdd I
+   VREF   = VTOP (RSEL high) or 5/8 VTOP (RSEL low), 0 V with EN low
+   IDD    = kdd I, ioff with EN low
 
 The model bench of ``signoff run signoff/powvane.toml`` fits these parameters at each corner from
 DC sweeps of the macro's transistors at -40 C, 27 C and 105 C (n from VA less the top of the M2 stack,
@@ -612,7 +735,10 @@ and 1.32 V, on both ranges. The row ``model`` above gives the largest VREF diffe
 The bench also runs the transistors at the other three codes at the corner's supply, fits kdvgs
 and kvgs from the change of VA less N2 and of VA against code 00 at -40 C, 27 C and 105 C, and
 compares every 5 C on both ranges, and the row ``model_codes`` gives the largest difference
-there. The parameters of that run are below.
+there. Last, the transistors run for 100 us with EN tied low through 10 kohm at the corner's
+supply and temperature, and ioff is their average supply current over the last 10 us. The model
+runs the same transient, and the bench prints the difference of VREF between the two. The
+parameters of that run are below.
 
 .. list-table::
    :header-rows: 1
@@ -638,45 +764,45 @@ there. The parameters of that run are below.
      - 1.6801
      - 1.7984
    * - n1
-     - -0.00041438
-     - -0.00028523
-     - -0.00045489
+     - -0.00041443
+     - -0.00028525
+     - -0.00045525
    * - n2
-     - 7.8945e-06
-     - 7.0845e-06
-     - 8.1522e-06
+     - 7.8938e-06
+     - 7.0842e-06
+     - 8.1473e-06
    * - vth0
      - 0.11732
      - 0.1791
-     - 0.061092
+     - 0.061093
    * - kvt
-     - 0.00043408
-     - 0.00044228
-     - 0.00043803
+     - 0.00043411
+     - 0.00044229
+     - 0.0004382
    * - xti
-     - 6.1767
+     - 6.1766
      - 6.126
-     - 6.1414
+     - 6.1401
    * - kdvgs
      - 0.26
      - 0.25401
-     - 0.26737
+     - 0.26738
    * - kvgs
-     - 0.32468
+     - 0.32469
      - 0.31042
-     - 0.3404
+     - 0.34046
    * - mirror
      - 0.99229
      - 0.9873
-     - 0.99432
+     - 0.99431
    * - tcmirror
-     - 1.4334e-05
-     - 1.8851e-05
-     - 7.979e-06
+     - 1.4313e-05
+     - 1.8845e-05
+     - 7.8194e-06
    * - kline
      - 0.01622
-     - 0.023886
-     - 0.012028
+     - 0.023887
+     - 0.012026
    * - vfit
      - 1.2
      - 1.08
@@ -685,6 +811,10 @@ there. The parameters of that run are below.
      - 4.4426
      - 4.4146
      - 4.4818
+   * - ioff
+     - 9.3411e-10
+     - 3.2058e-11
+     - 4.902e-08
 
 Open items
 ----------
@@ -692,10 +822,14 @@ Open items
 The rows below stand in signoff/pending, each with its reason.
 
 - ``powvane:spec:mirror_headroom``: out of reach, best figure 0.218 V of VSD across M12 at slow_cold against 0.28 V (0.192 V at ss, bcs, -40 C, 1.08 V in make crossings); VSD12 is VDD - VTOP, so 0.28 V at 1.08 V needs VTOP at most 0.80 V, while the untrimmed process spread puts VREF08 up to 7.8% above nominal at ss, and the curvature trim moves the slope, not the level; M12 stays in saturation there (106 mV above Vdsat at slow_cold); the three attempts in doc/attempts (R2 one unit longer 0.250 V, wider diode units 0.234 V, a wider mirror 0.217 V) each leave the row unmet or move VREF05 out of vref_typ
-- ``crossing_vref``: vref_corners is unmet at three crossings in make crossings: 0.5547 V at ss, bcs, -40 C, 1.08 V, 0.5527 V at ss, 105 C, 1.32 V and 0.4383 V at ff, wcs, 105 C, 1.32 V, against 0.45 to 0.55 V; the spread comes from the NMOS threshold through VGS1 and from the passives through the branch current, and the level of VREF is untrimmed, because the curvature trim moves the slope and only 0.6% of the level a code
+- ``crossing_vref``: vref_corners is unmet at three crossings in make crossings: 0.5547 V at ss, bcs, -40 C, 1.08 V, 0.5527 V at ss, 105 C, 1.32 V and 0.4382 V at ff, wcs, 105 C, 1.32 V, against 0.45 to 0.55 V; the spread comes from the NMOS threshold through VGS1 and from the passives through the branch current, and the level of VREF is untrimmed, because the curvature trim moves the slope and only 0.6% of the level a code
 - ``crossing_m12``: m12_saturation is unmet at ss, 105 C, 1.08 V in make crossings, with M12 35 mV above its Vdsat against 50 mV; line08 is still 6.57 mV there
-- ``crossing_trim``: the trimmed box TC exceeds tc05_trimmed's 45 ppm/C at two crossings in make crossings: 52.4 ppm/C at ss, bcs, -40 C (code -2, slope +40.0 uV/K at code 00) and 95.7 ppm/C at ff, wcs, 105 C (code +1, slope -51.8 uV/K); there the passives tilt VREF against the transistors, four to five codes beyond the reach of two bits, while the rows' corners pair ss with wcs and ff with bcs passives
+- ``crossing_trim``: the trimmed box TC exceeds tc05_trimmed's 45 ppm/C at two crossings in make crossings: 52.4 ppm/C at ss, bcs, -40 C (code -2, slope +40.0 uV/K at code 00) and 96.1 ppm/C at ff, wcs, 105 C (code +1, slope -52.0 uV/K); there the passives tilt VREF against the transistors, four to five codes beyond the reach of two bits, while the rows' corners pair ss with wcs and ff with bcs passives
 - ``amp_gain``: the loop gain at DC is 58.1 dB at fast_hot and 57.7 dB at ff, wcs, 105 C in make crossings, because gate tunnelling of the PMOS gates on PG (M10 to M12 and the tail) loads the amplifier's output; line08 is 1.5 to 2 mV there, and no row measures the amplifier alone
-- ``pg_gate_leak``: M10 to M12 draw about 0.1 nA of gate current each from PG at tt, and more at fast_hot, which adds about 0.07 mV of amplifier input error there; the released injector's own 0.5 nA budget does not count it
+- ``pg_gate_leak``: M10 to M12 draw about 0.1 nA of gate current each from PG at tt, and more at fast_hot, which adds about 0.07 mV of amplifier input error there; the power-down pull-up adds its leakage to PG whenever the macro runs, 0.057 nA at fast_hot (pullup_leak_na of the injector bench, held by the row pullup_leak at 0.1 nA); the released injector's own 0.5 nA budget counts neither
 - ``kit_deck_rules``: tool: the kit's DRC deck that signoff runs flags LU.b only for an N+ area that no substrate tie reaches at all, and checks wide-metal spacing with shielding on, which hides a pair of two wide lines (two 0.5 um Metal1 lines 0.20 um apart), as read in the deck's source; the project's tests do not run the deck on those cases, and the deck is not the project's file to change; powvane.rules stands in, measuring both rules on the drawn core (rows latchup_core, latchup_distance_core and wide_space_core of pv_core)
 - ``macro_rules``: the design review's finding M5 (LU.b and wide-metal spacing measured by powvane.rules on the whole macro, with a test GDS of two 0.22 um apart rails) belongs to the drawn macro, whose layout and configuration are not built yet; powvane.rules runs on pv_core alone
+- ``pm_amp_drawn``: pv_amp is not drawn yet, so the locked row pm_amp (loop phase margin with the amplifier extracted) has no configuration; the loop row pm holds the schematic amplifier at every corner
+- ``settle_startup_drawn``: pv_startup is not drawn yet, so the locked row settle_startup (settling with the start-up extracted) has no configuration; the settle row holds the schematic start-up at every corner
+- ``ratio_select_drawn``: pv_select is not drawn yet, so the locked row ratio_select (ratio of the ranges with the selector extracted) has no configuration; the ratio row holds the schematic selector at every corner
+- ``settle_macro_drawn``: the top cell is not drawn yet, so the locked row settle_macro (settling of the assembled macro on a bench named macro) has no configuration, layout or LEF

@@ -242,3 +242,45 @@ built yet, so it stays open and is listed in signoff/pending.
      - medium
      - Open. It belongs to the drawn macro, whose layout and configuration are not built yet.
      - Listed in signoff/pending (``macro_rules``).
+
+Power-down checks of the same review
+------------------------------------
+
+The same review checked the power-down by hand and with single-device runs of the PG pull-up and
+the injector's series NMOS, and raised no finding on it. Its estimates stand below against the
+runs of the revision that added EN: ``make test`` (``signoff run signoff/powvane.toml``,
+extracted core and schematic blocks) and ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Estimate of the review
+     - Run
+     - Result
+   * - Off current about 12 nA at fast_hot and 0.2 nA at tt
+     - enable bench, 100 us after EN falls: 49.0 nA at fast_hot and 2.53 nA at tt; the model
+       bench's transient from an operating point with EN low settles at 49.0 nA and 0.93 nA
+     - four times the estimate at fast_hot, within ``idd_off`` (100 nA) and ``idd_off_typ``
+       (10 nA at tt)
+   * - VREF about 1.7 mV with EN at 0
+     - enable bench: 1.86 mV at fast_hot, 0.04 mV at tt
+     - held, within ``vref_off`` (10 mV)
+   * - The pull-up leaks 0.06 nA into PG at fast_hot
+     - injector bench: 0.057 nA at fast_hot, 0.057 nA at ff_wcs_hot
+     - held, within ``pullup_leak`` (0.1 nA)
+   * - The pull-up gives 2.1 uA at slow_cold
+     - not run: no bench measures the pull-up's current alone; every power-down of the enable
+       bench reached its off current
+     - not checked by a run
+   * - The series NMOS drops under 3 mV
+     - not run alone; the injector bench gives 0.133 uA at zero core current at slow_cold, and the
+       start-up bench a release at 0.607 of VTOP, 0.067 after the 2 mV point there
+     - the release-window rows hold with it
+   * - EN glitches, EN late and EN before VDD
+     - enable bench, sequences 1 to 3 on both ranges at the three corners and ten crossings, each
+       a complete start; slowest 20.1 us at slow_cold
+     - held, within ``wake_settle`` (200 us)
+   * - The release window at codes -2 and +1
+     - not run on this revision: every start-up run is at code 00
+     - not checked by a run

@@ -263,3 +263,41 @@ release before it judged the start. signoff counts a stopped measurement as an e
 refused start, so the fault was no longer caught (``signoff run signoff/powvane.toml``, faults).
 The measurement now treats an injector that still conducts at the end as a stuck start. It prints
 the state, withholds the release figure and the settling time, and the row fails there.
+
+A supply dip stopped ngspice at cold crossings
+----------------------------------------------
+
+The first brown-out bench gave the dip four corners of a PWL source (VDD from its level to 0.5 V
+in 2 us, 18 us there, back in 2 us) and let ngspice take steps of up to 1 us, as the settle bench
+does. At the three corners and ten crossings on both ranges (``signoff sim tb/crossings.toml
+dip``, extracted core, schematic blocks), 3 of 26 runs stopped with "timestep too small" at node
+vdd: at ff_cold_low and ff_cold_high during the fall, and at ss_bcs_cold during the return. An
+earlier form of the same deck, with the dip's start as a parameter, had stopped at fs_cold. Moving the dip's start in eight steps of about 0.13 us at ff_cold_low, ff_cold_high, ss_bcs_cold
+and fs_cold, on both ranges, stopped 14 of those 64 runs. Those runs were made by hand from the
+bench's deck and are not kept. The node that ngspice names is only the first free node that it
+checks: with VDD tied straight to the source it named RSEL instead.
+
+No node of the macro floats there, and no device model breaks on its own:
+
+- 1 pS from every node to VSS (ngspice's rshunt) still stopped 11 of the 64 runs, and 1 Gohm,
+  20 fF or 100 fF on the start-up's sense node still stopped 12 to 16 of them.
+- The start-up alone, driven by the VDD, VTOP and PG of a stopped run, ran through.
+- With the start-up removed, none of the 64 stopped. Within it, the runs stopped only while the
+  loop from VTOP through the sense PMOS, the sense node and the injector into PG was closed:
+  with the sense PMOS's gate on VDD, the injector's gate on VSS, or its drain on VSS or on a node
+  of its own, none of the 64 stopped, even with ngspice's trtol raised to 50, at which the bench
+  as built stopped all 64. A thin-oxide PMOS in place of the sense PMOS still stopped 6 of them.
+  The kit's thick-oxide PMOS card carries a negative gate-bulk overlap capacitance (cgbovl of
+  -0.47 fF), which the sense PMOS alone uses, but removing it from the loop does not remove the
+  failure.
+- A larger iteration limit (itl4 of 100), other gmin and abstol, second-order gear and the
+  default solver in place of KLU left 13 to 17 of the 64 stopped.
+- With steps of at most 2 ns a stopped run ran through, and with each edge written as 20 pieces
+  of 0.1 us none of the 64 stopped, nor 64 more at tt, slow_cold, fast_hot and ff_cold_low.
+
+So Newton's iteration fails when one step of 0.1 us to 1 us crosses a fast supply edge while the
+start-up's sensing loop is closed, as it must be for the macro to restart. Fix: the dip bench
+writes each edge as 20 pieces of 0.1 us, whose corners hold ngspice's step on the edges, and all
+20 runs of ``make crossings`` and the six of ``make test`` then restart and print their recovery
+time. The circuit is unchanged. The datasheet tells an integrator to write fast supply edges in
+the same way in a transient of the macro.

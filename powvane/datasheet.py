@@ -221,6 +221,7 @@ def number(value, digits=4):
 PINS = [
     ("VDD", "supply", "1.08 V to 1.32 V"),
     ("VSS", "ground", ""),
+    ("EN", "static CMOS input", "high runs the reference, low powers it down with VREF at 0 V"),
     ("RSEL", "static CMOS input", "low selects 0.5 V, high selects 0.8 V"),
     ("TRIM1, TRIM0", "static CMOS inputs", "curvature trim code, two's complement from -2 to +1, 00 untrimmed"),
     ("VREF", "output", "drives a MOS gate, at most 2 pF, no DC load"),
@@ -228,13 +229,23 @@ PINS = [
 CONDITIONS = [
     ("Supply", "1.08 V to 1.32 V"),
     ("Temperature", "-40 C to 105 C"),
+    ("EN", "held at VDD for every row but the power-down rows, which drive it"),
     ("RSEL", "held at VSS or VDD"),
     ("Load on VREF", "a MOS gate and at most 2 pF, because VREF is the resistor tap itself"),
     ("TRIM1, TRIM0", "held at VSS or VDD, code 00 for every row unless the row names the trim"),
 ]
 # trim codes as (code, TRIM1, TRIM0), in order of R1
 TRIM_CODES = [(code, *trim.bits(code)) for code in trim.CODES]
-PLOTS = ["vref_temperature.png", "vref_supply.png", "vref_trim.png", "startup.png", "loop.png", "mismatch.png"]
+PLOTS = ["vref_temperature.png", "vref_supply.png", "vref_trim.png", "startup.png", "powerdown.png", "loop.png",
+         "mismatch.png"]
+# power-down rows of signoff/powvane.toml, each as (row, words, unit)
+POWERDOWN = [
+    ("idd_off", "Supply current 100 us after EN falls", "nA"),
+    ("vref_off", "VREF 100 us after EN falls", "mV"),
+    ("wake_settle", "Settling to 1% after EN rises, slowest of the four sequences and both ranges", "us"),
+    ("dip_settle", "Back within 1% of the level before a dip to 0.5 V for 18 us, both ranges", "us"),
+    ("pullup_leak", "Leakage of the PG pull-up into PG while the macro runs", "nA"),
+]
 
 
 def spec_table(config, rows, values, pending):
@@ -255,6 +266,28 @@ def integrator_table(runs):
     rows = [[words, unit, *(number(runs[bench, corner][name], 3) for corner in CORNERS)]
             for bench, name, words, unit in INTEGRATOR]
     return table(["Figure", "Unit", *CORNERS], rows)
+
+
+def corner_worst(row, values, corner):
+    """The value nearest the row's limit among the points of one corner."""
+    found = [item for item in values if re.split(r"[ ,]", item[0])[0] == corner]
+    if not found:
+        raise MeasureError(f"row {row['name']} has no value at {corner}")
+    return worst(row, found)[1]
+
+
+def powerdown_table(rows, values, params):
+    """Power-down rows at each corner, and the off current of the model fitted there."""
+    named = {row["name"]: row for row in rows}
+    lines = []
+    for name, words, unit in POWERDOWN:
+        if name not in named:
+            raise MeasureError(f"no row {name} in the configuration")
+        lines.append([words, unit, *(number(corner_worst(named[name], values.get(name, []), corner), 3)
+                                     for corner in CORNERS)])
+    lines.append(["Off current of the model (ioff), settled", "nA",
+                  *(number(params[corner]["ioff"] * 1e9, 3) for corner in CORNERS)])
+    return table(["Figure", "Unit", *CORNERS], lines)
 
 
 def trim_figures(signoff):
@@ -340,6 +373,8 @@ construction. Its level is untrimmed. A two-bit curvature trim on TRIM1 and TRIM
 steps of 0.2 unit, which tilts VREF against temperature, so that a production test can centre
 the curvature of each part in the temperature range. The macro holds no logic, because RSEL and
 the trim pins are static pins that transistor-level gates take directly or through an inverter.
+EN powers the macro down: it pulls PG to VDD, which turns off the mirror and the amplifier, and
+opens the injector's foot, so the macro draws only leakage and VREF falls to 0 V.
 
 Pins
 ----
@@ -406,6 +441,36 @@ lies between {low:.4f} V ({low_at}) and {high:.4f} V ({high_at}), which is {100 
 {100 * (high / 0.5 - 1):+.1f}% of 0.5 V. The drawn core measures {width:.2f} um by {height:.2f} um
 ({width * height:.0f} um2, from build/gds/pv_core.gds).
 """)
+
+    params = {corner: model.read_params(signoff / "powvane" / "spec" / "model" / corner / "params.txt")
+              for corner in CORNERS}
+    parts.append(f"""
+Power-down and brown-out
+------------------------
+
+EN is 1 to run. With EN at 0, a PMOS in the start-up pulls PG to VDD, which turns off the output
+mirror, the core's mirror and the amplifier, and an NMOS in series with the injector opens, so
+the start-up draws nothing either. VREF falls to VSS through the selector and R3. When EN rises,
+the pull-up lets go and the injector starts the loop from VTOP at 0 V as at power-up, so EN may
+rise before, during or after the supply ramp, and may toggle. The enable bench holds EN low
+through the supply ramp and raises it 100 us later, toggles it low three times for 20 us, raises
+it before the supply, or raises it with the supply steady, at every corner on both ranges, and
+each wake-up must be a complete start. It then lowers EN, and the off current and VREF are
+averaged from 100 us to 110 us after EN falls, from the transient. The dip bench lowers the
+supply of the running macro to 0.5 V in 2 us, holds it there 18 us and raises it again in 2 us.
+The table gives the value nearest the limit at each corner, from ``signoff run
+signoff/powvane.toml`` by ``make test`` (extracted core, schematic blocks). The model's off
+current ioff comes from the model bench of the same run: the transistors' supply current over
+the last 10 us of 100 us with EN low, run from an operating point with EN already low. It is
+lower than the figure 100 us after EN falls from the running state, because then PG is still
+closing on VDD through the pull-up and the mirror still conducts a little.
+
+In a transient of the macro, write a fast supply edge with corners at most 0.1 us apart, or hold
+ngspice's step there to 0.1 us. With one straight piece for a 2 us edge and steps of up to 1 us,
+ngspice stopped with "timestep too small" at some cold crossings while the start-up's sensing
+loop was closed (doc/failures.rst).
+
+{powerdown_table(load_rows("signoff/powvane.toml"), read_values(signoff / "powvane" / "spec" / "values.csv"), params)}""")
 
     parts.append(f"""
 Curvature trim
@@ -518,7 +583,8 @@ def main(argv=None):
     try:
         print(f"datasheet: drawing the plots into {args.out}", flush=True)
         captions = plots.main(["--run", str(args.signoff / "powvane"), "--model", str(args.model),
-                               "--trim", str(args.signoff / "powvane"), "--out", str(args.out)])
+                               "--trim", str(args.signoff / "powvane"), "--powerdown", str(args.signoff / "powvane"),
+                               "--out", str(args.out)])
         print("datasheet: writing the tables", flush=True)
         text = render(args.signoff, args.integrator, args.crossings, args.gds, captions, args.pending)
         (args.out / "datasheet.rst").write_text(text)

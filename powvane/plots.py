@@ -224,6 +224,46 @@ def draw_supply(curves, path):
     save(figure, path)
 
 
+def read_enable(folder):
+    """enable.dat of one run from EN's rise at 110 us, which must reach the deck's end at 575 us."""
+    data = read_wrdata(folder / "enable.dat", ["time", "vref", "supply", "en", "idd", "inj", "start", "dvab"])
+    if data["time"][-1] < 575e-6 - 1e-9:
+        raise MeasureError(f"{folder / 'enable.dat'}: ends at {data['time'][-1] * 1e6:.4g} us, not 575 us")
+    return data
+
+
+def read_dip(folder):
+    """dip.dat of one run, which must reach the deck's end at 372 us."""
+    data = read_wrdata(folder / "dip.dat", ["time", "vdd", "vref", "inj", "start", "dvab"])
+    if data["time"][-1] < 372e-6 - 1e-9:
+        raise MeasureError(f"{folder / 'dip.dat'}: ends at {data['time'][-1] * 1e6:.4g} us, not 372 us")
+    return data
+
+
+def window(data, names, start, stop, shift):
+    """Times in us from shift, and the named columns, between start and stop."""
+    kept = [index for index, time in enumerate(data["time"]) if start <= time <= stop]
+    return [(data["time"][index] - shift) * 1e6 for index in kept], [[data[name][index] for index in kept]
+                                                                    for name in names]
+
+
+def draw_powerdown(waves, path):
+    figure, axes = pyplot.subplots(1, 2, figsize=SIZE, sharey=True)
+    for index, corner in enumerate(CORNERS):
+        enable, dip = waves[corner]
+        times, (vref, en) = window(enable, ["vref", "en"], 105e-6, 150e-6, 110e-6)
+        axes[0].plot(times, vref, color=f"C{index}", label=corner)
+        if index == 0:
+            axes[0].plot(times, en, color="gray", linestyle=":", label="EN")
+        times, (vref, vdd) = window(dip, ["vref", "vdd"], 95e-6, 160e-6, 122e-6)
+        axes[1].plot(times, vref, color=f"C{index}", label=f"{corner} VREF")
+        axes[1].plot(times, vdd, color=f"C{index}", linestyle="--", label=f"{corner} VDD")
+    axes[0].set(title="wake-up on EN", xlabel="time from EN's rise (us)", ylabel="V")
+    axes[1].set(title="supply dip to 0.5 V", xlabel="time from the supply's return (us)")
+    axes[1].legend(fontsize=6)
+    save(figure, path)
+
+
 def read_supply(folder, run, corner, celsius):
     """The model against supply, and the transistors' VREF05 and VTOP at the corner's temperature."""
     curve = read_wrdata(folder / corner / "supply.dat", ["v-sweep", "vref05", "vref08", "idd"])
@@ -299,6 +339,17 @@ def trim_plots(runs):
              "procedure chooses (solid) at each corner (right) (trim bench).")]
 
 
+def powerdown_plots(runs):
+    """Wake-up after EN rises with VDD steady, and the dip, on the 0.5 V range at each corner."""
+    folders = {corner: (one_point(runs, "enable", rf"{corner}_rsel_0(\.0)?_seq_0(\.0)?"),
+                        one_point(runs, "dip", rf"{corner}_rsel_0(\.0)?")) for corner in CORNERS}
+    waves = {corner: (read_enable(enable), read_dip(dip)) for corner, (enable, dip) in folders.items()}
+    return [("powerdown.png", draw_powerdown, waves, [folder for pair in folders.values() for folder in pair],
+             "VREF on the 0.5 V range at tt, slow_cold and fast_hot: after EN rises through 10 kohm with the "
+             "supply steady (left, enable bench, sequence 0), and around a supply dip to 0.5 V for 18 us with the "
+             "supply (dashed) (right, dip bench). Time counts from EN's rise and from the supply's return.")]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from run folders.")
     parser.add_argument("--run", help="one run folder that holds every corner's runs and the mismatch samples")
@@ -307,16 +358,17 @@ def main(argv=None):
     parser.add_argument("--mismatch", help="run folder with the vref bench's mismatch samples at tt")
     parser.add_argument("--model", type=pathlib.Path, help="folder that make model fills (build/model)")
     parser.add_argument("--trim", help="run folder with the trim bench at every corner")
+    parser.add_argument("--powerdown", help="run folder with the enable and dip benches at every corner")
     parser.add_argument("--out", required=True, type=pathlib.Path)
     args = parser.parse_args(argv)
     corners, mismatch = args.corners or args.run, args.mismatch or args.run
     settle = args.settle or corners
-    if not (corners or mismatch or args.model or args.trim):
-        parser.error("give --run, or --corners and --mismatch, or --model, or --trim")
+    if not (corners or mismatch or args.model or args.trim or args.powerdown):
+        parser.error("give --run, or --corners and --mismatch, or --model, or --trim, or --powerdown")
     out = args.out
     try:
         # read every input before drawing, so that a bad file leaves no partial set
-        print(f"plots: reading {', '.join(dict.fromkeys(filter(None, [corners, settle, mismatch])))}", flush=True)
+        print(f"plots: reading {', '.join(dict.fromkeys(filter(None, [corners, settle, mismatch, args.powerdown])))}", flush=True)
         plots = corner_plots(run_folders(corners)) + startup_plots(run_folders(settle)) if corners else []
         if mismatch:
             plots += mismatch_plots(run_folders(mismatch))
@@ -324,6 +376,8 @@ def main(argv=None):
             plots += supply_plots(args.model)
         if args.trim:
             plots += trim_plots(run_folders(args.trim))
+        if args.powerdown:
+            plots += powerdown_plots(run_folders(args.powerdown))
         plots = [(name, draw, data, f"{text} {source(list(folders))}") for name, draw, data, folders, text in plots]
         out.mkdir(parents=True, exist_ok=True)
         for name, draw, data, caption in plots:

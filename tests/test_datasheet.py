@@ -130,3 +130,29 @@ def test_crossing_trim_without_table_fails(tmp_path):
     path.write_text("Crossings\n=========\n")
     with pytest.raises(MeasureError, match="no table of the trim"):
         datasheet.crossing_trim(path)
+
+
+def test_corner_worst_takes_each_corner_alone_in_both_orders():
+    print("taking the largest off current of each corner from points listed in either order")
+    row = {"name": "idd_off", "max": 100}
+    values = [("tt rsel=0 seq=0", 2.5), ("fast_hot rsel=1 seq=2", 49.0), ("tt rsel=1 seq=0", 2.6),
+              ("fast_hot rsel=0 seq=0", 48.4)]
+    for order in (values, values[::-1]):
+        assert datasheet.corner_worst(row, order, "tt") == 2.6
+        assert datasheet.corner_worst(row, order, "fast_hot") == 49.0
+    with pytest.raises(MeasureError, match="row idd_off has no value at slow_cold"):
+        datasheet.corner_worst(row, values, "slow_cold")
+
+
+def test_powerdown_table_needs_every_row():
+    print("refusing a configuration without the dip row")
+    rows = [{"name": name, "max": 1} for name, _, _ in datasheet.POWERDOWN if name != "dip_settle"]
+    values = {row["name"]: [(f"{corner} rsel=0", 0.5) for corner in datasheet.CORNERS] for row in rows}
+    params = {corner: {"ioff": 1e-9} for corner in datasheet.CORNERS}
+    with pytest.raises(MeasureError, match="no row dip_settle"):
+        datasheet.powerdown_table(rows, values, params)
+    rows.append({"name": "dip_settle", "max": 200})
+    values["dip_settle"] = [(f"{corner} rsel=1", 15.5) for corner in datasheet.CORNERS]
+    text = datasheet.powerdown_table(rows, values, params)
+    assert "   * - Off current of the model (ioff), settled\n     - nA\n     - 1\n     - 1\n     - 1\n" in text
+    assert "     - us\n     - 15.5\n     - 15.5\n     - 15.5\n" in text

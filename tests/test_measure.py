@@ -199,13 +199,21 @@ def test_tc_without_the_hot_sweep_fails(tmp_path):
         measure.main(["tc", "--dir", str(tmp_path)])
 
 
-def enable_case(tmp_path, edit):
-    """Copy of the enable case with its rows changed by edit(rows), each row a list of fields."""
-    lines = (CASES / "enable_good" / "enable.dat").read_text().splitlines()
+def edited_case(tmp_path, case, name, edit):
+    """Copy of a case's waveform file with its rows changed by edit(rows), each row a list of fields."""
+    lines = (CASES / case / name).read_text().splitlines()
     rows = [line.split() for line in lines[1:]]
     edit(rows)
-    (tmp_path / "enable.dat").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    (tmp_path / name).write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     return tmp_path
+
+
+def enable_case(tmp_path, edit):
+    return edited_case(tmp_path, "enable_good", "enable.dat", edit)
+
+
+def dip_case(tmp_path, edit):
+    return edited_case(tmp_path, "dip_good", "dip.dat", edit)
 
 
 def test_enable_bench_known_answer(read_figures):
@@ -286,15 +294,6 @@ def test_crossings_in_both_directions():
     rising, falling = measure.crossings([0, 1, 2, 3, 4], [0.0, 1.2, 1.2, 0.0, 0.6], 0.6)
     assert rising == pytest.approx([0.5, 4.0])
     assert falling == pytest.approx([2.5])
-
-
-def dip_case(tmp_path, edit):
-    """Copy of the dip case with its rows changed by edit(rows), each row a list of fields."""
-    lines = (CASES / "dip_good" / "dip.dat").read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    edit(rows)
-    (tmp_path / "dip.dat").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    return tmp_path
 
 
 def test_dip_bench_known_answer(read_figures):

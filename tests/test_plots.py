@@ -215,3 +215,43 @@ def test_trim_plot_without_the_chosen_sweep_fails(tmp_path):
     (run / "spec" / "trim" / "slow_cold" / "code_1_hot.dat").unlink()
     with pytest.raises(SystemExit, match="code_1_hot.dat: no such waveform file"):
         plots.main(["--trim", str(run), "--out", str(tmp_path / "plots")])
+
+
+def powerdown_run(run):
+    """A run folder with the enable and dip points that the power-down plot reads."""
+    for corner in plots.CORNERS:
+        point(run, "enable", f"{corner}_rsel_0_seq_0", CASES / "plots_enable" / "enable.dat")
+        point(run, "dip", f"{corner}_rsel_0", CASES / "plots_dip" / "dip.dat")
+    return run
+
+
+def test_window_counts_from_the_shift():
+    print("keeping 105 us to 150 us of a run, counted from 110 us")
+    data = {"time": [100e-6, 110e-6, 120e-6, 200e-6], "vref": [0.0, 0.1, 0.5, 0.5]}
+    times, (vref,) = plots.window(data, ["vref"], 105e-6, 150e-6, 110e-6)
+    assert times == pytest.approx([0.0, 10.0])
+    assert vref == [0.1, 0.5]
+
+
+def test_powerdown_draws_one_plot(tmp_path):
+    run = powerdown_run(tmp_path / "run")
+    captions = plots.main(["--powerdown", str(run), "--out", str(tmp_path / "plots")])
+    assert list(captions) == ["powerdown.png"]
+    assert (tmp_path / "plots" / "powerdown.png").stat().st_size > 1000
+    assert f"Runs of signoff sim in {run}." in captions["powerdown.png"]
+
+
+def test_powerdown_cut_short_fails(tmp_path):
+    run = powerdown_run(tmp_path / "run")
+    path = run / "spec" / "enable" / "slow_cold_rsel_0_seq_0" / "enable.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(SystemExit, match="ends at 460.1 us, not 575 us"):
+        plots.main(["--powerdown", str(run), "--out", str(tmp_path / "plots")])
+    assert not (tmp_path / "plots").exists()
+
+
+def test_powerdown_without_the_dip_fails(tmp_path):
+    run = powerdown_run(tmp_path / "run")
+    shutil.rmtree(run / "spec" / "dip" / "fast_hot_rsel_0")
+    with pytest.raises(SystemExit, match="0 dip runs, not one, match fast_hot"):
+        plots.main(["--powerdown", str(run), "--out", str(tmp_path / "plots")])

@@ -49,7 +49,7 @@ follow it. They come from `make test` on this revision, that is `signoff run
 signoff/powvane.toml` (SIGNOFF OPEN, with only `mirror_headroom` listed) and `signoff run
 signoff/pv_core.toml` (SIGNOFF PASS), whose benches print more figures than their rows judge
 (VREF08, the unity-gain frequency, the loop gain at DC, the supply current at every corner).
-`make test` took 20.8 minutes on 8 cores (1202 s for powvane, 40 s for pv_core). Every row but
+`make test` took 21 minutes on 8 cores (1204 s for powvane, 39 s for pv_core). Every row but
 the trim's is taken at trim code 00. The last four lines come from the benches of
 tb/datasheet.toml, run by `make datasheet`.
 pv_core is simulated from its extraction by Magic, with wiring capacitance, and the amplifier,
@@ -64,10 +64,10 @@ doc/crossings.rst.
 | VREF, 0.5 V range | 0.495 to 0.505 V at tt, 0.45 to 0.55 V | 0.4998 V | 0.5389 V | 0.4650 V |
 | VREF, 0.8 V range | | 0.7997 V | 0.8623 V | 0.7440 V |
 | Ratio of the ranges | 1.584 to 1.616 | 1.6000 | 1.6000 | 1.5999 |
-| Box TC, 0.5 V range, -40 to 105 C, code 00 | 175 ppm/C (60 at tt, stretch) | 32.1 ppm/C | 28.9 ppm/C | 61.4 ppm/C |
+| Box TC, 0.5 V range, -40 to 105 C, code 00 | 175 ppm/C (60 at tt, stretch) | 32.1 ppm/C | 28.9 ppm/C | 61.0 ppm/C |
 | Trim code that the procedure chooses | | 0 | +1 | -2 |
 | Box TC at that code | | 32.1 ppm/C | 19.2 ppm/C | 35.2 ppm/C |
-| Box TC at the chosen code, 40 seeds, worst | 45 ppm/C (project's own) | 36.3 ppm/C | 35.2 ppm/C | 43.6 ppm/C |
+| Box TC at the chosen code, 40 seeds, worst | 45 ppm/C (project's own) | 36.3 ppm/C | 35.2 ppm/C | 43.3 ppm/C |
 | Slope step of one trim code | 7.5 to 12.5 uV/K at tt (project's own) | 9.86 uV/K | 8.89 uV/K | 10.16 uV/K |
 | Smallest step between neighbouring codes | above 0 (project's own) | 9.57 uV/K | 8.74 uV/K | 9.71 uV/K |
 | VREF change, 1.08 to 1.32 V, 0.5 V range | 10 mV | 1.88 mV | 3.38 mV | 1.19 mV |
@@ -75,7 +75,7 @@ doc/crossings.rst.
 | Supply current | 12 uA at tt | 5.59 uA | 5.54 uA | 5.71 uA |
 | Supply current at 105 C | 6 uA at tt (stretch) | 5.52 uA | | |
 | Mismatch sigma over mean of VREF at tt, 40 seeds | 1.67% (3 sigma at most 5%) | 0.77% (3 sigma 2.3%) | | |
-| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 7.9 us | 17.8 us | 4.1 us |
+| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 7.9 us | 17.9 us | 4.2 us |
 | Settling after a 1 ms ramp, 40 seeds, worst | 200 us | | 0 us (40 of 40 start) | 0 us (40 of 40 start) |
 | Loop phase margin | 50 deg | 65.6 deg | 58.7 deg | 74.2 deg |
 | Loop unity-gain frequency | | 316 kHz | 419 kHz | 228 kHz |
@@ -85,13 +85,19 @@ doc/crossings.rst.
 | M12 above its Vdsat at 1.08 V | 50 mV | 147 mV | 106 mV | 176 mV |
 | Input pair above its Vdsat at 1.08 V | 50 mV | 189 mV | 280 mV | 71 mV |
 | Folding sinks above their Vdsat at 1.08 V | 50 mV | 186 mV | 292 mV | 70 mV |
-| Start-up block current after release | 10 nA | 0.01 nA | 0.00 nA | 4.28 nA |
-| Injector current at zero core current | at least 0.1 uA | 0.33 uA | 0.13 uA | 0.58 uA |
+| Start-up block current after release | 10 nA | 0.01 nA | 0.00 nA | 4.34 nA |
+| Injector current at zero core current | at least 0.1 uA | 0.33 uA | 0.13 uA | 0.57 uA |
 | Start-up release, share of VTOP | at most 0.85 | 0.672 | 0.607 | 0.636 |
 | Loop's 2 mV point, share of VTOP | below the release | 0.320 | 0.540 | 0.078 |
-| Model against transistors, largest VREF difference, code 00 | 3 mV | 1.44 mV | 1.34 mV | 1.68 mV |
-| The same at codes -2, -1 and +1 | 3 mV (project's own) | 1.51 mV | 1.91 mV | 1.61 mV |
+| Model against transistors, largest VREF difference, code 00 | 3 mV | 1.44 mV | 1.34 mV | 1.69 mV |
+| The same at codes -2, -1 and +1 | 3 mV (project's own) | 1.51 mV | 1.91 mV | 1.62 mV |
 | Supply current over branch current, model's fit | 5 (project's own) | 4.44 | 4.41 | 4.48 |
+| Supply current 100 us after EN falls, worst of 8 runs | 10 nA at tt, 100 nA (project's own) | 2.53 nA | 3.36 nA | 49.0 nA |
+| VREF 100 us after EN falls, worst of 8 runs | 10 mV (project's own) | 0.040 mV | 0.004 mV | 1.86 mV |
+| Settling within 1% after EN rises, four sequences, worst | 200 us (project's own) | 9.9 us | 20.1 us | 6.5 us |
+| Back within 1% after 18 us at 0.5 V, worst | 200 us (project's own) | 1.3 us | 15.6 us | 2.1 us |
+| Leakage of the PG pull-up into PG while running | 0.1 nA (project's own) | 0.0002 nA | 0.000003 nA | 0.057 nA |
+| Off current of the model, settled (ioff) | | 0.93 nA | 0.032 nA | 49.0 nA |
 | Output noise at 1 kHz, 0.5 / 0.8 V range | | 1.59 / 2.54 uV/√Hz | 1.61 / 2.58 uV/√Hz | 1.60 / 2.56 uV/√Hz |
 | Output noise, 0.1 Hz to 10 Hz, 0.5 / 0.8 V range | | 84 / 134 uV rms | 88.5 / 142 uV rms | 81 / 130 uV rms |
 | Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.7 / -37.3 dB | -31.5 / -33.5 dB | -50.3 / -35.5 dB |
@@ -102,7 +108,7 @@ the ramp ended. The rows of 50 mV above Vdsat and the start-up window are the pr
 VSD12 of 0.28 V follows the specification's words on the mirror and is unmet at slow_cold,
 because VSD12 is VDD - VTOP and the untrimmed spread lifts VTOP to 0.862 V at ss. It is locked as
 out of reach, with its three attempts in doc/attempts/, and stays listed in signoff/pending with
-its best figure. VREF05 also leaves 0.45 V to 0.55 V at three crossings (0.4383 V to 0.5547 V),
+its best figure. VREF05 also leaves 0.45 V to 0.55 V at three crossings (0.4382 V to 0.5547 V),
 which is the untrimmed process spread of the level and is listed too.
 
 Most of the output noise is flicker noise of the core's transistors, and the poly resistors make
@@ -132,7 +138,32 @@ runs the procedure on the transistors: the three reads, the choice, then the swe
 code, at every corner over 40 mismatch seeds, and at the nominal run of each corner every code
 for the step. The two bits reach the tilt of the matched corners. At the crossings of fast
 transistors with slow passives and the reverse the tilt is four to five codes beyond their reach
-(52.4 and 95.7 ppm/C after trim, in doc/crossings.rst), which signoff/pending lists.
+(52.4 and 96.1 ppm/C after trim, in doc/crossings.rst), which signoff/pending lists.
+
+## Power-down and brown-out
+
+EN is 1 to run. With EN at 0 a thin-oxide PMOS (0.15 um by 2 um) pulls PG to VDD, which turns
+off the output mirror, the core's mirror and the amplifier, and a thick-oxide NMOS in series with
+the injector opens, so the start-up draws nothing either, and VREF falls to VSS through the
+selector and R3. When EN rises the pull-up lets go and the injector starts the loop from VTOP at
+0 V as at power-up. The enable bench (tb/enable.sp) drives EN through 10 kohm with 100 ns edges
+in four sequences on both ranges: EN raised with the supply steady, EN low through the supply
+ramp and raised 100 us after it, EN toggled low three times for 20 us, and EN high before the
+supply ramps. Each wake-up must be a complete start by the settle bench's test, and its settling
+time counts from EN's rise, or from the end of the ramp where EN rose first. EN then falls, and
+the bench averages the supply current and VREF from 100 us to 110 us after it, from the
+transient. The dip bench (tb/dip.sp) lowers the supply of the running macro to 0.5 V in 2 us,
+holds it there 18 us and raises it in 2 us, and VREF must be back within 1% of its level before
+the dip within 200 us of the supply's return, after a complete restart. Each supply edge of that
+deck is written as 20 pieces of 0.1 us, because with one piece ngspice stopped at some cold
+crossings (doc/failures.rst); a transient of the macro in a host chip wants the same.
+
+The figures in the table above come from `make test` (extracted core, schematic blocks). The
+off current is largest at fast_hot, where the mirror and the amplifier leak, and at tt 100 us
+is not enough for PG to close on VDD through the weak pull-up: the model bench's transient from
+an operating point with EN already low settles at 0.93 nA. The enable and dip benches at the ten
+crossings are in doc/crossings.rst (``make crossings``): the off current reaches 49.0 nA at
+ff_wcs_hot, the wake-up 18.3 us and the dip's recovery 12.7 us at ss_bcs_cold.
 
 ## Model
 
@@ -155,8 +186,11 @@ every 5 C on both ranges there (row `model_codes`, the project's own). Last, the
 the model run for 100 us with EN tied low through 10 kohm at the corner's supply and temperature.
 ioff is the transistors' average supply current over the last 10 us, and the bench prints it
 (`ioff_na`) with the difference of VREF between the model and the transistors there
-(`vref_off_err_mv`). The off current is taken from a transient, because ngspice replaces an
-operating point that fails with a transient one without a message. The doc/datasheet.rst lists
+(`vref_off_err_mv`, 0.03 mV at tt and 1.18 mV at fast_hot in `make test`, where the model's VREF
+is 0 V and the transistors' 1.18 mV). The off current is taken from a transient, because ngspice
+replaces an operating point that fails with a transient one without a message. It starts from an
+operating point with EN already low, so ioff is the settled off current, below the enable
+bench's figure 100 us after EN falls from the running state. The doc/datasheet.rst lists
 the equations and the fitted parameters. `make model` writes the parameter sets of the three corners
 to build/model/CORNER.params.
 
@@ -221,7 +255,7 @@ Run the unit tests and then `signoff run` on every configuration in signoff/ (th
 | `make gds` | draws pv_core into build/gds/pv_core.gds |
 | `make png` | draws doc/pv_core.png from the GDS |
 | `make layout` | draws and extracts the core, then runs vref and tc at tt on the extracted netlist |
-| `make crossings JOBS=8` | the shortest benches and the trim bench at the ten crossings, with the tables of doc/crossings.rst (outside CI) |
+| `make crossings JOBS=8` | the shortest benches, the trim bench and the power-down and brown-out benches at the ten crossings, with the tables of doc/crossings.rst (outside CI) |
 | `make steps` | vref and tc at tt with R1 and then R2 one unit longer, and with R1 changed by -7.2, -4 and +8 kohm, on the schematic core |
 | `make trim SEEDS=40` | the trim bench at the three corners over the given number of mismatch seeds |
 | `make widths` | vref and tc at tt with the width of the M1 and M2 units swept from 4.5 um to 7 um, on the schematic core |
