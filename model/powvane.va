@@ -43,7 +43,7 @@ module powvane(VDD, VSS, EN, RSEL, TRIM1, TRIM0, VREF);
     parameter real ron = 4e3 from [0:inf);
 
     // leakage with EN low
-    parameter real ioff = 3e-9 from [0:inf);
+    parameter real ioff = 0.934e-9 from [0:inf);
 
     // fixed by the design
     parameter real tnom = 300.15 from (0:inf);
