@@ -87,9 +87,14 @@ def worst(row, values):
     return min(values, key=margin)
 
 
+def at_corner(values, corner):
+    """The points of one corner, whose place starts with the corner's name."""
+    return [item for item in values if re.split(r"[ ,]", item[0])[0] == corner]
+
+
 def typical(row, values):
     """The value nearest the limit among the points of the tt corner."""
-    found = [item for item in values if re.split(r"[ ,]", item[0])[0] == "tt"]
+    found = at_corner(values, "tt")
     return worst(row, found)[1] if found else None
 
 
@@ -270,7 +275,7 @@ def integrator_table(runs):
 
 def corner_worst(row, values, corner):
     """The value nearest the row's limit among the points of one corner."""
-    found = [item for item in values if re.split(r"[ ,]", item[0])[0] == corner]
+    found = at_corner(values, corner)
     if not found:
         raise MeasureError(f"row {row['name']} has no value at {corner}")
     return worst(row, found)[1]

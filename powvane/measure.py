@@ -7,6 +7,12 @@ import pathlib
 import sys
 
 
+# columns of the waveform files that the settle, enable and dip decks write
+SETTLE_COLUMNS = ["time", "vref", "inj", "vtop", "start", "dvab"]
+ENABLE_COLUMNS = ["time", "vref", "supply", "en", "idd", "inj", "start", "dvab"]
+DIP_COLUMNS = ["time", "vdd", "vref", "inj", "start", "dvab"]
+
+
 class MeasureError(Exception):
     """A waveform file or figure that can't be measured."""
 
@@ -85,23 +91,17 @@ def loop_started(injector, dvab, vref, nominal):
     return abs(injector) <= 0.5e-9 and abs(dvab) <= 3e-3 and within(vref, nominal, 0.15)
 
 
+def complete_start(injector, dvab, startup, vref, nominal):
+    """Print the start-up's state and return True for a complete start, with the start-up block at 10 nA at most."""
+    figure("inj_na", injector * 1e9)
+    figure("dvab_mv", dvab * 1e3)
+    figure("istart_na", startup * 1e9)
+    return loop_started(injector, dvab, vref, nominal) and startup <= 10e-9
+
+
 def settle_time(times, values, start, band):
     """Time after start at which values last enter and then stay within band of the final value."""
-    final = values[-1]
-    limit = band * abs(final)
-    last_outside = None
-    for index, value in enumerate(values):
-        if abs(value - final) > limit:
-            last_outside = index
-    if last_outside is None:
-        return 0.0
-
-    # interpolate the entry into the band
-    t0, t1 = times[last_outside], times[last_outside + 1]
-    e0 = abs(values[last_outside] - final) - limit
-    e1 = abs(values[last_outside + 1] - final) - limit
-    entry = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
-    return max(0.0, entry - start)
+    return recovery_time(times, values, start, values[-1], band)
 
 
 def release_fraction(times, injector, sensed, threshold):
@@ -205,13 +205,9 @@ def run_tc(folder):
 
 def run_settle(folder, ramp_end, nominal):
     """settle bench: settling time, printed only for a complete start."""
-    data = read_wrdata(folder / "settle.dat", ["time", "vref", "inj", "vtop", "start", "dvab"])
-    injector = abs(data["inj"][-1])
-    dvab = abs(data["dvab"][-1])
-    startup = abs(data["start"][-1])
-    figure("inj_na", injector * 1e9)
-    figure("dvab_mv", dvab * 1e3)
-    figure("istart_na", startup * 1e9)
+    data = read_wrdata(folder / "settle.dat", SETTLE_COLUMNS)
+    complete = complete_start(abs(data["inj"][-1]), abs(data["dvab"][-1]), abs(data["start"][-1]), data["vref"][-1],
+                              nominal)
     # An injector that still conducts at the end is a stuck start, which the row must refuse, not a broken run.
     if abs(data["inj"][-1]) > 10e-9:
         print("settle: the injector still carries more than 10 nA at the end, so no release figure is printed",
@@ -220,7 +216,6 @@ def run_settle(folder, ramp_end, nominal):
         print("settle: the injector never exceeded 10 nA, so no release figure is printed", flush=True)
     else:
         figure("release_frac", release)
-    complete = loop_started(injector, dvab, data["vref"][-1], nominal) and startup <= 10e-9
     if not complete:
         print("settle: no time printed, because the start is incomplete", flush=True)
         return
@@ -260,7 +255,7 @@ def window_average(times, values, start, stop):
 def run_enable(folder, nominal, off_wait=100e-6, off_window=10e-6, guard=1e-6):
     """enable bench: wake-up after EN rises, then the off current and VREF after EN falls."""
     path = folder / "enable.dat"
-    data = read_wrdata(path, ["time", "vref", "supply", "en", "idd", "inj", "start", "dvab"])
+    data = read_wrdata(path, ENABLE_COLUMNS)
     times, supply, enable = data["time"], data["supply"], data["en"]
     level = supply[-1]
     if level <= 0:
@@ -283,11 +278,8 @@ def run_enable(folder, nominal, off_wait=100e-6, off_window=10e-6, guard=1e-6):
     if end is None or times[end] <= wake:
         raise MeasureError(f"{path}: EN falls {(fall - wake) * 1e6:.3g} us after the wake-up starts")
     first = next(i for i, t in enumerate(times) if t >= wake)
-    injector, dvab, startup = abs(data["inj"][end]), abs(data["dvab"][end]), abs(data["start"][end])
-    figure("inj_na", injector * 1e9)
-    figure("dvab_mv", dvab * 1e3)
-    figure("istart_na", startup * 1e9)
-    if not (loop_started(injector, dvab, data["vref"][end], nominal) and startup <= 10e-9):
+    if not complete_start(abs(data["inj"][end]), abs(data["dvab"][end]), abs(data["start"][end]), data["vref"][end],
+                          nominal):
         print("enable: no wake-up time printed, because the start is incomplete", flush=True)
     else:
         figure("wake_us", settle_time(times[first:end + 1], data["vref"][first:end + 1], wake, 0.01) * 1e6)
@@ -322,7 +314,7 @@ def recovery_time(times, values, start, target, band):
 def run_dip(folder, nominal, before_window=10e-6, guard=1e-6):
     """dip bench: time from the supply's return until VREF is back within 1% of its level before the dip."""
     path = folder / "dip.dat"
-    data = read_wrdata(path, ["time", "vdd", "vref", "inj", "start", "dvab"])
+    data = read_wrdata(path, DIP_COLUMNS)
     times, supply, vref = data["time"], data["vdd"], data["vref"]
     level = supply[-1]
     if level <= 0:
@@ -350,11 +342,7 @@ def run_dip(folder, nominal, before_window=10e-6, guard=1e-6):
     if not loop_started(data["inj"][ahead], data["dvab"][ahead], vref[ahead], nominal):
         print("dip: no recovery time printed, because the macro is not running before the dip", flush=True)
         return
-    injector, dvab, startup = abs(data["inj"][-1]), abs(data["dvab"][-1]), abs(data["start"][-1])
-    figure("inj_na", injector * 1e9)
-    figure("dvab_mv", dvab * 1e3)
-    figure("istart_na", startup * 1e9)
-    if not (loop_started(injector, dvab, vref[-1], nominal) and startup <= 10e-9):
+    if not complete_start(abs(data["inj"][-1]), abs(data["dvab"][-1]), abs(data["start"][-1]), vref[-1], nominal):
         print("dip: no recovery time printed, because the restart is incomplete", flush=True)
         return
     first = next(index for index, time in enumerate(times) if time >= back)

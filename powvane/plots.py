@@ -12,7 +12,8 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 from powvane import model, trim, trim_bench  # noqa: E402
-from powvane.measure import MeasureError, join_sweeps, loop_margins, read_wrdata  # noqa: E402
+from powvane.measure import (DIP_COLUMNS, ENABLE_COLUMNS, SETTLE_COLUMNS, MeasureError, join_sweeps,  # noqa: E402
+                             loop_margins, read_wrdata)
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 TC_NAMES = ["temp-sweep", "vref05", "vref08", "vds2", "inj"]
@@ -90,12 +91,17 @@ def read_tc(folder):
     return data
 
 
+def read_to_end(path, names, end):
+    """A waveform file, which must reach the deck's end."""
+    data = read_wrdata(path, names)
+    if data["time"][-1] < end - 1e-9:
+        raise MeasureError(f"{path}: ends at {data['time'][-1] * 1e6:.4g} us, not {end * 1e6:g} us")
+    return data
+
+
 def read_settle(folder, ramp_us):
     """settle.dat of one run, which must reach 250 us past the ramp's end as the deck asks."""
-    data = read_wrdata(folder / "settle.dat", ["time", "vref", "inj", "vtop", "start", "dvab"])
-    if data["time"][-1] < (ramp_us + 250) * 1e-6 - 1e-9:
-        raise MeasureError(f"{folder / 'settle.dat'}: ends at {data['time'][-1] * 1e6:.4g} us, not {ramp_us + 250:g} us")
-    return data
+    return read_to_end(folder / "settle.dat", SETTLE_COLUMNS, (ramp_us + 250) * 1e-6)
 
 
 def read_loop(folder):
@@ -224,22 +230,6 @@ def draw_supply(curves, path):
     save(figure, path)
 
 
-def read_enable(folder):
-    """enable.dat of one run from EN's rise at 110 us, which must reach the deck's end at 575 us."""
-    data = read_wrdata(folder / "enable.dat", ["time", "vref", "supply", "en", "idd", "inj", "start", "dvab"])
-    if data["time"][-1] < 575e-6 - 1e-9:
-        raise MeasureError(f"{folder / 'enable.dat'}: ends at {data['time'][-1] * 1e6:.4g} us, not 575 us")
-    return data
-
-
-def read_dip(folder):
-    """dip.dat of one run, which must reach the deck's end at 372 us."""
-    data = read_wrdata(folder / "dip.dat", ["time", "vdd", "vref", "inj", "start", "dvab"])
-    if data["time"][-1] < 372e-6 - 1e-9:
-        raise MeasureError(f"{folder / 'dip.dat'}: ends at {data['time'][-1] * 1e6:.4g} us, not 372 us")
-    return data
-
-
 def window(data, names, start, stop, shift):
     """Times in us from shift, and the named columns, between start and stop."""
     kept = [index for index, time in enumerate(data["time"]) if start <= time <= stop]
@@ -343,7 +333,9 @@ def powerdown_plots(runs):
     """Wake-up after EN rises with VDD steady, and the dip, on the 0.5 V range at each corner."""
     folders = {corner: (one_point(runs, "enable", rf"{corner}_rsel_0(\.0)?_seq_0(\.0)?"),
                         one_point(runs, "dip", rf"{corner}_rsel_0(\.0)?")) for corner in CORNERS}
-    waves = {corner: (read_enable(enable), read_dip(dip)) for corner, (enable, dip) in folders.items()}
+    # each run must reach its deck's end, 575 us for enable and 372 us for dip
+    waves = {corner: (read_to_end(enable / "enable.dat", ENABLE_COLUMNS, 575e-6),
+                      read_to_end(dip / "dip.dat", DIP_COLUMNS, 372e-6)) for corner, (enable, dip) in folders.items()}
     return [("powerdown.png", draw_powerdown, waves, [folder for pair in folders.values() for folder in pair],
              "VREF on the 0.5 V range at tt, slow_cold and fast_hot: after EN rises through 10 kohm with the "
              "supply steady (left, enable bench, sequence 0), and around a supply dip to 0.5 V for 18 us with the "
@@ -368,7 +360,8 @@ def main(argv=None):
     out = args.out
     try:
         # read every input before drawing, so that a bad file leaves no partial set
-        print(f"plots: reading {', '.join(dict.fromkeys(filter(None, [corners, settle, mismatch, args.powerdown])))}", flush=True)
+        folders = dict.fromkeys(filter(None, [corners, settle, mismatch, args.powerdown]))
+        print(f"plots: reading {', '.join(folders)}", flush=True)
         plots = corner_plots(run_folders(corners)) + startup_plots(run_folders(settle)) if corners else []
         if mismatch:
             plots += mismatch_plots(run_folders(mismatch))
