@@ -6,35 +6,12 @@ import pathlib
 
 import gdstk
 
+from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, END, GATE_OVERHANG, GATPOLY, INNER, METAL1, METAL1_TEXT, METAL2, METAL3,
+                     NWELL, PSD, STRAP, TIE_WIDTH, TRACK, VIA1, VIA2, WIRE, box, contact_column, contact_row,
+                     finger_row, gate_strap, label, rppd_unit, tap, tie_ring, via)
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# layers of the kit, as its PCells draw them
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-SALBLOCK = (28, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-HEATRES = (52, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
-
-GRID = 0.005
-
-# contacts and vias
-CUT = 0.16
-CUT_PITCH = 0.36
-CUT_IN_ACTIV = 0.07
-CUT_TO_GATE = 0.11
-VIA = 0.19
-WIRE = 0.3
-TRACK = 0.4
 TRACK_PITCH = 0.9
 
 # diode stacks
@@ -42,9 +19,7 @@ STACK_WIDTH = 5.67
 STACK_GATES = 60
 GATE_LENGTH = 0.3
 GATE_PITCH = 0.55
-GATE_OVERHANG = 0.18
 STACK_PITCH = 7.0
-TIE_WIDTH = 0.78
 
 # Column of stacks, top to bottom. A dummy strip is the poly of a stack without
 # its active strip, so it draws no device that LVS would have to drop.
@@ -129,7 +104,6 @@ TRIM_DEVICES = {
     "XSY": ("sg13_lv_nmos", 1.5, 0.13, "N2", "trim1_b", "r1ys"),
     "XSX": ("sg13_lv_nmos", 1.5, 0.13, "r1y", "TRIM0", "r1xs"),
 }
-STRAP = 0.26
 GATE_PAD = 1.8
 PAD = 0.3
 TIE_HEIGHT = 1.5
@@ -142,71 +116,13 @@ ROW_BOTTOM = -1.0
 PORTS = ["VDD", "VSS", "PG", "VA", "VB", "VAT", "VBT", "VTAP", "VTOP", "TRIM1", "TRIM0"]
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, left, bottom, right, top):
-    cell.add(gdstk.rectangle((snap(left), snap(bottom)), (snap(right), snap(top)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def cut_count(length):
-    return int((length - 2 * CUT_IN_ACTIV - CUT) / CUT_PITCH + 1e-9) + 1
-
-
-def contact_column(cell, centre, bottom, top):
-    count = cut_count(top - bottom)
-    start = (bottom + top - (count - 1) * CUT_PITCH - CUT) / 2
-    for index in range(count):
-        y = start + index * CUT_PITCH
-        box(cell, CONT, centre - CUT / 2, y, centre + CUT / 2, y + CUT)
-
-
-def contact_row(cell, centre, left, right):
-    count = cut_count(right - left)
-    start = (left + right - (count - 1) * CUT_PITCH - CUT) / 2
-    for index in range(count):
-        x = start + index * CUT_PITCH
-        box(cell, CONT, x, centre - CUT / 2, x + CUT, centre + CUT / 2)
-
-
-def via(cell, layer, x, y):
-    box(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def label(cell, text, x, y):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL1_TEXT[0], texttype=METAL1_TEXT[1]))
-
-
-def tap(cell, left, bottom, right, top, p_type):
-    """Draw one tie strip, a substrate tie when p_type is set, else a well tie."""
-    box(cell, ACTIV, left, bottom, right, top)
-    if p_type:
-        box(cell, PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
-    box(cell, METAL1, left, bottom, right, top)
-    if right - left > top - bottom:
-        contact_row(cell, (bottom + top) / 2, left + 0.3, right - 0.3)
-    else:
-        contact_column(cell, (left + right) / 2, bottom + 0.3, top - 0.3)
-
-
-def tie_ring(cell, left, right, bottom, top, p_type):
-    """Draw a ring of four tie strips whose lower left corners are at left or right and bottom or top."""
-    tap(cell, left, bottom, left + TIE_WIDTH, top + TIE_WIDTH, p_type)
-    tap(cell, right, bottom, right + TIE_WIDTH, top + TIE_WIDTH, p_type)
-    tap(cell, left + TIE_WIDTH, bottom, right, bottom + TIE_WIDTH, p_type)
-    tap(cell, left + TIE_WIDTH, top, right, top + TIE_WIDTH, p_type)
-
-
 def stack_length():
-    end = CUT_IN_ACTIV + CUT + CUT_TO_GATE
-    return 2 * end + (STACK_GATES - 1) * GATE_PITCH + GATE_LENGTH
+    return 2 * END + (STACK_GATES - 1) * GATE_PITCH + GATE_LENGTH
 
 
 def poly_comb(cell, bottom):
     """Draw the gate fingers of one stack joined above the strip, with a finger beyond each end."""
-    end = CUT_IN_ACTIV + CUT + CUT_TO_GATE
+    end = END
     length = stack_length()
     top = bottom + STACK_WIDTH + GATE_OVERHANG
     for index in range(STACK_GATES):
@@ -275,8 +191,6 @@ def stack_column(column=STACK_COLUMN):
 def mirror_row(row=MIRROR_ROW):
     """Draw the mirror islands in one n-well with a tie ring; return the cell and its pins."""
     cell = gdstk.Cell("mirror")
-    end = CUT_IN_ACTIV + CUT + CUT_TO_GATE
-    inner = 2 * CUT_TO_GATE + CUT
     straps = {net: 1.0 + index * (MIRROR_WIDTH - 2.0) / max(1, len(MIRROR_DRAINS) - 1)
               for index, net in enumerate(MIRROR_DRAINS)}
     pins = {net: [] for net in MIRROR_DRAINS}
@@ -288,36 +202,29 @@ def mirror_row(row=MIRROR_ROW):
 
     for island in row:
         gates = island[1::2]
-        width = 2 * end + len(gates) * MIRROR_LENGTH + (len(gates) - 1) * inner
-        box(cell, ACTIV, x, 0, x + width, MIRROR_WIDTH)
-        centre = x + CUT_IN_ACTIV + CUT / 2
-        for position, net in enumerate(island[0::2]):
+        nets = island[0::2]
+        extents = [(GATE_OVERHANG, 0.9) if gate == "dummy" else (0.35, GATE_OVERHANG) for gate in gates]
+        centres, fingers, right = finger_row(cell, x, 0, MIRROR_WIDTH, MIRROR_LENGTH, len(gates), extents=extents)
+        for centre, net in zip(centres, nets):
             columns.append((centre, net))
-            contact_column(cell, centre, 0, MIRROR_WIDTH)
-            top = ring_top + 0.1 if net == "VDD" else MIRROR_WIDTH - 0.09
-            box(cell, METAL1, centre - 0.13, 0.09, centre + 0.13, top)
+            if net == "VDD":
+                box(cell, METAL1, centre - STRAP / 2, 0.09, centre + STRAP / 2, ring_top + 0.1)
             if net in straps:
                 via(cell, VIA1, centre, straps[net])
                 pins[net].append(centre)
-            if position < len(gates):
-                gate = centre + CUT / 2 + CUT_TO_GATE
-                if gates[position] == "dummy":
-                    # Tie the dummy gate to VDD above the active, so every terminal is on VDD.
-                    box(cell, GATPOLY, gate, -GATE_OVERHANG, gate + MIRROR_LENGTH, MIRROR_WIDTH + 0.9)
-                    contact_row(cell, MIRROR_WIDTH + 0.68, gate + 0.3, gate + MIRROR_LENGTH - 0.3)
-                    box(cell, METAL1, gate + 0.2, MIRROR_WIDTH + 0.53, gate + MIRROR_LENGTH - 0.2, ring_top + 0.1)
-                else:
-                    box(cell, GATPOLY, gate, -0.35, gate + MIRROR_LENGTH, MIRROR_WIDTH + GATE_OVERHANG)
-                    signal_gates.append((gate, gate + MIRROR_LENGTH))
-                centre = gate + MIRROR_LENGTH + CUT_TO_GATE + CUT / 2
-        x += width + ISLAND_SPACE
+        for (gate, gate_right), name in zip(fingers, gates):
+            if name == "dummy":
+                # Tie the dummy gate to VDD above the active, so every terminal is on VDD.
+                contact_row(cell, MIRROR_WIDTH + 0.68, gate + 0.3, gate_right - 0.3)
+                box(cell, METAL1, gate + 0.2, MIRROR_WIDTH + 0.53, gate_right - 0.2, ring_top + 0.1)
+            else:
+                signal_gates.append((gate, gate_right))
+        x = right + ISLAND_SPACE
     width = x - ISLAND_SPACE
 
     # join the signal gates below the active
     left, right = signal_gates[0][0], signal_gates[-1][1]
-    box(cell, GATPOLY, left, -0.75, right, -0.35)
-    contact_row(cell, -0.55, left + 0.2, right - 0.2)
-    box(cell, METAL1, left + 0.1, -0.7, right - 0.1, -0.4)
+    gate_strap(cell, left, right, -0.75, -0.35)
 
     # implant, n-well and its tie ring
     box(cell, PSD, -0.3, -1.0, width + 0.3, MIRROR_WIDTH + 1.1)
@@ -336,37 +243,18 @@ def mirror_row(row=MIRROR_ROW):
 
 
 def resistor_unit(cell, left):
-    """Draw one rppd unit with the layers of the kit's own cell, body from y = 0."""
-    right = left + UNIT_WIDTH
-    box(cell, POLYRES, left, 0, right, UNIT_LENGTH)
-    box(cell, HEATRES, left, 0, right, UNIT_LENGTH)
-    box(cell, SALBLOCK, left - 0.2, 0, right + 0.2, UNIT_LENGTH)
-    box(cell, PSD, left - 0.18, -HEAD - 0.18, right + 0.18, UNIT_LENGTH + HEAD + 0.18)
-    box(cell, EXTBLOCK, left - 0.18, -HEAD - 0.18, right + 0.18, UNIT_LENGTH + HEAD + 0.18)
-    box(cell, EXTBLOCK, left - 0.2, 0, right + 0.2, UNIT_LENGTH)
-    for bottom, top in ((-HEAD, 0), (UNIT_LENGTH, UNIT_LENGTH + HEAD)):
-        box(cell, GATPOLY, left, bottom, right, top)
-        cut = bottom + 0.07 if bottom < 0 else top - 0.07 - CUT
-        box(cell, CONT, left + 0.07, cut, right - 0.07, cut + CUT)
-        metal = bottom if bottom < 0 else top - WIRE
-        box(cell, METAL1, left + 0.02, metal, right - 0.02, metal + WIRE)
+    rppd_unit(cell, left, UNIT_WIDTH, UNIT_LENGTH, HEAD)
 
 
 def transistor(cell, left, width, length):
     """Draw one transistor from y = 0 with its gate contact above; return the x of its diffusions, gate and right edge."""
-    end = CUT_IN_ACTIV + CUT + CUT_TO_GATE
-    right = left + 2 * end + length
-    gate = left + end + length / 2
-    box(cell, ACTIV, left, 0, right, width)
-    box(cell, GATPOLY, left + end, -GATE_OVERHANG, left + end + length, GATE_PAD)
+    diffusions, ((gate_left, gate_right),), right = finger_row(
+        cell, left, 0, width, length, 1, strap_inset=0, extents=[(GATE_OVERHANG, GATE_PAD - width)])
+    gate = (gate_left + gate_right) / 2
     pad = max(length, PAD)
     box(cell, GATPOLY, gate - pad / 2, GATE_PAD, gate + pad / 2, GATE_PAD + PAD)
     box(cell, CONT, gate - CUT / 2, GATE_PAD + (PAD - CUT) / 2, gate + CUT / 2, GATE_PAD + (PAD + CUT) / 2)
     box(cell, METAL1, gate - STRAP / 2, GATE_PAD + 0.02, gate + STRAP / 2, GATE_PAD + PAD - 0.02)
-    diffusions = (left + CUT_IN_ACTIV + CUT / 2, right - CUT_IN_ACTIV - CUT / 2)
-    for x in diffusions:
-        contact_column(cell, x, 0, width)
-        box(cell, METAL1, x - STRAP / 2, 0, x + STRAP / 2, width)
     return diffusions[0], gate, diffusions[1], right
 
 
