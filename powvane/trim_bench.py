@@ -16,8 +16,16 @@ def code_name(code):
     return f"m{-code}" if code < 0 else f"{code}"
 
 
-def deck(header, netlist, codes, nodeset=True):
-    """Deck of the 27 C read and the -40 C to 105 C sweep at each code, on the 0.5 V range."""
+# DC runs by name, as (first, last, step) in C. Every run starts from a solved point near room
+# temperature, because an operating point solved from nothing at -40 C can land in a wrong state.
+# The reads step once from 27 C to each end of the range; the sweep runs out from 25 C.
+PARTS = {"read_hot": (27, 105, 78), "read_cold": (27, -40, -67), "hot": (25, 105, 5), "cold": (25, -40, -5)}
+READS = ("read_hot", "read_cold")
+SWEEP = ("hot", "cold")
+
+
+def deck(header, netlist, codes, nodeset=True, parts=READS + SWEEP):
+    """Deck of the given parts at each code, on the 0.5 V range."""
     lines = [
         "* Powvane trim runs",
         f'.include "{header}"',
@@ -44,7 +52,8 @@ def deck(header, netlist, codes, nodeset=True):
         name = code_name(code)
         lines.append(f"* code {code}")
         lines += model.set_code("".join(map(str, trim.bits(code))))
-        for part, (start, stop, step) in (("read", (27, 27, 1)), ("hot", (25, 105, 5)), ("cold", (25, -40, -5))):
+        for part in parts:
+            start, stop, step = PARTS[part]
             lines += [f"dc temp {start} {stop} {step}",
                       "let vref = v(vref)", "let va = v(va)", "let vb = v(vb)", "let inj = xstart:pg#branch",
                       f"wrdata code_{name}_{part}.dat vref va vb inj"]
@@ -60,18 +69,34 @@ def check_started(data, where):
                                f"VB - VA {1e3 * vab:.3g} mV, injector {1e9 * data['inj'][index]:.3g} nA)")
 
 
-def read_code(folder, code):
-    """Return the sweep of one code and its three reads, each checked for a complete start."""
-    name = code_name(code)
-    read = read_wrdata(folder / f"code_{name}_read.dat", COLUMNS, least=1)
+def read_reads(folder, name, code):
+    """Return VREF at -40 C, 27 C and 105 C from the two read runs, each checked for a complete start."""
+    hot = read_wrdata(folder / f"code_{name}_read_hot.dat", COLUMNS, least=2)
+    cold = read_wrdata(folder / f"code_{name}_read_cold.dat", COLUMNS, least=2)
+    check_started(hot, f"code {code} read")
+    check_started(cold, f"code {code} read")
+    if hot["temp-sweep"] != [27, 105] or cold["temp-sweep"] != [27, -40]:
+        raise MeasureError(f"code {code}: the reads are at {hot['temp-sweep'] + cold['temp-sweep'][1:]} C, "
+                           "not at 27 C, 105 C and -40 C")
+    return {-40.0: cold["vref"][1], 27.0: hot["vref"][0], 105.0: hot["vref"][1]}
+
+
+def read_sweep(folder, name, code):
+    """Return the -40 C to 105 C sweep of one code, checked for a complete start."""
     sweep = join_sweeps(read_wrdata(folder / f"code_{name}_cold.dat", COLUMNS),
                         read_wrdata(folder / f"code_{name}_hot.dat", COLUMNS))
-    check_started(read, f"code {code} at 27 C")
     check_started(sweep, f"code {code}")
     temps = sweep["temp-sweep"]
     if min(temps) != -40 or max(temps) != 105:
         raise MeasureError(f"code {code}: the sweep runs from {min(temps):g} C to {max(temps):g} C, not -40 C to 105 C")
-    reads = {-40.0: sweep["vref"][temps.index(-40)], 27.0: read["vref"][0], 105.0: sweep["vref"][temps.index(105)]}
+    return sweep
+
+
+def read_code(folder, code, parts=READS + SWEEP):
+    """Return the sweep and the three reads of one code, None for a part that was not run."""
+    name = code_name(code)
+    sweep = read_sweep(folder, name, code) if SWEEP[0] in parts else None
+    reads = read_reads(folder, name, code) if READS[0] in parts else None
     return sweep, reads
 
 
@@ -84,7 +109,7 @@ def steps(slopes):
     return mean, min(rises), max(rises)
 
 
-def simulate(folder, header, netlist, codes, name):
+def simulate(folder, header, netlist, codes, name, parts=READS + SWEEP):
     """Return {code: (sweep, reads)}, run once more without node sets where the first run went wrong.
 
     Node sets near the running state let the first point of a sweep converge at fast_hot, but at some
@@ -92,10 +117,10 @@ def simulate(folder, header, netlist, codes, name):
     """
     for nodeset in (True, False):
         try:
-            model.ngspice(folder, deck(header, netlist, codes, nodeset), name)
+            model.ngspice(folder, deck(header, netlist, codes, nodeset, parts), name)
             if "Transient op started" in (folder / f"{name}.log").read_text(errors="replace"):
                 raise MeasureError(f"{folder / name}.log: ngspice fell back to a transient for an operating point")
-            return {code: read_code(folder, code) for code in codes}
+            return {code: read_code(folder, code, parts) for code in codes}
         except MeasureError as error:
             print(f"trim: {error}", flush=True)
         if nodeset:
@@ -104,26 +129,36 @@ def simulate(folder, header, netlist, codes, name):
 
 
 def bench(folder, header, netlist, nominal_run):
-    """Read at code 00, choose the code, sweep it; at the nominal run sweep every code for the step."""
-    first = trim.CODES if nominal_run else (0,)
-    print(f"trim: codes {', '.join(map(str, first))} at 27 C and from -40 C to 105 C", flush=True)
-    runs = simulate(folder, header, netlist, first, "reads")
-    reads = {each: runs[each][1] for each in first}
+    """Read at code 00, choose the code, sweep it; at the nominal run sweep every code for the step.
+
+    A mismatch seed reads code 00 at the procedure's three temperatures only, as production does, and
+    sweeps the chosen code alone.
+    """
+    if nominal_run:
+        print(f"trim: codes {', '.join(map(str, trim.CODES))} read and swept from -40 C to 105 C", flush=True)
+        runs = simulate(folder, header, netlist, trim.CODES, "reads")
+    else:
+        print(f"trim: code 0 read at {', '.join(f'{t:g} C' for t in trim.TEMPERATURES)}", flush=True)
+        runs = simulate(folder, header, netlist, (0,), "reads", parts=READS)
+    reads = {each: runs[each][1] for each in runs}
 
     code = trim.choose(reads[0], trim.STEP_UVK * 1e-6)
     predicted = trim.predict(reads[0], trim.STEP_UVK * 1e-6)[code]
     print(f"trim: reads {', '.join(f'{reads[0][t]:.6f} V at {t:g} C' for t in trim.TEMPERATURES)} choose code {code}",
           flush=True)
-    if code not in runs:
+    sweeps = {each: sweep for each, (sweep, _) in runs.items() if sweep is not None}
+    if code not in sweeps:
         print(f"trim: sweeping code {code}", flush=True)
-        runs |= simulate(folder, header, netlist, (code,), "chosen")
-    sweeps = {each: runs[each][0] for each in runs}
+        sweeps[code] = simulate(folder, header, netlist, (code,), "chosen", parts=SWEEP)[code][0]
 
     _, slope, curvature = trim.fit(reads[0])
     figure("code", code)
     figure("slope_uvk", slope * 1e6)
     figure("curvature_nvk2", curvature * 1e9)
-    figure("tc05_untrimmed_ppm", box_tc_ppm(sweeps[0]["temp-sweep"], sweeps[0]["vref"]))
+    if 0 in sweeps:
+        figure("tc05_untrimmed_ppm", box_tc_ppm(sweeps[0]["temp-sweep"], sweeps[0]["vref"]))
+    else:
+        print("trim: code 0 was read at three temperatures only, so its box TC is not printed", flush=True)
     figure("tc05_predicted_ppm", predicted)
     figure("tc05_ppm", box_tc_ppm(sweeps[code]["temp-sweep"], sweeps[code]["vref"]))
     if nominal_run:

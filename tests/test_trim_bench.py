@@ -8,14 +8,15 @@ from powvane.measure import MeasureError
 SLOPES = {-2: -21.7e-6, -1: -12.1e-6, 0: -2.2e-6, 1: 7.9e-6}
 
 
-def write_sweeps(folder, code, vref=lambda temp: 0.5 + 3e-7 * (temp - 32.5) ** 2, injector=1e-15):
-    """Write the three wrdata files of one code as ngspice does, VB - VA 0.03 mV."""
+def write_sweeps(folder, code, vref=lambda temp: 0.5 + 3e-7 * (temp - 32.5) ** 2, injector=1e-15,
+                 parts=trim_bench.READS + trim_bench.SWEEP):
+    """Write the wrdata files of one code as ngspice does, VB - VA 0.03 mV."""
     name = trim_bench.code_name(code)
-    parts = {"read": [27.0], "hot": [25.0 + 5 * index for index in range(17)],
-             "cold": [25.0 - 5 * index for index in range(14)]}
-    for part, temps in parts.items():
+    temps = {"read_hot": [27.0, 105.0], "read_cold": [27.0, -40.0],
+             "hot": [25.0 + 5 * index for index in range(17)], "cold": [25.0 - 5 * index for index in range(14)]}
+    for part in parts:
         lines = [" ".join(f"{column:<17}" for column in trim_bench.COLUMNS)]
-        for temp in temps:
+        for temp in temps[part]:
             lines.append(" ".join(f"{value:.10e}" for value in (temp, vref(temp), 0.3, 0.30003, injector)))
         (folder / f"code_{name}_{part}.dat").write_text("\n".join(lines) + "\n")
 
@@ -49,14 +50,15 @@ def test_steps_need_every_code():
         trim_bench.steps({-2: 0.0, -1: 1e-5, 0: 2e-5})
 
 
-def test_reads_come_from_the_ends_and_27_c(tmp_path):
-    print("reading the three reads of code -1 from its sweeps")
-    write_sweeps(tmp_path, -1)
+def test_reads_and_sweep_of_one_code(tmp_path):
+    print("reading the three reads and the sweep of code -1")
+    write_sweeps(tmp_path, -1, vref=lambda temp: 0.5 + 1e-5 * temp + 3e-7 * (temp - 32.5) ** 2)
     sweep, reads = trim_bench.read_code(tmp_path, -1)
     assert len(sweep["temp-sweep"]) == 30
-    assert reads[-40.0] == pytest.approx(0.5 + 3e-7 * 72.5 ** 2)
-    assert reads[27.0] == pytest.approx(0.5 + 3e-7 * 5.5 ** 2)
-    assert reads[105.0] == pytest.approx(0.5 + 3e-7 * 72.5 ** 2)
+    assert sweep["temp-sweep"][0] == -40 and sweep["temp-sweep"][-1] == 105
+    assert reads[-40.0] == pytest.approx(0.4996 + 3e-7 * 72.5 ** 2, rel=1e-9)
+    assert reads[27.0] == pytest.approx(0.50027 + 3e-7 * 5.5 ** 2, rel=1e-9)
+    assert reads[105.0] == pytest.approx(0.50105 + 3e-7 * 72.5 ** 2, rel=1e-9)
 
 
 def test_partial_start_fails(tmp_path):
@@ -84,4 +86,44 @@ def test_deck_sets_each_code_on_the_pins():
     plus_one = text.split("* code 1")[1]
     assert "alter Rtrim1low 1e12\nalter Rtrim1high 10k\nalter Rtrim0low 10k\nalter Rtrim0high 1e12" in minus_two
     assert "alter Rtrim1low 10k\nalter Rtrim1high 1e12\nalter Rtrim0low 1e12\nalter Rtrim0high 10k" in plus_one
-    assert "wrdata code_m2_cold.dat" in minus_two and "wrdata code_1_read.dat" in plus_one
+    assert "wrdata code_m2_cold.dat" in minus_two and "wrdata code_1_read_hot.dat" in plus_one
+
+
+def test_reads_without_a_sweep(tmp_path):
+    print("reading code 0 at -40 C, 27 C and 105 C with no sweep run")
+    write_sweeps(tmp_path, 0, vref=lambda temp: 0.5 + 1e-5 * temp, parts=trim_bench.READS)
+    sweep, reads = trim_bench.read_code(tmp_path, 0, parts=trim_bench.READS)
+    assert sweep is None
+    assert reads == pytest.approx({-40.0: 0.4996, 27.0: 0.50027, 105.0: 0.50105}, rel=1e-9)
+
+
+def test_sweep_without_reads(tmp_path):
+    print("reading the chosen code's sweep with no reads run")
+    write_sweeps(tmp_path, 1, parts=trim_bench.SWEEP)
+    sweep, reads = trim_bench.read_code(tmp_path, 1, parts=trim_bench.SWEEP)
+    assert reads is None and len(sweep["vref"]) == 30
+
+
+def test_reads_refuse_a_missing_run_a_partial_start_and_a_wrong_temperature(tmp_path):
+    print("refusing reads with the hot run missing, with the injector on, and with a read at 30 C")
+    write_sweeps(tmp_path, 0, parts=trim_bench.READS)
+    (tmp_path / "code_0_read_hot.dat").unlink()
+    with pytest.raises(MeasureError, match="code_0_read_hot.dat"):
+        trim_bench.read_code(tmp_path, 0, parts=trim_bench.READS)
+    write_sweeps(tmp_path, 0, injector=2e-9, parts=trim_bench.READS)
+    with pytest.raises(MeasureError, match="not a complete start"):
+        trim_bench.read_code(tmp_path, 0, parts=trim_bench.READS)
+    write_sweeps(tmp_path, 0, parts=trim_bench.READS)
+    path = tmp_path / "code_0_read_cold.dat"
+    path.write_text(path.read_text().replace("2.7000000000e+01", "3.0000000000e+01"))
+    with pytest.raises(MeasureError, match="not at 27 C, 105 C and -40 C"):
+        trim_bench.read_code(tmp_path, 0, parts=trim_bench.READS)
+
+
+def test_reads_step_from_27_c_to_each_end():
+    print("checking that the reads start at 27 C and the chosen code's deck runs the sweep alone")
+    text = trim_bench.deck("header.spice", "cells.spice", (0,), parts=trim_bench.READS)
+    assert "dc temp 27 105 78" in text and "dc temp 27 -40 -67" in text
+    assert "dc temp 25 105 5" not in text and "dc temp 25 -40 -5" not in text
+    chosen = trim_bench.deck("header.spice", "cells.spice", (1,), parts=trim_bench.SWEEP)
+    assert "dc temp 25 105 5" in chosen and "dc temp 25 -40 -5" in chosen and "read" not in chosen.split(".control")[1]
