@@ -17,7 +17,7 @@ JOBS ?= 8
 comma := ,
 space := $(subst ,, )
 
-.PHONY: netlist gds png tables typ corners crossings steps widths trim mc test pytest signoff layout model datasheet venv clean
+.PHONY: netlist gds png tables typ corners crossings crossing-trim steps widths trim mc test pytest signoff layout model datasheet venv clean
 
 # virtual environment with the packages that the scripts import
 venv: $(PYTHON)
@@ -72,6 +72,17 @@ crossings: gds
 	if [ $$missed -ne 0 ]; then echo "make crossings: a row was missed or a run failed at some crossing, see above"; fi
 	cd build/crossings && cat $(addsuffix .log,$(CROSSINGS)) > all.log
 	$(PYTHON) -m powvane.crossings build/crossings/all.log $(CROSSINGS)
+
+# trim procedure over mismatch seeds at the crossings of transistors against passives and at sf and fs
+TRIM_CROSSINGS := sf_cold sf_hot fs_cold fs_hot ss_bcs_cold ff_wcs_hot
+TRIM_SEEDS := 20
+crossing-trim: gds
+	mkdir -p build/crossing_trim
+	signoff sim -j $(JOBS) tb/crossings.toml trim --corner $(subst $(space),$(comma),$(TRIM_CROSSINGS)) \
+		--samples $(TRIM_SEEDS) --out build/crossing_trim/run > build/crossing_trim/run.log 2>&1 || \
+		echo "make crossing-trim: a row was missed or a run failed, see build/crossing_trim/run.log"
+	grep -v "^trim: \|^OSDI" build/crossing_trim/run.log
+	$(PYTHON) -m powvane.crossings build/crossing_trim/run $(TRIM_CROSSINGS) --trim $(TRIM_SEEDS)
 
 # tc and vref at tt on the schematic, with R1 or R2 one unit longer (steps) or the width of the
 # M1 and M2 units swept (widths), each as NAME:OPTION of spice/pv_core.py

@@ -1,6 +1,7 @@
 """Tables of the crossing runs for the documents."""
 
 import argparse
+import csv
 import pathlib
 import re
 import sys
@@ -52,6 +53,11 @@ COLUMNS = {
     ],
 }
 
+
+# trimmed box TC that a part must hold, the limit of tc05_trimmed
+TRIM_LIMIT_PPM = 45.0
+SAMPLE = re.compile(r"^(?P<corner>[a-z_]+) sample (?P<sample>[0-9]+)$")
+CODE = re.compile(r"^code = (?P<code>-?[0-9]+)$", re.MULTILINE)
 
 # benches that run only under conditions at the crossings
 CONDITIONED = {"settle", "headroom", "enable", "dip"}
@@ -121,12 +127,71 @@ def table(runs, corners, columns):
     return "\n".join(lines) + "\n"
 
 
+def trim_seeds(folder, corners, samples):
+    """Return {corner: [(sample, trimmed TC, code)]} from the row values and run logs of signoff sim."""
+    folder = pathlib.Path(folder)
+    values = folder / "spec" / "values.csv"
+    if not values.is_file():
+        raise CrossingError(f"{values}: no such file")
+    seeds = {corner: [] for corner in corners}
+    with values.open(newline="") as handle:
+        for number, row in enumerate(csv.DictReader(handle), start=2):
+            if row.get("row") != "tc05_trimmed":
+                continue
+            match = SAMPLE.match(row.get("where") or "")
+            if not match:
+                raise CrossingError(f"{values}:{number}: can't read the run {row.get('where')!r}")
+            if match["corner"] not in seeds:
+                continue
+            try:
+                tc = float(row["value"])
+            except (TypeError, ValueError):
+                raise CrossingError(f"{values}:{number}: not a number: {row.get('value')!r}") from None
+            log = folder / "spec" / "trim" / f"{match['corner']}_sample_{match['sample']}" / "command.log"
+            if not log.is_file():
+                raise CrossingError(f"{log}: no such run log")
+            codes = CODE.findall(log.read_text(errors="replace"))
+            if len(codes) != 1:
+                raise CrossingError(f"{log}: {len(codes)} codes printed, expected one")
+            seeds[match["corner"]].append((int(match["sample"]), tc, int(codes[0])))
+    for corner, found in seeds.items():
+        if len(found) != samples:
+            raise CrossingError(f"{values}: {len(found)} seeds at {corner}, expected {samples}")
+    return seeds
+
+
+def trim_table(seeds):
+    """Return an RST list-table of the worst trimmed TC at each crossing, with its seed and code."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Seeds",
+             "     - TC05 trimmed, worst (ppm/C)", "     - Seed", "     - Code", f"     - Seeds above {TRIM_LIMIT_PPM:g} ppm/C"]
+    for corner, found in seeds.items():
+        sample, tc, code = max(found, key=lambda seed: seed[1])
+        above = sum(1 for _, value, _ in found if value > TRIM_LIMIT_PPM)
+        lines += [f"   * - {corner}", f"     - {len(found)}", f"     - {tc:.1f}", f"     - {sample}",
+                  f"     - {code:+d}", f"     - {above}"]
+    return "\n".join(lines) + "\n"
+
+
+def main_trim(folder, corners, samples):
+    seeds = trim_seeds(folder, corners, samples)
+    print("crossings: table trim over mismatch seeds", file=sys.stderr)
+    print(trim_table(seeds))
+    for corner, found in seeds.items():
+        for sample, tc, code in sorted(found):
+            if tc > TRIM_LIMIT_PPM:
+                print(f"crossings: {corner} seed {sample} trims to {tc:.1f} ppm/C at code {code:+d}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the crossing tables from the log of make crossings.")
-    parser.add_argument("log")
+    parser.add_argument("log", help="log of make crossings, or with --trim the output folder of the trim runs")
     parser.add_argument("corners", nargs="+")
+    parser.add_argument("--trim", type=int, metavar="SEEDS", help="read the trim runs over this many seeds")
     args = parser.parse_args(argv)
     try:
+        if args.trim is not None:
+            main_trim(args.log, args.corners, args.trim)
+            return
         runs = parse(args.log)
     except CrossingError as error:
         sys.exit(f"crossings: {error}")

@@ -1,6 +1,7 @@
 """Crossing tables from the printed lines of signoff sim."""
 
 import pathlib
+import shutil
 
 import pytest
 
@@ -65,3 +66,49 @@ def test_dip_without_a_recovery_time_is_shown_as_failed():
     runs = crossings.parse(CASES / "good.log")
     text = crossings.table(runs, ["hot_a"], crossings.COLUMNS["power-down"][3:4])
     assert "failed (dip at hot_a printed no dip_us)" in text
+
+
+TRIM = CASES.parent / "crossing_trim"
+
+
+def test_trim_takes_the_worst_seed_and_its_code_in_both_orders():
+    print("taking the worst trimmed TC over seeds, first at one crossing and last at the other")
+    seeds = crossings.trim_seeds(TRIM, ["sf_cold", "fs_hot"], 3)
+    assert max(seeds["sf_cold"], key=lambda seed: seed[1]) == (1, pytest.approx(48.2), -2)
+    assert max(seeds["fs_hot"], key=lambda seed: seed[1]) == (3, pytest.approx(44.7), 1)
+    text = crossings.trim_table(seeds)
+    assert "   * - sf_cold\n     - 3\n     - 48.2\n     - 1\n     - -2\n     - 1\n" in text
+    assert "   * - fs_hot\n     - 3\n     - 44.7\n     - 3\n     - +1\n     - 0\n" in text
+
+
+def test_trim_lists_the_seeds_above_the_limit(capsys):
+    print("listing the one seed above 45 ppm/C")
+    crossings.main([str(TRIM), "sf_cold", "fs_hot", "--trim", "3"])
+    listed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("crossings: ")]
+    assert listed == ["crossings: sf_cold seed 1 trims to 48.2 ppm/C at code -2"]
+
+
+def test_trim_refuses_missing_garbled_and_short_runs(tmp_path):
+    print("refusing a missing table, a garbled value, a missing run log and a seed short")
+    with pytest.raises(SystemExit, match="values.csv: no such file"):
+        crossings.main([str(tmp_path), "sf_cold", "--trim", "3"])
+    with pytest.raises(crossings.CrossingError, match="2 seeds at sf_cold, expected 3"):
+        shutil.copytree(TRIM, tmp_path / "short")
+        values = tmp_path / "short" / "spec" / "values.csv"
+        values.write_text(values.read_text().replace("tc05_trimmed,sf_cold sample 3,22.9,ppm/C,extracted\n", ""))
+        crossings.trim_seeds(tmp_path / "short", ["sf_cold"], 3)
+    values.write_text(values.read_text().replace("31.5", "n/a"))
+    with pytest.raises(crossings.CrossingError, match=r"values.csv:3: not a number: 'n/a'"):
+        crossings.trim_seeds(tmp_path / "short", ["sf_cold"], 2)
+    shutil.rmtree(tmp_path / "short" / "spec" / "trim" / "fs_hot_sample_2")
+    with pytest.raises(crossings.CrossingError, match="fs_hot_sample_2/command.log: no such run log"):
+        crossings.trim_seeds(tmp_path / "short", ["fs_hot"], 3)
+
+
+def test_trim_refuses_a_run_log_without_its_code(tmp_path):
+    print("refusing a seed whose run log printed no code")
+    shutil.copytree(TRIM, tmp_path / "runs")
+    log = tmp_path / "runs" / "spec" / "trim" / "fs_hot_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("code = 0", "code = zero"))
+    with pytest.raises(crossings.CrossingError, match="fs_hot_sample_1/command.log: 0 codes printed"):
+        crossings.trim_seeds(tmp_path / "runs", ["fs_hot"], 3)

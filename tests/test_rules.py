@@ -1,5 +1,6 @@
 """LU.b and wide-metal spacing figures on small drawn cases."""
 
+import pathlib
 import random
 import subprocess
 import sys
@@ -221,3 +222,24 @@ def test_command_exits_non_zero(tmp_path):
     run = subprocess.run([sys.executable, "-m", "powvane.rules", str(path)], capture_output=True, text=True)
     assert run.returncode != 0
     assert "absent.gds" in run.stderr
+
+
+# Supply rails of the macro
+RAILS = pathlib.Path(__file__).resolve().parent / "cases" / "metal3_rails.gds"
+
+
+def test_metal3_rails_give_one_wide_space_violation(capsys, read_figures):
+    say(capsys, "M3.e: two 2 um Metal3 rails 0.22 um apart over 20 um, from tests/cases")
+    printed = measured(RAILS, capsys, read_figures, cell="rails")
+    assert printed["wide_space_worst_um"] == pytest.approx(0.22, abs=NM)
+    assert printed["wide_space_violations"] == 1
+    assert printed["lub_violations"] == 0
+
+
+def test_metal3_rails_are_their_generator_output(tmp_path):
+    print("writing the rails case again and comparing it with the committed GDS")
+    generator = RAILS.with_suffix(".py")
+    copy = tmp_path / generator.name
+    copy.write_text(generator.read_text())
+    subprocess.run([sys.executable, str(copy)], check=True)
+    assert copy.with_suffix(".gds").read_bytes() == RAILS.read_bytes()
