@@ -6,7 +6,8 @@ import pathlib
 
 import gdstk
 
-from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, END, GATE_OVERHANG, GATPOLY, INNER, METAL1, METAL1_TEXT, METAL2, METAL3,
+from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, END, GATE_OVERHANG, GATPOLY, INNER, METAL1, METAL1_TEXT, METAL2,
+                     METAL2_TEXT, METAL3, METAL3_TEXT,
                      NWELL, PSD, STRAP, TIE_WIDTH, TRACK, VIA1, VIA2, WIRE, box, contact_column, contact_row,
                      finger_row, gate_strap, label, rppd_unit, tap, tie_ring, via)
 
@@ -114,6 +115,14 @@ TRIM0_Y = 3.0
 ROW_BOTTOM = -1.0
 
 PORTS = ["VDD", "VSS", "PG", "VA", "VB", "VAT", "VBT", "VTAP", "VTOP", "TRIM1", "TRIM0"]
+
+# Ports that the top cell takes at the bottom edge. The taps come down on Metal1 to a Metal2 pad.
+# The other nets drop on Metal3 at these x from their tracks below the array (PG from the mirror's
+# gate strap), clear of the channel and of one another.
+EDGE_BOTTOM = -0.5
+EDGE_PAD = 0.8
+TAP_PORTS = ["VAT", "VBT", "VTAP"]
+DROPS = {"VDD": 30.0, "VTOP": 47.0, "VSS": 60.0, "PG": 100.0}
 
 
 def stack_length():
@@ -499,19 +508,31 @@ def draw():
     for cell in (stacks, mirror, resistors, trim):
         library.remove(cell)
 
-    # port labels on Metal1
-    places = {
-        "VSS": stack_pins["label"], "VDD": mirror_pins["VDD"], "PG": mirror_pins["PG"],
-    }
-    for net, (x, y) in places.items():
-        origin = stack_origin if net == "VSS" else mirror_origin
-        label(top, net, x + origin[0], y + origin[1])
+    places = {}
+
+    # taps down to Metal2 pads at the bottom edge
+    for net in TAP_PORTS:
+        x, y = resistor_pins["taps"][net]
+        x, y = x + array_origin[0], y + array_origin[1]
+        via(top, VIA1, x, y)
+        box(top, METAL2, x - EDGE_PAD / 2, EDGE_BOTTOM, x + EDGE_PAD / 2, y + 0.2)
+        label(top, net, x, EDGE_BOTTOM + EDGE_PAD / 2, METAL2_TEXT)
+
+    # supplies, VTOP and PG down on Metal3 to the bottom edge
+    tops = {net: array_bottom + track_y("below", net) for net in ("VDD", "VTOP", "VSS")}
+    tops["PG"] = mirror_pins["PG"][1] + mirror_origin[1]
+    via(top, VIA1, DROPS["PG"], tops["PG"])
+    box(top, METAL2, DROPS["PG"] - TRACK / 2, tops["PG"] - TRACK / 2, DROPS["PG"] + TRACK / 2, tops["PG"] + TRACK / 2)
+    for net, x in DROPS.items():
+        via(top, VIA2, x, tops[net])
+        box(top, METAL3, x - EDGE_PAD / 2, EDGE_BOTTOM, x + EDGE_PAD / 2, tops[net] + TRACK / 2)
+        label(top, net, x, EDGE_BOTTOM + EDGE_PAD / 2, METAL3_TEXT)
+
+    # other port labels on Metal1
     for centre, net in mirror_pins["columns"]:
-        if net in MIRROR_DRAINS and net not in places:
+        if net in ("VA", "VB") and net not in places:
             label(top, net, centre + mirror_origin[0], mirror_origin[1] + MIRROR_WIDTH / 2)
             places[net] = (centre, MIRROR_WIDTH / 2)
-    for net, (x, y) in resistor_pins["taps"].items():
-        label(top, net, x + array_origin[0], y + array_origin[1])
     for net in ("TRIM1", "TRIM0"):
         x, y = trim_pins[net]
         label(top, net, x + trim_origin[0], y + trim_origin[1])

@@ -180,6 +180,11 @@ def test_script_draws_every_device_and_port(tmp_path):
     assert float(printed["area_um2"].split()[0]) > 0
     library = gdstk.read_gds(str(out))
     assert [cell.name for cell in library.top_level()] == ["pv_core"]
-    labels = {label.text for label in library.top_level()[0].labels
-              if (label.layer, label.texttype) == layout.METAL1_TEXT}
-    assert labels == set(layout.PORTS) | {"N2"}
+    cell = library.top_level()[0]
+    labels = [label.text for label in cell.labels]
+    assert sorted(labels) == sorted(set(layout.PORTS) | {"N2"})
+
+    # The top cell takes these ports at the bottom edge.
+    (_, bottom), _ = cell.bounding_box()
+    edge = {label.text for label in cell.labels if abs(label.origin[1] - (bottom + layout.EDGE_PAD / 2)) < 1e-6}
+    assert edge == set(layout.TAP_PORTS) | set(layout.DROPS)
