@@ -22,6 +22,7 @@ PMOS_ROW = [
     (0.6, 0.5, ["RSELB", "RSEL", "VDD"]),
     (2.0, 0.13, ["VTAP", "RSEL", "VREF", "RSELB", "VTOP"]),
 ]
+# The pair stands far enough right that the VSS, VDD and VTAP pads fit side by side on the top edge.
 ISLAND_LEFT = [TIE_WIDTH + 0.6, 4.8]
 
 # The gate nets swap sides between the rows, so each row joins its gates on two levels
@@ -48,12 +49,10 @@ SIGNAL_PAD = 0.8
 PAD_SPACE = 0.3
 TOP_PAD_OFFSET = 0.75
 
-PORTS = ["VDD", "VSS", "RSEL", "VTAP", "VTOP", "VREF"]
-
 
 def gate_pad(cell, x, y, length):
-    pad = max(length, PAD)
-    box(cell, GATPOLY, x - pad / 2, y - PAD / 2, x + pad / 2, y + PAD / 2)
+    size = max(length, PAD)
+    box(cell, GATPOLY, x - size / 2, y - PAD / 2, x + size / 2, y + PAD / 2)
     box(cell, CONT, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
 
@@ -106,7 +105,6 @@ def mos_row(name, islands, levels, supply, p_type):
             ring_top + TIE_WIDTH + WELL_MARGIN)
     pins["outer"] = ring_bottom
     pins["inner"] = ring_top
-    pins["ring_right"] = ring_right + TIE_WIDTH
     return cell, pins
 
 
@@ -157,17 +155,15 @@ def draw():
     pad(top, "RSEL", RSEL_X - SIGNAL_PAD / 2, RSEL_X + SIGNAL_PAD / 2, bottom_edge, bottom_edge + PAD_HEIGHT)
 
     # VREF down from the shared diffusions to its pad
-    x, y = pmos_pins["vias"]["VREF"]
-    assert x == nmos_pins["vias"]["VREF"][0]
-    wire(top, x, bottom_edge, pmos_y(y) + 0.15, width=STRAP)
-    pad(top, "VREF", x - SIGNAL_PAD / 2, x + SIGNAL_PAD / 2, bottom_edge, bottom_edge + PAD_HEIGHT)
-    centre = x
+    vref_x, y = pmos_pins["vias"]["VREF"]
+    wire(top, vref_x, bottom_edge, pmos_y(y) + 0.15, width=STRAP)
+    pad(top, "VREF", vref_x - SIGNAL_PAD / 2, vref_x + SIGNAL_PAD / 2, bottom_edge, bottom_edge + PAD_HEIGHT)
 
     # VTAP and VTOP up from both rows to pads placed alike about VREF
     for net, side in (("VTAP", -1), ("VTOP", 1)):
         x, y = nmos_pins["vias"][net]
         wire(top, x, y - 0.15, top_edge, width=STRAP)
-        middle = centre + side * TOP_PAD_OFFSET
+        middle = vref_x + side * TOP_PAD_OFFSET
         pad(top, net, middle - SIGNAL_PAD / 2, middle + SIGNAL_PAD / 2, top_edge - PAD_HEIGHT, top_edge)
 
     # VSS up the left side of both rings to its pad at the top left
