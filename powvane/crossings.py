@@ -160,6 +160,10 @@ def trim_seeds(folder, corners, samples):
     return seeds
 
 
+def code_text(code):
+    return f"{code:+d}" if code else "0"
+
+
 def trim_table(seeds):
     """Return an RST list-table of the worst trimmed TC at each crossing, with its seed and code."""
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Seeds",
@@ -168,7 +172,7 @@ def trim_table(seeds):
         sample, tc, code = max(found, key=lambda seed: seed[1])
         above = sum(1 for _, value, _ in found if value > TRIM_LIMIT_PPM)
         lines += [f"   * - {corner}", f"     - {len(found)}", f"     - {tc:.1f}", f"     - {sample}",
-                  f"     - {code:+d}", f"     - {above}"]
+                  f"     - {code_text(code)}", f"     - {above}"]
     return "\n".join(lines) + "\n"
 
 
@@ -179,7 +183,7 @@ def main_trim(folder, corners, samples):
     for corner, found in seeds.items():
         for sample, tc, code in sorted(found):
             if tc > TRIM_LIMIT_PPM:
-                print(f"crossings: {corner} seed {sample} trims to {tc:.1f} ppm/C at code {code:+d}")
+                print(f"crossings: {corner} seed {sample} trims to {tc:.1f} ppm/C at code {code_text(code)}")
 
 
 def main(argv=None):
