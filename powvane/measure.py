@@ -11,6 +11,10 @@ import sys
 SETTLE_COLUMNS = ["time", "vref", "inj", "vtop", "start", "dvab"]
 ENABLE_COLUMNS = ["time", "vref", "supply", "en", "idd", "inj", "start", "dvab"]
 DIP_COLUMNS = ["time", "vdd", "vref", "inj", "start", "dvab"]
+MACRO_COLUMNS = ["time", "vref", "idd", "dvab"]
+
+# Supply current above which a settled macro is taken for stuck, the specification's 12 uA
+MACRO_IDD_MAX = 12e-6
 
 
 class MeasureError(Exception):
@@ -222,6 +226,26 @@ def run_settle(folder, ramp_end, nominal):
     figure("settle_us", settle_time(data["time"], data["vref"], ramp_end, 0.01) * 1e6)
 
 
+def run_macro(folder, ramp_end, nominal):
+    """macro bench: settling time of the macro alone, printed only for a complete start.
+
+    The flat macro shows no start-up currents, so a complete start is judged from VB - VA, VREF and
+    the supply current at the end.
+    """
+    data = read_wrdata(folder / "macro.dat", MACRO_COLUMNS)
+    if data["time"][-1] <= ramp_end:
+        raise MeasureError(f"{folder / 'macro.dat'}: the run ends at {data['time'][-1] * 1e6:g} us, "
+                           f"before the ramp ends at {ramp_end * 1e6:g} us")
+    idd, dvab, vref = data["idd"][-1], data["dvab"][-1], data["vref"][-1]
+    figure("idd_ua", idd * 1e6)
+    figure("dvab_mv", dvab * 1e3)
+    if abs(dvab) > 3e-3 or not within(vref, nominal, 0.15) or not 0 < idd <= MACRO_IDD_MAX:
+        print(f"macro: no time printed, because the start is incomplete (VREF {vref:.4g} V, VB - VA "
+              f"{dvab * 1e3:.3g} mV, supply {idd * 1e6:.3g} uA)", flush=True)
+        return
+    figure("settle_us", settle_time(data["time"], data["vref"], ramp_end, 0.01) * 1e6)
+
+
 def crossings(times, values, level):
     """Interpolated times at which values pass level, as (rising, falling) lists."""
     rising, falling = [], []
@@ -409,7 +433,7 @@ def nominal(rsel):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its waveform files.")
-    parser.add_argument("bench", choices=["tc", "settle", "enable", "dip", "loop", "startup"])
+    parser.add_argument("bench", choices=["tc", "settle", "macro", "enable", "dip", "loop", "startup"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--ramp-us", type=float, default=os.environ.get("SIGNOFF_RAMP_US"))
     parser.add_argument("--rsel", type=float, default=os.environ.get("SIGNOFF_RSEL"))
@@ -418,10 +442,11 @@ def main(argv=None):
     try:
         if args.bench == "tc":
             run_tc(folder)
-        elif args.bench == "settle":
+        elif args.bench in ("settle", "macro"):
             if args.ramp_us is None or args.rsel is None:
                 raise MeasureError("the ramp time and RSEL are not set (SIGNOFF_RAMP_US, SIGNOFF_RSEL)")
-            run_settle(folder, float(args.ramp_us) * 1e-6, nominal(args.rsel))
+            run = run_settle if args.bench == "settle" else run_macro
+            run(folder, float(args.ramp_us) * 1e-6, nominal(args.rsel))
         elif args.bench == "enable":
             run_enable(folder, nominal(args.rsel))
         elif args.bench == "dip":

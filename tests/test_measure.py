@@ -394,3 +394,38 @@ def test_recovery_time_in_both_directions():
     assert measure.recovery_time(times, [1.5, 1.03, 1.0, 1.0], 0.0, 1.0, 0.01) == pytest.approx(1 + 0.02 / 0.03)
     assert measure.recovery_time(times, [1.0, 1.0, 1.0, 1.0], 0.0, 1.0, 0.01) == 0.0
     assert measure.recovery_time(times, [1.0, 1.0, 1.0, 0.98], 0.0, 1.0, 0.01) is None
+
+
+# macro bench
+def test_macro_prints_time_and_state(read_figures):
+    print("reading a macro start that enters 1% of 0.5 V between 50 us and 100 us")
+    measure.main(["macro", "--dir", str(CASES / "macro_good"), "--ramp-us", "10", "--rsel", "0"])
+    printed = read_figures()
+    entry = 50e-6 + 50e-6 * 0.045 / 0.046
+    assert printed["settle_us"] == pytest.approx((entry - 10e-6) * 1e6, rel=1e-4)
+    assert printed["idd_ua"] == pytest.approx(5.59, rel=1e-4)
+    assert printed["dvab_mv"] == pytest.approx(-0.025, rel=1e-4)
+
+
+@pytest.mark.parametrize("column, value", [(1, "0.3"), (2, "1.5e-05"), (3, "4e-3"), (3, "-4e-3")])
+def test_macro_withholds_time_on_a_stuck_start(tmp_path, read_figures, column, value):
+    print(f"reading a macro start with column {column} at {value} at the end")
+    lines = (CASES / "macro_good" / "macro.dat").read_text().splitlines()
+    fields = lines[-1].split()
+    fields[column] = value
+    (tmp_path / "macro.dat").write_text("\n".join(lines[:-1] + [" ".join(fields)]) + "\n")
+    measure.main(["macro", "--dir", str(tmp_path), "--ramp-us", "10", "--rsel", "0"])
+    assert "settle_us" not in read_figures()
+
+
+def test_macro_refuses_a_missing_a_garbled_and_a_short_run(tmp_path):
+    print("refusing a missing, a garbled and a short macro run")
+    with pytest.raises(SystemExit, match="no such waveform file"):
+        measure.main(["macro", "--dir", str(tmp_path), "--ramp-us", "10", "--rsel", "0"])
+    text = (CASES / "macro_good" / "macro.dat").read_text()
+    (tmp_path / "macro.dat").write_text(text.replace("5.6000000000e-06", "oops"))
+    with pytest.raises(SystemExit, match="macro.dat:5: not a number"):
+        measure.main(["macro", "--dir", str(tmp_path), "--ramp-us", "10", "--rsel", "0"])
+    (tmp_path / "macro.dat").write_text(text)
+    with pytest.raises(SystemExit, match="before the ramp ends"):
+        measure.main(["macro", "--dir", str(tmp_path), "--ramp-us", "1000", "--rsel", "0"])
