@@ -17,7 +17,7 @@ JOBS ?= 8
 comma := ,
 space := $(subst ,, )
 
-.PHONY: netlist gds png tables typ corners crossings crossing-trim steps widths trim mc test pytest signoff layout model datasheet venv clean
+.PHONY: netlist gds lef png tables typ corners crossings crossing-trim steps widths trim mc test pytest signoff layout model datasheet venv clean
 
 # virtual environment with the packages that the scripts import
 venv: $(PYTHON)
@@ -31,10 +31,20 @@ $(PYTHON):
 netlist: | $(PYTHON)
 	$(PYTHON) spice/pv_core.py
 
-# drawn blocks
+# drawn blocks and the macro that places them
 gds: | $(PYTHON)
 	$(PYTHON) layout/pv_core.py
 	$(PYTHON) layout/pv_select.py
+
+# LEF abstract of the drawn macro, written by Magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+lef: gds
+	mkdir -p build/lef
+	cd build/lef && GDS=$(CURDIR)/build/gds/powvane.gds CELL=powvane LEF=$(CURDIR)/build/lef/powvane.lef \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > magic.log 2>&1
+	test -s build/lef/powvane.lef || { cat build/lef/magic.log; echo "make lef: Magic wrote no LEF"; exit 1; }
+	grep -c "^  PIN " build/lef/powvane.lef
 
 # picture of the drawn core for the README
 png: gds
@@ -113,7 +123,7 @@ test: pytest signoff
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -v tests
 
-signoff: gds
+signoff: gds lef
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		start=$$(date +%s); \
