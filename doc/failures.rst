@@ -301,3 +301,11 @@ writes each edge as 20 pieces of 0.1 us, whose corners hold ngspice's step on th
 20 runs of ``make crossings`` and the six of ``make test`` then restart and print their recovery
 time. The circuit is unchanged. The datasheet tells an integrator to write fast supply edges in
 the same way in a transient of the macro.
+
+Selector vias lacked their Metal1 endcap
+----------------------------------------
+
+The first selector layout put the vias that take RSELB onto Metal2 on the corner where the
+inverter's drain strap meets its gate level. That left 0.035 um of Metal1 on two adjacent sides
+of each via, so no pair of opposite sides had the 0.05 um endcap of V1.c1, and the kit's DRC
+flagged both vias. Each gate level now runs 0.03 um past the strap on both sides.
