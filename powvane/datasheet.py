@@ -345,25 +345,11 @@ def model_table(folder):
     return table(["Parameter", *CORNERS], rows)
 
 
-def render(signoff, integrator, crossings, gds, captions, pending_path):
-    pending = pending_keys(pending_path)
-    verdicts, parts = {}, []
-    for config in CONFIGS:
-        verdicts[config] = read_report(signoff / config)
+def front(signoff, pending):
+    """Title, description, pins, conditions and the specification tables."""
+    verdicts = {config: read_report(signoff / config) for config in CONFIGS}
     core_checks = verdicts["pv_core"][1]
-    runs = integrator_figures(integrator)
-    spread = crossing_spread(crossings)
-    width, height = core_area(gds)
-    low, high = min(spread.values()), max(spread.values())
-    low_at = min(spread, key=spread.get)
-    high_at = max(spread, key=spread.get)
-    trims = trim_figures(signoff)
-    trimmed = trims["tt"]
-    reach = crossing_trim(crossings)
-    beyond = {name: value for name, value in reach.items() if value[1] > TRIM_LIMIT}
-    unit = runs["noise", "tt"]
-
-    parts.append(f""".. Made by make datasheet (python3 -m powvane.datasheet) from the last sign-off runs.
+    return f""".. Made by make datasheet (python3 -m powvane.datasheet) from the last sign-off runs.
 .. Change the generator, not this file.
 
 Powvane datasheet
@@ -411,12 +397,15 @@ Drawn core
 
 {spec_table("pv_core", load_rows("signoff/pv_core.toml"), read_values(signoff / "pv_core" / "spec" / "values.csv"), pending)}
 The same run of pv_core gives {", ".join(f"{name} {state}" for name, state in sorted(core_checks.items()))}.
-""")
+"""
 
-    parts.append("""
+
+def curves(captions):
+    """The plots, each with its caption."""
+    parts = ["""
 Curves
 ------
-""")
+"""]
     for name in PLOTS + ["pv_core.png"]:
         caption = captions.get(name, "The drawn core pv_core (make png, from build/gds/pv_core.gds).")
         parts.append(f"""
@@ -424,8 +413,19 @@ Curves
 
    {caption}
 """)
+    return "".join(parts)
 
-    parts.append(f"""
+
+def integration(integrator, crossings, gds):
+    """Noise, supply rejection, output impedance and the untrimmed spread of the level."""
+    runs = integrator_figures(integrator)
+    spread = crossing_spread(crossings)
+    width, height = core_area(gds)
+    low, high = min(spread.values()), max(spread.values())
+    low_at = min(spread, key=spread.get)
+    high_at = max(spread, key=spread.get)
+    unit = runs["noise", "tt"]
+    return f"""
 Figures for integration
 -----------------------
 
@@ -445,11 +445,14 @@ passives. In the crossing record (``make crossings``, doc/crossings.rst) VREF on
 lies between {low:.4f} V ({low_at}) and {high:.4f} V ({high_at}), which is {100 * (low / 0.5 - 1):+.1f}% to
 {100 * (high / 0.5 - 1):+.1f}% of 0.5 V. The drawn core measures {width:.2f} um by {height:.2f} um
 ({width * height:.0f} um2, from build/gds/pv_core.gds).
-""")
+"""
 
+
+def power_down(signoff):
+    """EN, the brown-out and their table."""
     params = {corner: model.read_params(signoff / "powvane" / "spec" / "model" / corner / "params.txt")
               for corner in CORNERS}
-    parts.append(f"""
+    return f"""
 Power-down and brown-out
 ------------------------
 
@@ -475,9 +478,16 @@ ngspice's step there to 0.1 us. With one straight piece for a 2 us edge and step
 ngspice stopped with "timestep too small" at some cold crossings while the start-up's sensing
 loop was closed (doc/failures.rst).
 
-{powerdown_table(load_rows("signoff/powvane.toml"), read_values(signoff / "powvane" / "spec" / "values.csv"), params)}""")
+{powerdown_table(load_rows("signoff/powvane.toml"), read_values(signoff / "powvane" / "spec" / "values.csv"), params)}"""
 
-    parts.append(f"""
+
+def curvature_trim(signoff, crossings):
+    """The trim codes and the production procedure."""
+    trims = trim_figures(signoff)
+    trimmed = trims["tt"]
+    reach = crossing_trim(crossings)
+    beyond = {name: value for name, value in reach.items() if value[1] > TRIM_LIMIT}
+    return f"""
 Curvature trim
 --------------
 
@@ -527,9 +537,12 @@ The trim reaches the tilt of matched process and passives. At the crossings of f
 with slow passives and the reverse the tilt lies beyond two bits, and the crossing record
 (``make crossings``) gives these trimmed box TCs above {TRIM_LIMIT} ppm/C:
 {", ".join(f"{name} {value[1]:.1f} ppm/C at code {code_text(value[0])}" for name, value in sorted(beyond.items())) or "none"}.
-""")
+"""
 
-    parts.append(f"""
+
+def model_section(signoff):
+    """The model's equations and its parameters at the corners."""
+    return f"""
 Model
 -----
 
@@ -562,17 +575,25 @@ supply and temperature, and ioff is their average supply current over the last 1
 runs the same transient, and the bench prints the difference of VREF between the two. The
 parameters of that run are below.
 
-{model_table(signoff / "powvane")}""")
+{model_table(signoff / "powvane")}"""
 
+
+def open_items(pending_path):
+    """Every row of signoff/pending with its reason."""
     listed = [line for line in pathlib.Path(pending_path).read_text().splitlines() if line.strip()]
-    parts.append("""
+    return ("""
 Open items
 ----------
 
 The rows below stand in signoff/pending, each with its reason.
 
 """ + "\n".join(f"- ``{line.split(maxsplit=1)[0]}``: {line.split(maxsplit=1)[1].strip()}" for line in listed) + "\n")
-    return "".join(parts)
+
+
+def render(signoff, integrator, crossings, gds, captions, pending_path):
+    return "".join([front(signoff, pending_keys(pending_path)), curves(captions),
+                    integration(integrator, crossings, gds), power_down(signoff),
+                    curvature_trim(signoff, crossings), model_section(signoff), open_items(pending_path)])
 
 
 def main(argv=None):
