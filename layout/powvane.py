@@ -41,9 +41,9 @@ CHANNEL = [
 # macro pins at the bottom edge, from these block pins
 BOTTOM_PINS = [("EN", "pv_startup", "EN"), ("RSEL", "pv_select", "RSEL"), ("VREF", "pv_select", "VREF")]
 
-# Trim pins at the left edge, each taken from the core's label at its own height, so that the two
-# pins stand apart.
-TRIM_PINS = {"TRIM1": -1.5, "TRIM0": 1.5}
+# Trim pins at the left edge, as (rise from the core's label, x of the jog). The core's two trim
+# lines are 0.6 um apart, so one jogs down and the other up, each at its own x.
+TRIM_PINS = {"TRIM1": (-1.5, 1.95), "TRIM0": (1.5, 1.2)}
 
 PORTS = ["VDD", "VSS", "EN", "RSEL", "TRIM1", "TRIM0", "VREF"]
 
@@ -158,7 +158,7 @@ def draw():
         box(top, METAL3, 0, y - RAIL / 2, width, y + RAIL / 2)
         for left in (0, width - PIN):
             box(top, METAL3_PIN, left, y - RAIL / 2, left + PIN, y + RAIL / 2)
-        label(top, net, PIN / 2, y, METAL3_TEXT)
+            label(top, net, left + PIN / 2, y, METAL3_TEXT)
 
     # core supplies: VSS straight down on Metal3, VDD under the VSS rail on Metal2
     x, _ = centre(pins["pv_core"]["VSS"])
@@ -183,14 +183,14 @@ def draw():
         pin(top, net, x - PIN / 2, 0, x + PIN / 2, y + PIN / 2)
 
     # trim pins at the left edge
-    for net, offset in TRIM_PINS.items():
+    for net, (rise, jog) in TRIM_PINS.items():
         _, left, bottom, right, top_edge = pins["pv_core"][net]
         x, y = left + 0.25, (bottom + top_edge) / 2
         via(top, VIA1, x, y)
-        box(top, METAL2, CORE_LEFT - 1.25, y - 0.15, x + 0.2, y + 0.15)
-        vertical(top, METAL2, CORE_LEFT - 1.05, y, y + offset, 0.4)
-        via(top, VIA2, CORE_LEFT - 1.05, y + offset)
-        pin(top, net, 0, y + offset - PIN / 2, CORE_LEFT - 0.8, y + offset + PIN / 2)
+        box(top, METAL2, jog - 0.2, y - 0.15, x + 0.2, y + 0.15)
+        vertical(top, METAL2, jog, y, y + rise)
+        via(top, VIA2, jog, y + rise)
+        pin(top, net, 0, y + rise - PIN / 2, CORE_LEFT - 0.8, y + rise + PIN / 2)
 
     box(top, PR_BOUNDARY, 0, 0, width, height)
     return library, {name: origins[name] for name in cells}, (width, height)
