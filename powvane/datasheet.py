@@ -208,6 +208,54 @@ def core_area(gds):
     return x1 - x0, y1 - y0
 
 
+# Metal3 text and pin shapes of the macro's pins, as the top cell draws them
+PIN_TEXT = (30, 25)
+PIN_SHAPE = (30, 2)
+
+
+def macro_layout(gds):
+    """Return the macro's (width, height), its blocks as {name: (x, y, width, height)} and its pins.
+
+    Each pin is (name, edge, position along the edge from the lower-left corner, layer), one for
+    every pin shape that its label marks.
+    """
+    import gdstk
+
+    gds = pathlib.Path(gds)
+    if not gds.is_file():
+        raise MeasureError(f"{gds}: no such layout; run make gds first")
+    library = gdstk.read_gds(str(gds))
+    tops = [cell for cell in library.top_level() if cell.name == "powvane"]
+    if len(tops) != 1:
+        raise MeasureError(f"{gds}: no top cell powvane")
+    top = tops[0]
+    (left, bottom), (right, upper) = top.bounding_box()
+    blocks = {}
+    for reference in top.references:
+        (x0, y0), (x1, y1) = reference.bounding_box()
+        blocks[reference.cell.name] = (x0 - left, y0 - bottom, x1 - x0, y1 - y0)
+    shapes = [polygon.bounding_box() for polygon in top.get_polygons(depth=0, layer=PIN_SHAPE[0],
+                                                                      datatype=PIN_SHAPE[1])]
+    pins = []
+    for text in top.labels:
+        if (text.layer, text.texttype) != PIN_TEXT:
+            continue
+        x, y = text.origin
+        found = [shape for shape in shapes if shape[0][0] <= x <= shape[1][0] and shape[0][1] <= y <= shape[1][1]]
+        if not found:
+            raise MeasureError(f"{gds}: pin label {text.text} at ({x:g}, {y:g}) is on no pin shape")
+        (x0, y0), (x1, y1) = found[0]
+        edges = {"left": x0 - left, "right": right - x1, "bottom": y0 - bottom, "top": upper - y1}
+        edge = min(edges, key=edges.get)
+        if edges[edge] > 1e-3:
+            raise MeasureError(f"{gds}: pin {text.text} at ({x:g}, {y:g}) does not reach the boundary")
+        position = (y0 + y1) / 2 - bottom if edge in ("left", "right") else (x0 + x1) / 2 - left
+        pins.append((text.text, edge, position, "Metal3"))
+    if not pins:
+        raise MeasureError(f"{gds}: no pins on Metal3")
+    return (right - left, upper - bottom), blocks, pins
+
+
 def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:

@@ -156,3 +156,41 @@ def test_powerdown_table_needs_every_row():
     text = datasheet.powerdown_table(rows, values, params)
     assert "   * - Off current of the model (ioff), settled\n     - nA\n     - 1\n     - 1\n     - 1\n" in text
     assert "     - us\n     - 15.5\n     - 15.5\n     - 15.5\n" in text
+
+
+def write_macro(folder, pins):
+    """Write a top cell powvane with one block and Metal3 pins, each as (name, left, bottom, right, top)."""
+    import gdstk
+
+    library = gdstk.Library()
+    block = library.new_cell("pv_block")
+    block.add(gdstk.rectangle((0, 0), (10, 5), layer=31, datatype=0))
+    top = library.new_cell("powvane")
+    top.add(gdstk.Reference(block, (20, 4)))
+    top.add(gdstk.rectangle((0, 0), (50, 30), layer=189, datatype=4))
+    for name, left, bottom, right, upper in pins:
+        top.add(gdstk.rectangle((left, bottom), (right, upper), layer=30, datatype=2))
+        top.add(gdstk.Label(name, ((left + right) / 2, (bottom + upper) / 2), layer=30, texttype=25))
+    path = folder / "powvane.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def test_macro_layout_gives_edges_positions_and_blocks(tmp_path):
+    print("reading pins on the left, bottom, right and top edges of a 50 um by 30 um macro")
+    path = write_macro(tmp_path, [("VDD", 0, 9, 0.8, 11), ("EN", 14.6, 0, 15.4, 3), ("VREF", 49.2, 20, 50, 21),
+                                  ("RSEL", 30, 27, 31, 30)])
+    (width, height), blocks, pins = datasheet.macro_layout(path)
+    assert (width, height) == pytest.approx((50, 30))
+    assert blocks == {"pv_block": pytest.approx((20, 4, 10, 5))}
+    assert pins == [("VDD", "left", pytest.approx(10), "Metal3"), ("EN", "bottom", pytest.approx(15), "Metal3"),
+                    ("VREF", "right", pytest.approx(20.5), "Metal3"), ("RSEL", "top", pytest.approx(30.5), "Metal3")]
+
+
+def test_macro_layout_refuses_an_inner_pin_and_a_missing_file(tmp_path):
+    print("refusing a pin that stops short of the boundary, and a missing GDS")
+    path = write_macro(tmp_path, [("VDD", 0.5, 9, 1.3, 11)])
+    with pytest.raises(MeasureError, match="pin VDD .* does not reach the boundary"):
+        datasheet.macro_layout(path)
+    with pytest.raises(MeasureError, match="absent.gds: no such layout"):
+        datasheet.macro_layout(tmp_path / "absent.gds")
