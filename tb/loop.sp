@@ -33,6 +33,11 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(pg) i(Vbreak)
 
+* Run the transient that ngspice falls back on for 1 ms, not 10 us, because gmin and
+* source stepping fail with the amplifier's fingers extracted one by one, and the loop
+* takes far longer than 10 us to leave the state where the stepping stopped.
+optran 1 1 1 1u 1m 0
+
 * inject a voltage
 alter Vbreak acmag=1
 ac dec 20 1 100meg
