@@ -31,9 +31,10 @@ $(PYTHON):
 netlist: | $(PYTHON)
 	$(PYTHON) spice/pv_core.py
 
-# drawn core
+# drawn core and amplifier
 gds: | $(PYTHON)
 	$(PYTHON) layout/pv_core.py
+	$(PYTHON) layout/pv_amp.py
 
 # picture of the drawn core for the README
 png: gds

@@ -43,7 +43,7 @@ PAIR_ROWS = [
 PAIR_FINGERS = {"A": "XPAIR_P", "B": "XPAIR_N", "SP": "XSPLIT_P", "SN": "XSPLIT_N"}
 PAIR_GATES = {"A": "INP", "B": "INN", "SP": "INP", "SN": "INN"}
 
-# Metal2 tracks over each pair row, as height above the row's lower edge; the bottom row's are the top row's turned
+# Metal2 tracks over each pair row, as height above the row's lower edge
 PAIR_TRACKS = [
     {"sink_gate": 0.75, "fold_n": 1.9, "fold_p": 3.1, "common": 4.25},
     {"common": 0.75, "fold_n": 1.9, "fold_p": 3.1, "sink_gate": 4.25},
@@ -72,7 +72,7 @@ SINK_ROWS = [
     ["dummy", "P", "D", "D", "N", "dummy"],
 ]
 
-# Metal2 tracks over the sink rows, by row from the top and height above its lower edge, and above the rows
+# Metal2 tracks over sink rows, by row from the top and height above its lower edge, then above the rows
 SINK_ROW_TRACKS = {0: {"sink_p1": 0.375, "sink_p2": 1.125}, 1: {"sink_n1": 0.375, "sink_n2": 1.125},
                    4: {"sink_diode2": 0.375, "sink_diode1": 1.125}}
 SINK_TOP_TRACKS = ["fold_p", "fold_n", "sink_gate"]
@@ -186,29 +186,29 @@ def pair_block(cell, left, bottom):
         below = bottom_edge - STRAP_GAP - STRAP_HEIGHT / 2
         above = top_edge + STRAP_GAP + STRAP_HEIGHT / 2
 
-        # INP strap below the row out to the left, INN strap above it out to the right
+        # run INP straps left, INN straps right
         inp = [finger for finger in fingers if PAIR_GATES.get(finger[2]) == "INP"]
         inn = [finger for finger in fingers if PAIR_GATES.get(finger[2]) == "INN"]
         poly_bar(cell, x_inp - WIRE / 2, inp[-1][1], below)
         poly_bar(cell, inn[0][0], x_inn + WIRE / 2, above)
 
-        # tie the dummies to common at the strap level that their row leaves free
+        # tie dummies to common
         dummy_pad(cell, fingers[0], top_edge, above)
         dummy_pad(cell, fingers[-1], bottom_edge, below)
 
-        # diffusions up to their tracks
+        # join diffusions to their tracks
         for x, net in columns:
             via(cell, VIA1, x, bottom_edge + PAIR_TRACKS[row][net])
         for net, height in PAIR_TRACKS[row].items():
             pins["tracks"].setdefault(net, []).append(bottom_edge + height)
 
-    # INP and INN joined on the two sides, each taken out at the top
+    # join each input's straps
     for x in (x_inp, x_inn):
         box(cell, METAL1, x - WIRE / 2, content_bottom, x + WIRE / 2, content_top)
         via(cell, VIA1, x, content_top - WIRE / 2)
     box(cell, PSD, x_inp - 0.3, content_bottom - 0.1, x_inn + 0.3, content_top + 0.1)
 
-    # well tie ring on common, and the n-well
+    # draw the well and its tie ring
     ring_left = x_inp - WIRE / 2 - RING_GAP - TIE_WIDTH
     ring_right = x_inn + WIRE / 2 + RING_GAP
     tie_ring(cell, ring_left, ring_right, content_bottom - RING_GAP - TIE_WIDTH, content_top + RING_GAP, p_type=False)
@@ -248,7 +248,7 @@ def sink_array(cell, left, bottom, floor):
         columns, fingers, right = island_row(cell, left, bottom_edge, SINK_WIDTH, SINK_LENGTH, stack_islands(stacks),
                                              lambda index, name: (GATE_OVERHANG, REACH))
 
-        # sink_gate strap above the stacks, dummies tied to VSS beside it
+        # strap gates, tie dummies to VSS
         strap = top_edge + STRAP_GAP + STRAP_HEIGHT / 2
         box(cell, GATPOLY, fingers[1][0], strap - STRAP_HEIGHT / 2, fingers[-2][1], strap + STRAP_HEIGHT / 2)
         for finger in (fingers[0], fingers[-1]):
@@ -264,7 +264,7 @@ def sink_array(cell, left, bottom, floor):
     ceiling = max(tracks.values()) + 1.0
     jog = bottom - 0.5
 
-    # one Metal1 strap for each run of rows in which a column keeps its net
+    # strap each column's runs of rows
     for column, (x, _) in enumerate(rows[0][1]):
         nets = [columns[column][1] for _, columns, _, _ in rows]
         start = 0
@@ -302,7 +302,7 @@ def sink_array(cell, left, bottom, floor):
                         box(cell, CONT, middle - CUT / 2, strap - CUT / 2, middle + CUT / 2, strap + CUT / 2)
             start = end + 1
 
-    # tracks that join the columns over the rows
+    # join columns over the rows
     for net, y in row_tracks.items():
         wire(cell, METAL2, min(taps[net]), y, max(taps[net]), y)
     return {"tracks": tracks, "taps": {net: taps[net] for net in tracks}, "right": right, "ceiling": ceiling}
@@ -343,7 +343,7 @@ def cascode_block(cell, left, right, floor, ring, tracks, entry):
     rises = {"boost_n": left + 1.2, "boost_p": left + 1.9}
     taps = {"fold_p": [], "fold_n": []}
 
-    # boosters, BN above BP, drains at the left and sources out to the ring
+    # draw boosters, BN above BP
     pads = {}
     for name, (x, y) in {"BN": (left + 0.2, floor + 5.2), "BP": (left + 2.7, floor + 2.2)}.items():
         drain, gate = BOOSTERS[name]
@@ -358,7 +358,7 @@ def cascode_block(cell, left, right, floor, ring, tracks, entry):
     for net, x in rises.items():
         wire(cell, METAL1, x, pads[net], x, entry)
 
-    # cascode row, gates down to their boost nets, dummies up to VSS
+    # draw the cascode row
     bottom = floor + 8.7
     top = bottom + CASCODE_WIDTH
     columns, fingers, _ = island_row(cell, right - row_width(CASCODE_ROW, CASCODE_LENGTH), bottom, CASCODE_WIDTH, CASCODE_LENGTH, CASCODE_ROW,
@@ -376,7 +376,7 @@ def cascode_block(cell, left, right, floor, ring, tracks, entry):
     for finger in (fingers[0], fingers[-1]):
         dummy_pad(cell, finger, top, top + STRAP_GAP + STRAP_HEIGHT / 2)
 
-    # drains up to the VDD well, sources up to their tracks, dummies to the ring
+    # join drains, sources and dummies
     jumper = bottom + CASCODE_WIDTH / 2
     dummies = [x for x, net in columns if net == "VSS"]
     for x, net in columns:
@@ -408,7 +408,7 @@ def supply_well(cell, left, right, bottom, channel):
     common_x = left + 0.1
     pins = {"common": [], "top": top, "tie": tie_bottom + TIE_WIDTH / 2}
 
-    # tail rows, the upper row's gates down to PG and the lower row's up
+    # draw the tail rows
     for y, reach in ((upper, (REACH, GATE_OVERHANG)), (lower, (GATE_OVERHANG, REACH))):
         columns, fingers, tail_right = island_row(cell, left + 0.6, y, TAIL_WIDTH, TAIL_LENGTH, TAIL_ROW,
                                                   lambda index, name: reach)
@@ -439,7 +439,7 @@ def supply_well(cell, left, right, bottom, channel):
     pins["join"] = (common_x, tie_bottom - 0.4)
     via(cell, VIA1, *pins["join"])
 
-    # booster legs and mirror load, right-aligned, gates up to their straps
+    # draw legs and load, right-aligned
     load_left = tie_left - 0.6 - row_width(LOAD_ROW, LOAD_LENGTH)
     columns, fingers, load_right = island_row(cell, load_left, load_bottom, LOAD_WIDTH, LOAD_LENGTH, LOAD_ROW,
                                               lambda index, name: (GATE_OVERHANG, REACH))
@@ -451,12 +451,12 @@ def supply_well(cell, left, right, bottom, channel):
     for finger in (fingers[0], fingers[-1]):
         dummy_pad(cell, finger, load_top, load_strap)
 
-    # legs' gates up to PG over a gate of the lower tail row
+    # join the legs' gates to PG
     leg = next((gate_left + gate_right) / 2 for gate_left, gate_right, _ in lower_fingers
                if gates["GP"][0] + 0.5 < (gate_left + gate_right) / 2 < gates["GN"][1] - 0.5)
     wire(cell, METAL1, leg, load_strap, leg, pg_strap)
 
-    # sources to the side tie, drains down to the channel
+    # join sources and drains
     middle = load_bottom + LOAD_WIDTH / 2
     pins["drains"] = {}
     for x, net in columns:
@@ -469,7 +469,7 @@ def supply_well(cell, left, right, bottom, channel):
     wire(cell, METAL2, columns[0][0], middle, tie_x, middle)
     via(cell, VIA1, tie_x, middle)
 
-    # implant, ties on top and at the right, and the n-well
+    # add implant, ties and well
     box(cell, PSD, left + 0.3, lower - 0.3, tail_right + 0.3, upper + TAIL_WIDTH + 0.3)
     box(cell, PSD, load_left - 0.3, load_bottom - 0.3, load_right + 0.3, lower - 0.3)
     tap(cell, left + WELL_MARGIN, tie_bottom, right - WELL_MARGIN, tie_bottom + TIE_WIDTH, p_type=False)
@@ -513,7 +513,7 @@ def draw():
     cascodes = cascode_block(cell, sinks["right"] + 0.6, ring_right - 0.42, floor, ring_right, sinks["tracks"],
                              entry_low)
 
-    # pair above the sinks at the left, the drops beside it, the VDD well at the right above the channel
+    # place the pair and the VDD well
     pair = pair_block(cell, VSS_LEFT + SUPPLY_PAD + 0.4, ring_top + TIE_WIDTH + 0.27)
     drops = {net: pair["ring_right"] + RING_GAP + index * TRACK_PITCH for index, net in enumerate(DROPS)}
     channel = {net: entry_high + 0.72 + index * TRACK_PITCH for index, net in enumerate(CHANNEL)}
@@ -522,7 +522,7 @@ def draw():
     well = supply_well(cell, well_left, WIDTH - 1.1, well_bottom, channel)
     top = max(pair["top"], well["top"])
 
-    # pair tracks out to the drops, the folding nodes and sink_gate down to the sink tracks
+    # drop the pair's nets to the sinks
     for net, x in drops.items():
         for y in pair["tracks"][net]:
             wire(cell, METAL2, pair["track_left"], y, x, y)
@@ -542,7 +542,7 @@ def draw():
         xs = sinks["taps"][net] + cascodes["taps"].get(net, [])
         wire(cell, METAL2, min(xs), y, max(xs), y)
 
-    # load row's drains along the channel and down into the cascode block, OUT also up to its pad
+    # route the load row's drains
     out_x = WIDTH - 0.45
     for net, y in channel.items():
         x = cascodes["rises"][net]
@@ -556,13 +556,13 @@ def draw():
     via(cell, VIA1, out_x, top - PAD / 2)
     pad(cell, "OUT", WIDTH - PAD / 2, top)
 
-    # inputs straight up from the pair
+    # take the inputs up
     for net in ("INP", "INN"):
         x, y = pair[net]
         wire(cell, METAL2, x, y, x, top - PAD / 2)
         pad(cell, net, x, top)
 
-    # PG down to the tail's gate strap, VDD onto the well's tie, VSS down the left edge onto the ring
+    # bring PG and the supplies to pads
     x, y = well["PG"]
     box(cell, METAL2, x - PAD / 2, y - WIRE / 2, x + PAD / 2, top)
     pad(cell, "PG", x, top)

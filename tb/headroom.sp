@@ -29,14 +29,37 @@ Cload vref 0 2p
 Xcopy drain pg vdd vdd sg13_lv_pmos w=32u l=10u ng=4
 Ecopy drain 0 vtop 0 1
 
+* Copy the amplifier's tail, input pair, sink foot, output cascode and output load the same way,
+* with the sizes of spice/pv_amp.spice. Every terminal follows its net through a source, so the
+* copies load nothing.
+Etail_g tail_g 0 pg 0 1
+Etail_s tail_s 0 vdd 0 1
+Etail_d tail_d 0 xamp.common 0 1
+Xtail tail_d tail_g tail_s tail_s sg13_lv_pmos w=36u l=10u ng=18
+Epair_g pair_g 0 vbt 0 1
+Epair_s pair_s 0 xamp.common 0 1
+Epair_d pair_d 0 xamp.fold_p 0 1
+Xpair pair_d pair_g pair_s pair_s sg13_lv_pmos w=40u l=3u ng=8
+Esink_g sink_g 0 xamp.sink_gate 0 1
+Esink_d sink_d 0 xamp.sink_p2 0 1
+Xsink sink_d sink_g 0 0 sg13_lv_nmos w=13.5u l=10u ng=9
+Ecascode_g cascode_g 0 xamp.boost_n 0 1
+Ecascode_s cascode_s 0 xamp.fold_n 0 1
+Ecascode_d cascode_d 0 pg 0 1
+Xcascode cascode_d cascode_g cascode_s 0 sg13_lv_nmos w=4u l=2u
+Eload_g load_g 0 xamp.mirror 0 1
+Eload_s load_s 0 vdd 0 1
+Eload_d load_d 0 pg 0 1
+Xload load_d load_g load_s load_s sg13_lv_pmos w=1u l=10u
+
 .control
 save v(vtop) v(vdd) v(xamp.fold_p)
 save @n.xcopy.nsg13_lv_pmos[vds] @n.xcopy.nsg13_lv_pmos[vdss]
-save @n.xamp.xtail.nsg13_lv_pmos[vds] @n.xamp.xtail.nsg13_lv_pmos[vdss]
-save @n.xamp.xpair_p.nsg13_lv_pmos[vds] @n.xamp.xpair_p.nsg13_lv_pmos[vdss]
-save @n.xamp.xsink_p3.nsg13_lv_nmos[vdss]
-save @n.xamp.xcascode_n.nsg13_lv_nmos[vds] @n.xamp.xcascode_n.nsg13_lv_nmos[vdss]
-save @n.xamp.xload_n.nsg13_lv_pmos[vds] @n.xamp.xload_n.nsg13_lv_pmos[vdss]
+save @n.xtail.nsg13_lv_pmos[vds] @n.xtail.nsg13_lv_pmos[vdss]
+save @n.xpair.nsg13_lv_pmos[vds] @n.xpair.nsg13_lv_pmos[vdss]
+save @n.xsink.nsg13_lv_nmos[vdss]
+save @n.xcascode.nsg13_lv_nmos[vds] @n.xcascode.nsg13_lv_nmos[vdss]
+save @n.xload.nsg13_lv_pmos[vds] @n.xload.nsg13_lv_pmos[vdss]
 
 * Start from the supply ramp, because an operating point can land in the zero state.
 tran 0.5u 200u 0 1u
@@ -44,14 +67,14 @@ let last = length(v(vdd)) - 1
 
 * VDS over Vdsat at the end, in mV
 let m12 = @n.xcopy.nsg13_lv_pmos[vds] - @n.xcopy.nsg13_lv_pmos[vdss]
-let tail = @n.xamp.xtail.nsg13_lv_pmos[vds] - @n.xamp.xtail.nsg13_lv_pmos[vdss]
-let pair = @n.xamp.xpair_p.nsg13_lv_pmos[vds] - @n.xamp.xpair_p.nsg13_lv_pmos[vdss]
-let cascode = @n.xamp.xcascode_n.nsg13_lv_nmos[vds] - @n.xamp.xcascode_n.nsg13_lv_nmos[vdss]
-let load = @n.xamp.xload_n.nsg13_lv_pmos[vds] - @n.xamp.xload_n.nsg13_lv_pmos[vdss]
+let tail = @n.xtail.nsg13_lv_pmos[vds] - @n.xtail.nsg13_lv_pmos[vdss]
+let pair = @n.xpair.nsg13_lv_pmos[vds] - @n.xpair.nsg13_lv_pmos[vdss]
+let cascode = @n.xcascode.nsg13_lv_nmos[vds] - @n.xcascode.nsg13_lv_nmos[vdss]
+let load = @n.xload.nsg13_lv_pmos[vds] - @n.xload.nsg13_lv_pmos[vdss]
 
 * The sinks are stacks of three, so compare the whole stack's drop with the
 * Vdsat of its foot, which sees the full gate drive.
-let sink = v(xamp.fold_p) - @n.xamp.xsink_p3.nsg13_lv_nmos[vdss]
+let sink = v(xamp.fold_p) - @n.xsink.nsg13_lv_nmos[vdss]
 
 let m12_mv = 1e3*m12[last]
 let tail_mv = 1e3*tail[last]
