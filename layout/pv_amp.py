@@ -519,7 +519,8 @@ def draw():
     channel = {net: entry_high + 0.72 + index * TRACK_PITCH for index, net in enumerate(CHANNEL)}
     well_left = max(drops.values()) + 0.6
     well_bottom = max(max(channel.values()) + 0.5, pair["top"] - well_levels(0)["top"])
-    well = supply_well(cell, well_left, WIDTH - 1.1, well_bottom, channel)
+    out_x = WIDTH - 0.45
+    well = supply_well(cell, well_left, out_x - 0.65, well_bottom, channel)
     top = max(pair["top"], well["top"])
 
     # drop the pair's nets to the sinks
@@ -542,8 +543,7 @@ def draw():
         xs = sinks["taps"][net] + cascodes["taps"].get(net, [])
         wire(cell, METAL2, min(xs), y, max(xs), y)
 
-    # route the load row's drains
-    out_x = WIDTH - 0.45
+    # route the load row's drains, OUT on up the right edge
     for net, y in channel.items():
         x = cascodes["rises"][net]
         xs = [well["drains"][net], x] + ([out_x] if net == "OUT" else [])
@@ -566,7 +566,7 @@ def draw():
     x, y = well["PG"]
     box(cell, METAL2, x - PAD / 2, y - WIRE / 2, x + PAD / 2, top)
     pad(cell, "PG", x, top)
-    x = well_left + 20.0
+    x = (well_left + out_x) / 2
     box(cell, METAL2, x - SUPPLY_PAD / 2, well["tie"] - 0.3, x + SUPPLY_PAD / 2, top)
     for offset in (-0.6, 0, 0.6):
         via(cell, VIA1, x + offset, well["tie"])
