@@ -34,6 +34,7 @@ netlist: | $(PYTHON)
 # drawn blocks and the macro that places them
 gds: | $(PYTHON)
 	$(PYTHON) layout/pv_core.py
+	$(PYTHON) layout/pv_amp.py
 	$(PYTHON) layout/pv_select.py
 
 # LEF abstract of the drawn macro, written by Magic
