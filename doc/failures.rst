@@ -309,3 +309,41 @@ The first selector layout put the vias that take RSELB onto Metal2 on the corner
 inverter's drain strap meets its gate level. That left 0.035 um of Metal1 on two adjacent sides
 of each via, so no pair of opposite sides had the 0.05 um endcap of V1.c1, and the kit's DRC
 flagged both vias. Each gate level now runs 0.03 um past the strap on both sides.
+
+The loop's operating point failed with the amplifier extracted
+--------------------------------------------------------------
+
+With each finger of the amplifier extracted as its own device, gmin stepping and source
+stepping both failed at the loop bench's operating point, and ngspice's transient fallback of
+10 us ended before the loop had settled. At slow_cold the loop gain then read -99.9 dB at DC.
+The schematic with its fingers split by hand fails the same way, so the cause is numerical, not a
+wiring fault, and node sets near the running state did not help at slow_cold either. The loop
+bench now runs ngspice's fallback transient for 1 ms (``optran``), after which VA at slow_cold is
+within 0.02 mV of an exact operating point.
+
+The headroom probes lost the amplifier's devices
+------------------------------------------------
+
+The headroom bench read VDS and Vdsat of the amplifier's tail, pair, sink, cascode and load by
+their instance names, which the extracted netlist renumbers. The bench now probes copies of
+those devices at the same sizes, whose terminals follow the amplifier's nets through controlled
+sources that load nothing. On the schematic the copies give the same figures as the old probes
+at the three corners.
+
+A finger row's Metal1 left its end contacts uncovered
+-----------------------------------------------------
+
+The first amplifier unit used the finger row's default Metal1 inset of 0.09 um. On a 5 um finger
+the contact column starts 0.08 um from the end of the diffusion, so the end contacts stood
+outside the Metal1 strap, and the kit's DRC flagged Cnt.h, M1.c and M1.c1. The 0.26 um by 0.3 um
+contact pads of the narrow boosters also broke the Metal1 area rule M1.d. The amplifier's rows
+now take an inset of 0, and its booster pads are 0.3 um by 0.4 um.
+
+A tail fault in the schematic alone went unseen
+-----------------------------------------------
+
+The planted fault of a ten times wider amplifier tail widened the schematic only. With the
+amplifier drawn, the macro's benches simulate the extracted layout, which kept the design's
+tail, so the supply current stayed at 5.59 uA and the fault passed. The patch now widens the
+drawn tail too and redraws the amplifier, and the supply current at tt reads 18.1 uA against
+12 uA.
