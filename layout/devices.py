@@ -103,12 +103,17 @@ def tie_ring(cell, left, right, bottom, top, p_type):
     tap(cell, left + TIE_WIDTH, top, right, top + TIE_WIDTH, p_type)
 
 
-def finger_row(cell, left, bottom, width, length, fingers, strap_inset=0.09, extents=None):
+def finger_row(cell, left, bottom, width, length, fingers, strap_inset=None, extents=None):
     """Draw one active strip with a gate finger per entry of fingers and a contacted diffusion between.
 
     extents gives each finger's poly below and above the strip, by default the overhang on both sides.
+    The Metal1 straps stop 0.09 um inside the strip, or less where the end contacts come closer
+    than 0.14 um to its ends, so that they keep the 0.05 um endcap of M1.c1.
     Return the x of every diffusion, the (left, right) of every finger and the strip's right edge.
     """
+    if strap_inset is None:
+        first_cut = (width - (cut_count(width) - 1) * CUT_PITCH - CUT) / 2
+        strap_inset = max(0.0, min(0.09, first_cut - 0.05))
     right = left + 2 * END + fingers * length + (fingers - 1) * INNER
     box(cell, ACTIV, left, bottom, right, bottom + width)
     centre = left + CUT_IN_ACTIV + CUT / 2
