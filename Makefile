@@ -47,7 +47,7 @@ lef: gds
 	test -s build/lef/powvane.lef || { cat build/lef/magic.log; echo "make lef: Magic wrote no LEF"; exit 1; }
 	grep -c "^  PIN " build/lef/powvane.lef
 
-# picture of the drawn core for the README
+# picture of the drawn macro for the README
 png: gds
 	$(PYTHON) layout/plot.py
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the drawn core."""
+"""Picture of the drawn macro."""
 
 import argparse
 import os
@@ -12,17 +12,17 @@ LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write a PNG of the drawn core.")
-    parser.add_argument("--gds", default=str(ROOT / "build/gds/pv_core.gds"))
-    parser.add_argument("--out", default=str(ROOT / "doc/pv_core.png"))
-    parser.add_argument("--width", type=int, default=900)
+    parser = argparse.ArgumentParser(description="Write a PNG of a drawn cell.")
+    parser.add_argument("--gds", default=str(ROOT / "build/gds/powvane.gds"))
+    parser.add_argument("--out", default=str(ROOT / "doc/powvane.png"))
+    parser.add_argument("--width", type=int, default=1000)
     args = parser.parse_args()
 
     gds = pathlib.Path(args.gds)
     if not gds.is_file():
         raise SystemExit(f"plot.py: {gds}: no such GDS, run 'make gds' first")
 
-    # load the core with the kit's colours
+    # load the cell with the kit's colours
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), LAYER_PROPERTIES))

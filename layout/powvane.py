@@ -48,9 +48,9 @@ TRIM_PINS = {"TRIM1": (-1.5, 1.95), "TRIM0": (1.5, 1.2)}
 PORTS = ["VDD", "VSS", "EN", "RSEL", "TRIM1", "TRIM0", "VREF"]
 
 
-def read_block(name):
+def read_block(folder, name):
     """Return a block's cell from its GDS."""
-    path = ROOT / "build" / "gds" / f"{name}.gds"
+    path = pathlib.Path(folder) / f"{name}.gds"
     if not path.is_file():
         raise SystemExit(f"powvane.py: {path}: no such GDS, draw the block first")
     library = gdstk.read_gds(str(path))
@@ -104,9 +104,9 @@ def pin(cell, name, left, bottom, right, top):
     label(cell, name, (left + right) / 2, (bottom + top) / 2, METAL3_TEXT)
 
 
-def draw():
+def draw(folder):
     """Place the core above the rails and the strip of blocks below, and join them; return the library and sizes."""
-    cells = {name: read_block(name) for name in ["pv_core"] + [name for name, _ in STRIP]}
+    cells = {name: read_block(folder, name) for name in ["pv_core"] + [name for name, _ in STRIP]}
     bounds = {name: cell.bounding_box() for name, cell in cells.items()}
     library = gdstk.Library("powvane")
     top = library.new_cell("powvane")
@@ -198,9 +198,10 @@ def draw():
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the Powvane macro.")
+    parser.add_argument("--blocks", default=str(ROOT / "build/gds"), help="folder of the blocks' GDS files")
     parser.add_argument("--out", default=str(ROOT / "build/gds/powvane.gds"))
     args = parser.parse_args()
-    library, origins, (width, height) = draw()
+    library, origins, (width, height) = draw(args.blocks)
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
