@@ -31,9 +31,10 @@ $(PYTHON):
 netlist: | $(PYTHON)
 	$(PYTHON) spice/pv_core.py
 
-# drawn core
+# drawn blocks
 gds: | $(PYTHON)
 	$(PYTHON) layout/pv_core.py
+	$(PYTHON) layout/pv_startup.py
 
 # picture of the drawn core for the README
 png: gds
