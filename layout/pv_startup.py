@@ -7,7 +7,7 @@ import pathlib
 import gdstk
 
 from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_TO_GATE, GATE_OVERHANG, GATPOLY, METAL1, METAL2, METAL2_TEXT,
-                     NWELL, PSD, STRAP, THICKGATEOX, TIE_WIDTH, TRACK, VIA, VIA1, box, contact_column, gate_strap,
+                     NWELL, PSD, STRAP, THICKGATEOX, TIE_WIDTH, TRACK, VIA1, box, contact_column, gate_strap,
                      label, tie_ring, via)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -79,7 +79,7 @@ def strip(cell, left, bottom, items):
 
 
 def gate_contact(cell, x, edge, side):
-    """Take a gate out to Metal2 at x, GATE_REACH beyond the active edge at edge; return the y of the via."""
+    """Take a gate out to Metal2 at x, GATE_REACH beyond its poly end at edge; return the y of the via."""
     y = edge + side * GATE_REACH
     box(cell, GATPOLY, x - CONTACT_PAD / 2, min(edge, y - CONTACT_PAD / 2), x + CONTACT_PAD / 2, max(edge, y + CONTACT_PAD / 2))
     box(cell, CONT, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
