@@ -35,7 +35,9 @@ netlist: | $(PYTHON)
 gds: | $(PYTHON)
 	$(PYTHON) layout/pv_core.py
 	$(PYTHON) layout/pv_amp.py
+	$(PYTHON) layout/pv_startup.py
 	$(PYTHON) layout/pv_select.py
+	$(PYTHON) layout/powvane.py
 
 # LEF abstract of the drawn macro, written by Magic
 PDK_ROOT ?= /opt/pdk
