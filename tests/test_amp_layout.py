@@ -12,7 +12,7 @@ import gdstk
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # The layout scripts import their shared device primitives from beside them.
-sys.path.insert(0, str(ROOT / "layout"))
+sys.path.append(str(ROOT / "layout"))
 spec = importlib.util.spec_from_file_location("layout_pv_amp", ROOT / "layout/pv_amp.py")
 layout = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(layout)

@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 INNER_NODE = re.compile(r"^[a-z0-9]+_\d+$")
 
 # The layout scripts import their shared device primitives from beside them.
-sys.path.insert(0, str(ROOT / "layout"))
+sys.path.append(str(ROOT / "layout"))
 
 
 def load(path, name):

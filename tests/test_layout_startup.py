@@ -7,7 +7,7 @@ import sys
 import gdstk
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
+sys.path.append(str(ROOT / "layout"))
 
 spec = importlib.util.spec_from_file_location("layout_pv_startup", ROOT / "layout/pv_startup.py")
 layout = importlib.util.module_from_spec(spec)
