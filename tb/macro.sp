@@ -32,12 +32,12 @@ Cload vref 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xmacro.xcore.va) v(xmacro.xcore.vb) vsup#branch
+save v(vref) v(xmacro.va) v(xmacro.vb) vsup#branch
 
 run
 let vref = v(vref)
 let idd = -vsup#branch
-let dvab = v(xmacro.xcore.vb) - v(xmacro.xcore.va)
+let dvab = v(xmacro.vb) - v(xmacro.va)
 wrdata macro.dat vref idd dvab
 .endc
 .end
