@@ -17,7 +17,7 @@ JOBS ?= 8
 comma := ,
 space := $(subst ,, )
 
-.PHONY: netlist gds lef png tables typ corners crossings crossing-trim steps widths trim mc test pytest signoff layout model datasheet venv clean
+.PHONY: netlist gds merged lef png tables typ corners crossings crossing-trim steps widths trim mc test pytest signoff layout model datasheet venv clean
 
 # virtual environment with the packages that the scripts import
 venv: $(PYTHON)
@@ -39,6 +39,12 @@ gds: | $(PYTHON)
 	$(PYTHON) layout/pv_select.py
 	$(PYTHON) layout/powvane.py
 
+# Amplifier netlist for the macro's benches, its extracted fingers merged into multi-finger devices,
+# because the DC operating points of the macro fail to converge with the fingers apart
+merged: gds
+	signoff extract signoff/pv_amp.toml pv_amp
+	$(PYTHON) -m powvane.fingers build/extracted/pv_amp.spice build/merged/pv_amp.spice
+
 # LEF abstract of the drawn macro, written by Magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -58,12 +64,12 @@ tables: | $(PYTHON)
 	$(PYTHON) -m powvane.tables --out build/tables
 
 # whole reference at typical, one range, from a 10 us ramp
-typ: gds
+typ: merged
 	signoff sim $(CONFIG) settle --corner tt --at rsel=$(RSEL) --at ramp_us=10
 	signoff sim $(CONFIG) vref --corner tt --samples 0
 
 # every bench at every corner, without mismatch
-corners: gds
+corners: merged
 	missed=0; \
 	for corner in $(CORNERS); do \
 		signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner $$corner --samples 0 \
@@ -73,7 +79,7 @@ corners: gds
 
 # shortest benches at the crossings, outside CI
 CROSSINGS := ss_hot_low ss_hot_high ff_cold_low ff_cold_high sf_cold sf_hot fs_cold fs_hot ss_bcs_cold ff_wcs_hot
-crossings: gds
+crossings: merged
 	mkdir -p build/crossings
 	missed=0; \
 	for corner in $(CROSSINGS); do \
@@ -90,7 +96,7 @@ crossings: gds
 # trim procedure over mismatch seeds at the crossings of transistors against passives and at sf and fs
 TRIM_CROSSINGS := sf_cold sf_hot fs_cold fs_hot ss_bcs_cold ff_wcs_hot
 TRIM_SEEDS := 20
-crossing-trim: gds
+crossing-trim: merged
 	mkdir -p build/crossing_trim
 	signoff sim -j $(JOBS) tb/crossings.toml trim --corner $(subst $(space),$(comma),$(TRIM_CROSSINGS)) \
 		--samples $(TRIM_SEEDS) --out build/crossing_trim/run > build/crossing_trim/run.log 2>&1 || \
@@ -113,11 +119,11 @@ steps widths: | $(PYTHON)
 	done
 
 # trim procedure at the three corners over the mismatch seeds
-trim: gds
+trim: merged
 	signoff sim -j $(JOBS) $(CONFIG) trim --corner $(subst $(space),$(comma),$(CORNERS)) --samples $(SEEDS) --out build/trim
 
 # mismatch of the output at typical
-mc: gds
+mc: merged
 	signoff sim -j $(JOBS) $(CONFIG) vref --corner tt --samples $(SEEDS) --out build/mc/tt
 
 # unit tests, then sign-off of every configuration
@@ -126,7 +132,7 @@ test: pytest signoff
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -v tests
 
-signoff: gds lef
+signoff: merged lef
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		start=$$(date +%s); \
@@ -135,12 +141,12 @@ signoff: gds lef
 	done
 
 # draw, extract and re-simulate the core at typical
-layout: gds
+layout: merged
 	signoff extract signoff/pv_core.toml pv_core
 	signoff sim -j $(JOBS) $(CONFIG) vref tc --corner tt --samples 0
 
 # Verilog-A model, fitted at the three corners, with its parameters under build/model
-model: gds
+model: merged
 	rm -rf build/model
 	signoff sim -j 3 $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model/run
 	$(PYTHON) -m powvane.model record build/model/run build/model
