@@ -14,15 +14,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # devices as (model, width, length), as the schematic sizes them
 DEVICES = {
-    "XSP": ("sg13_hv_pmos", 0.3, 14.0),
-    "XSN1": ("sg13_hv_nmos", 0.6, 0.45),
-    "XSN2": ("sg13_hv_nmos", 0.6, 0.45),
-    "XSN3": ("sg13_hv_nmos", 0.6, 0.45),
-    "XSN4": ("sg13_hv_nmos", 0.6, 0.45),
-    "XSN5": ("sg13_hv_nmos", 0.6, 0.45),
-    "XSN6": ("sg13_hv_nmos", 0.6, 0.45),
+    "XSP": ("sg13_hv_pmos", 0.3, 8.0),
+    "XSN1": ("sg13_hv_nmos", 1.05, 0.45),
+    "XSN2": ("sg13_hv_nmos", 1.05, 0.45),
+    "XSN3": ("sg13_hv_nmos", 1.05, 0.45),
+    "XSN4": ("sg13_hv_nmos", 1.05, 0.45),
+    "XSN5": ("sg13_hv_nmos", 1.05, 0.45),
+    "XSN6": ("sg13_hv_nmos", 1.05, 0.45),
     "XINJ": ("sg13_hv_nmos", 0.3, 14.0),
-    "XFOOT": ("sg13_hv_nmos", 0.6, 0.45),
+    "XFOOT": ("sg13_hv_nmos", 1.05, 0.45),
     "XOFF": ("sg13_lv_pmos", 0.15, 2.0),
 }
 
