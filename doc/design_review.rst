@@ -132,10 +132,12 @@ and the figures quoted are from the extracted core.
        loop's own drive (VBT - VAT) could hold the start against the amplifier's offset, and
        CI ran no start under mismatch, so nothing could fail on it.
      - high
-     - The sense stack is six thick-oxide NMOS units, which release at 0.607 of VTOP at
-       slow_cold against the 2 mV point at 0.540, and the injector is 12 um long. The release
-       comes after the 2 mV point by at least 0.064 of VTOP and no later than 0.775 of VTOP at
-       every corner and cold crossing.
+     - The sense stack is six thick-oxide NMOS units, which release at 0.580 of VTOP at
+       slow_cold against the 2 mV point at 0.540, and the injector is 0.3 um by 14 um, the
+       kit's least width for thick oxide. The release comes after the 2 mV point by at least
+       0.029 of VTOP (ss, bcs, -40 C) and no later than 0.759 of VTOP (ff, -40 C, 1.32 V) at
+       every corner and cold crossing, in the startup bench with the start-up drawn and
+       extracted.
      - ``startup`` (``trip_frac``, ``drive_frac``) with the rows ``startup_release_margin``
        and ``startup_release_late`` at every corner, ``settle_mismatch`` over 40 seeds at
        slow_cold and fast_hot on the 1 ms ramp, and ``make crossings``.
@@ -190,8 +192,8 @@ Review of the curvature trim
 
 The plan for the two-bit curvature trim, the power-down and the drawn macro was read against the
 same requirements and the landed records, with single-device runs of the trim switch, and no
-whole-circuit bench. The trim's findings are below. M5 belongs to the drawn macro, which is not
-built yet, so it stays open and is listed in signoff/pending.
+whole-circuit bench. The trim's findings are below. M5 belongs to the drawn macro and was closed
+when the macro was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +242,13 @@ built yet, so it stays open and is listed in signoff/pending.
      - The project's measurement of LU.b and the wide-metal spacing (powvane.rules) runs only on
        pv_core, so the macro's rails and the amplifier's sink rows would go unchecked.
      - medium
-     - Open. It belongs to the drawn macro, whose layout and configuration are not built yet.
-     - Listed in signoff/pending (``macro_rules``).
+     - The rules bench and its three rows (``latchup_macro``, ``latchup_distance_macro`` and
+       ``wide_space_macro``) run in signoff/powvane_macro.toml on the whole macro, which covers
+       every block and the top cell's rails and wires, and signoff/pv_amp.toml runs them on the
+       amplifier alone. The macro's VDD and VSS rails are 2 um wide and 1 um apart.
+     - tests/cases/metal3_rails.gds (two 2 um Metal3 rails 0.22 um apart over 20 um, written by
+       tests/cases/metal3_rails.py) gives exactly one wide-space violation in tests/test_rules.py,
+       and ``signoff run signoff/powvane_macro.toml`` prints lub_worst_um for the macro.
 
 Power-down checks of the same review
 ------------------------------------

@@ -347,3 +347,57 @@ amplifier drawn, the macro's benches simulate the extracted layout, which kept t
 tail, so the supply current stayed at 5.59 uA and the fault passed. The patch now widens the
 drawn tail too and redraws the amplifier, and the supply current at tt reads 18.1 uA against
 12 uA.
+
+The start-up's thick-oxide devices were narrower than the kit draws
+-------------------------------------------------------------------
+
+The sense pull-up XSP and the injector XINJ were 0.15 um wide, but the kit's PCells raise a
+thick-oxide width under 0.3 um to 0.3 um, and the process specification gives these devices
+from 0.30 um only. The kit's DRC deck has no such width rule, so a 0.15 um device drawn with
+gdstk would have passed DRC and LVS. At 0.3 um and the same W/L (0.3 um by 20 um and 24 um) the
+injector gave 0.073 uA at zero core current at slow_cold, under the 0.1 uA of ``startup_on``,
+and the startup bench stayed at zero, because a 0.15 um thick-oxide device carries more
+current for its W/L than a 0.3 um one. Both devices were then sized by current from a DC sweep
+of the start-up alone: XINJ is 0.3 um by 14 um (0.136, 0.331 and 0.557 uA at slow_cold, tt and
+fast_hot).
+
+The assembled macro restarted without end at slow_cold
+------------------------------------------------------
+
+With all four blocks extracted, the settle bench at slow_cold on the 10 us ramp with RSEL high
+never settled: the injector lifted VREF to 0.90 V, the loop then drove PG high enough to turn
+off the amplifier's own tail, the core collapsed to VREF near 0.1 V, and the start-up fired
+again, with a period of about 12 us for the whole 250 us. The macro's bench with the top cell
+showed the same. The schematic start-up at the new sizes settled there in 35 us, and the
+schematic amplifier with the extracted start-up in 18.7 us, so the case had little margin. The
+cause is the sense node: the 0.3 um by 14 um injector puts 4.2 um² of thick gate on SENSE,
+2.3 times the 0.15 um by 12 um device, and the weak sense stack slews it so slowly that the
+injector stays on until VTOP is past 0.8 V. With the injector of the earlier size, or the
+earlier pull-up, the same run settled in 21 us. A longer pull-up, longer sense units and a
+shorter injector each failed in the same run. The pull-up is now 0.3 um by 8 um and the sense
+units 1.05 um wide, both 1.75 times as strong, which keeps the static release at 0.580 of VTOP
+at slow_cold and slews SENSE 1.75 times faster. Every settle run now completes (20.95 us at
+worst), and the released leg draws 7.39 nA at fast_hot against the 10 nA of ``startup_idle``.
+The foot is as wide as the sense units, because it shares their strip.
+
+The macro's operating points failed with the amplifier's fingers apart
+----------------------------------------------------------------------
+
+With the amplifier extracted, the DC operating points of the macro failed gmin and source
+stepping, and ngspice fell back to a transient. The tc sweep at slow_cold then read 210 ppm/C
+from states that had not settled, and the trim bench ran out of time. Splitting the schematic's
+folding sinks into their nine fingers was enough to fail at tt, and at slow_cold splitting the
+tail or the sink diodes alone failed too, so the operating point of the whole loop is fragile
+and any change of the Newton path can lose it. Merging the extracted fingers back into one
+multi-finger device each, with the junction areas and perimeters of the fingers summed and
+every wiring capacitor kept, converged at every corner as the schematic does, with VA within
+0.01 mV of the schematic's. ``make merged`` writes that netlist (powvane/fingers.py) from
+signoff's extraction, and signoff/powvane.toml simulates it. The amplifier's own configuration
+keeps signoff's extraction, whose loop bench runs ngspice's transient for its operating point.
+
+A gate contact beyond the poly left a gate open
+-----------------------------------------------
+
+In the first unit cell of the narrow power-down pull-up, the gate contact sat 0.15 um beyond the
+end of the poly, and the extraction showed an open gate. The contact is now taken from the end
+of the poly, in the unit and in the block.
