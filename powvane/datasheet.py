@@ -12,7 +12,9 @@ from powvane import model, plots, trim
 from powvane.trim_bench import code_name
 from powvane.measure import MeasureError
 
-CONFIGS = ["powvane", "pv_core"]
+CONFIGS = ["powvane", "pv_core", "pv_amp", "pv_startup", "pv_select", "powvane_macro"]
+BLOCKS = {"pv_core": "Drawn core", "pv_amp": "Drawn amplifier", "pv_startup": "Drawn start-up",
+          "pv_select": "Drawn selector", "powvane_macro": "Assembled macro"}
 TRIM_LIMIT = 45
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 INTEGRATOR = [
@@ -110,7 +112,9 @@ def limit_text(row):
 def view(config, row):
     if row["figure"].startswith("model."):
         return "model against transistors" if row["name"] == "model" else "model fit"
-    return "extracted" if config == "pv_core" else "extracted core, schematic blocks"
+    if config == "powvane":
+        return "extracted blocks"
+    return "extracted macro" if config == "powvane_macro" else "extracted block"
 
 
 def pending_keys(path):
@@ -192,20 +196,6 @@ def crossing_spread(path):
             except (IndexError, ValueError):
                 raise MeasureError(f"{path}: the VREF05 table has a row without a number") from None
     raise MeasureError(f"{path}: no table of VREF05 at the crossings")
-
-
-def core_area(gds):
-    import gdstk
-
-    gds = pathlib.Path(gds)
-    if not gds.is_file():
-        raise MeasureError(f"{gds}: no such layout; run make gds first")
-    library = gdstk.read_gds(str(gds))
-    cells = [cell for cell in library.top_level() if cell.name == "pv_core"]
-    if len(cells) != 1:
-        raise MeasureError(f"{gds}: no top cell pv_core")
-    (x0, y0), (x1, y1) = cells[0].bounding_box()
-    return x1 - x0, y1 - y0
 
 
 # Metal3 text and pin shapes of the macro's pins, as the top cell draws them
@@ -393,10 +383,22 @@ def model_table(folder):
     return table(["Parameter", *CORNERS], rows)
 
 
+def block_table(signoff, config, title, verdict, pending):
+    """One drawn block's rows, with the verdict and checks of its configuration."""
+    checks = ", ".join(f"{name} {state}" for name, state in sorted(verdict[1].items()))
+    rows = spec_table(config, load_rows(f"signoff/{config}.toml"), read_values(signoff / config / "spec" / "values.csv"),
+                      pending)
+    return f"""{title}
+{"~" * len(title)}
+
+``signoff run signoff/{config}.toml`` ends SIGNOFF {verdict[0]} ({checks}).
+
+{rows}"""
+
+
 def front(signoff, pending):
     """Title, description, pins, conditions and the specification tables."""
     verdicts = {config: read_report(signoff / config) for config in CONFIGS}
-    core_checks = verdicts["pv_core"][1]
     return f""".. Made by make datasheet (python3 -m powvane.datasheet) from the last sign-off runs.
 .. Change the generator, not this file.
 
@@ -430,22 +432,20 @@ The table holds every row of the specification and the project's own rows, with 
 value at tt and the value nearest the limit over the corners, with where it was. The corners
 are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V,
 105 C, bcs passives). The rows of the whole macro come from ``signoff run signoff/powvane.toml``
-(verdict SIGNOFF {verdicts["powvane"][0]}), and those of the drawn core from ``signoff run
-signoff/pv_core.toml`` (verdict SIGNOFF {verdicts["pv_core"][0]}), both run by ``make test`` on the
-revision that this datasheet was made from. In the view column, "extracted" is pv_core alone from
-its layout, "extracted core, schematic blocks" is the whole macro with pv_core from its layout and
-the amplifier, start-up and selector from their schematics, and "model" is the Verilog-A model.
+(verdict SIGNOFF {verdicts["powvane"][0]}), which simulates the four leaf blocks, each from its own
+extraction by Magic, wired as the top subcircuit wires them. The amplifier's extracted fingers
+are merged into multi-finger devices there (``make merged``). Each drawn block is also judged
+on its own, with the other blocks from their schematics, and the assembled macro from the
+extraction of its top cell, wiring included. All of them ran in ``make test`` on the revision
+that this datasheet was made from. In the view column, "extracted blocks" is the whole macro
+from the blocks' extractions, "extracted block" is the block of its table from its extraction,
+"extracted macro" is the top cell's extraction, and "model" is the Verilog-A model.
 
 Whole macro
 ~~~~~~~~~~~
 
 {spec_table("powvane", load_rows("signoff/powvane.toml"), read_values(signoff / "powvane" / "spec" / "values.csv"), pending)}
-Drawn core
-~~~~~~~~~~
-
-{spec_table("pv_core", load_rows("signoff/pv_core.toml"), read_values(signoff / "pv_core" / "spec" / "values.csv"), pending)}
-The same run of pv_core gives {", ".join(f"{name} {state}" for name, state in sorted(core_checks.items()))}.
-"""
+{"".join(block_table(signoff, config, title, verdicts[config], pending) for config, title in BLOCKS.items())}"""
 
 
 def curves(captions):
@@ -454,8 +454,8 @@ def curves(captions):
 Curves
 ------
 """]
-    for name in PLOTS + ["pv_core.png"]:
-        caption = captions.get(name, "The drawn core pv_core (make png, from build/gds/pv_core.gds).")
+    for name in PLOTS + ["powvane.png"]:
+        caption = captions.get(name, "The drawn macro (make png, from build/gds/powvane.gds).")
         parts.append(f"""
 .. figure:: {name}
 
@@ -464,11 +464,10 @@ Curves
     return "".join(parts)
 
 
-def integration(integrator, crossings, gds):
+def integration(integrator, crossings):
     """Noise, supply rejection, output impedance and the untrimmed spread of the level."""
     runs = integrator_figures(integrator)
     spread = crossing_spread(crossings)
-    width, height = core_area(gds)
     low, high = min(spread.values()), max(spread.values())
     low_at = min(spread, key=spread.get)
     high_at = max(spread, key=spread.get)
@@ -478,8 +477,8 @@ Figures for integration
 -----------------------
 
 No row holds the figures below. They come from ``signoff sim tb/datasheet.toml noise psrr zout``
-at the three corners (``make datasheet``), with pv_core from its layout and the other blocks from
-their schematics. Noise comes from ngspice's ``.noise`` at the DC operating point, so it holds
+at the three corners (``make datasheet``), with every block from its extraction, as
+signoff/powvane.toml simulates them. Noise comes from ngspice's ``.noise`` at the DC operating point, so it holds
 the thermal and flicker noise of the kit's device models. In the same noise run one rppd unit of
 {unit["unit_kohm"]:.4g} kohm gives {unit["unit_noise_nv"]:.3g} nV/sqrt(Hz), which is sqrt(4kTR), so the
 poly resistors make noise in these runs. ngspice's noise of each device gives the shares below,
@@ -491,8 +490,37 @@ the transmission gate, so VREF must drive a gate and no DC load.
 The level of VREF is untrimmed, so it carries the process spread of the NMOS threshold and the
 passives. In the crossing record (``make crossings``, doc/crossings.rst) VREF on the 0.5 V range
 lies between {low:.4f} V ({low_at}) and {high:.4f} V ({high_at}), which is {100 * (low / 0.5 - 1):+.1f}% to
-{100 * (high / 0.5 - 1):+.1f}% of 0.5 V. The drawn core measures {width:.2f} um by {height:.2f} um
-({width * height:.0f} um2, from build/gds/pv_core.gds).
+{100 * (high / 0.5 - 1):+.1f}% of 0.5 V.
+"""
+
+
+PLACES = {"pv_core": "top, above the rails", "pv_amp": "under the rails, in the middle",
+          "pv_startup": "under the rails, at the left", "pv_select": "under the rails, at the right"}
+
+
+def layout_section(gds):
+    """Area, where each block sits, and the pins with their edge, position and layer."""
+    (width, height), blocks, pins = macro_layout(gds)
+    placed = [[name, PLACES.get(name, ""), f"{x:.2f}, {y:.2f}", f"{w:.2f} x {h:.2f}"]
+              for name, (x, y, w, h) in sorted(blocks.items(), key=lambda item: -item[1][1])]
+    listed = [[name, edge, f"{position:.2f}", layer] for name, edge, position, layer in pins]
+    return f"""
+Layout
+------
+
+The macro is {width:.2f} um by {height:.2f} um ({width * height:.0f} um², from build/gds/powvane.gds,
+made by ``make gds``). The core lies across the top. Under it, VSS and then VDD run as 2 um
+Metal3 rails across the whole macro, and a channel of Metal3 tracks joins the core's pads on its
+bottom edge to the amplifier, the start-up and the selector, which stand side by side under the
+rails. These three blocks keep Metal3 free, and every pin is on Metal3 at the boundary. The
+origin is the lower left corner, and positions run along the edge from there, in um.
+
+{table(["Block", "Place", "Lower left (um)", "Size (um)"], placed)}
+{table(["Pin", "Edge", "Position (um)", "Layer"], listed)}
+VDD and VSS have a pin at each end of their rails. ``make lef`` writes build/lef/powvane.lef with
+Magic from the same GDS, and the LEF check of ``signoff run signoff/powvane_macro.toml`` compares
+it with the layout. xschem/powvane.sym is the symbol, with the pins in the order of the top
+subcircuit.
 """
 
 
@@ -515,7 +543,7 @@ each wake-up must be a complete start. It then lowers EN, and the off current an
 averaged from 100 us to 110 us after EN falls, from the transient. The dip bench lowers the
 supply of the running macro to 0.5 V in 2 us, holds it there 18 us and raises it again in 2 us.
 The table gives the value nearest the limit at each corner, from ``signoff run
-signoff/powvane.toml`` by ``make test`` (extracted core, schematic blocks). The model's off
+signoff/powvane.toml`` by ``make test`` (extracted blocks). The model's off
 current ioff comes from the model bench of the same run: the transistors' supply current over
 the last 10 us of 100 us with EN low, run from an operating point with EN already low. It is
 lower than the figure 100 us after EN falls from the running state, because then PG is still
@@ -543,8 +571,8 @@ At code 00 VREF05 against temperature is a convex bow, tilted by the process. Th
 R1, and with it the PTAT share of the branch current, by 0.2 rppd unit (about 4 kohm) a code, so
 each code adds a nearly equal step to the slope of VREF05 and moves its level by about 0.6%.
 A higher code means a smaller R1 and a slope tilted up with temperature. The table gives the
-four codes at tt from the trim bench of ``signoff run signoff/powvane.toml`` (extracted core,
-schematic blocks). The slope is fitted through VREF05 at -40 C, 27 C and 105 C, as the
+four codes at tt from the trim bench of ``signoff run signoff/powvane.toml`` (extracted
+blocks). The slope is fitted through VREF05 at -40 C, 27 C and 105 C, as the
 production procedure fits it.
 
 {trim_table(trimmed)}
@@ -640,7 +668,7 @@ The rows below stand in signoff/pending, each with its reason.
 
 def render(signoff, integrator, crossings, gds, captions, pending_path):
     return "".join([front(signoff, pending_keys(pending_path)), curves(captions),
-                    integration(integrator, crossings, gds), power_down(signoff),
+                    integration(integrator, crossings), layout_section(gds), power_down(signoff),
                     curvature_trim(signoff, crossings), model_section(signoff), open_items(pending_path)])
 
 
@@ -649,7 +677,7 @@ def main(argv=None):
     parser.add_argument("--signoff", type=pathlib.Path, default=pathlib.Path("build/signoff"))
     parser.add_argument("--integrator", type=pathlib.Path, default=pathlib.Path("build/datasheet/integrator"))
     parser.add_argument("--crossings", type=pathlib.Path, default=pathlib.Path("doc/crossings.rst"))
-    parser.add_argument("--gds", type=pathlib.Path, default=pathlib.Path("build/gds/pv_core.gds"))
+    parser.add_argument("--gds", type=pathlib.Path, default=pathlib.Path("build/gds/powvane.gds"))
     parser.add_argument("--model", type=pathlib.Path, default=pathlib.Path("build/model"))
     parser.add_argument("--pending", type=pathlib.Path, default=pathlib.Path("signoff/pending"))
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
