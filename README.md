@@ -52,12 +52,13 @@ signoff/pv_core.toml` (SIGNOFF PASS), whose benches print more figures than thei
 `make test` took 21 minutes on 8 cores (1204 s for powvane, 39 s for pv_core). Every row but
 the trim's is taken at trim code 00. The last four lines come from the benches of
 tb/datasheet.toml, run by `make datasheet`.
-pv_core is simulated from its extraction by Magic, with wiring capacitance, and the amplifier,
-start-up and selector from their schematics, with the kit's junction areas. The model row
+Every block is simulated from its extraction by Magic, with wiring capacitance and the drawn
+junction areas, and the amplifier's fingers merged into multi-finger devices. The model row
 compares the Verilog-A model with those transistors. The corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The
 figures at the ten crossings of process, supply, temperature and passives are in
-doc/crossings.rst.
+doc/crossings.rst, from the revision that added EN, with the core extracted and the other blocks
+from their schematics, except the trim over mismatch seeds, which ran on this revision.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -158,11 +159,12 @@ the dip within 200 us of the supply's return, after a complete restart. Each sup
 deck is written as 20 pieces of 0.1 us, because with one piece ngspice stopped at some cold
 crossings (doc/failures.rst); a transient of the macro in a host chip wants the same.
 
-The figures in the table above come from `make test` (extracted core, schematic blocks). The
+The figures in the table above come from `make test` (extracted blocks). The
 off current is largest at fast_hot, where the mirror and the amplifier leak, and at tt 100 us
 is not enough for PG to close on VDD through the weak pull-up: the model bench's transient from
 an operating point with EN already low settles at 0.93 nA. The enable and dip benches at the ten
-crossings are in doc/crossings.rst (``make crossings``): the off current reaches 49.0 nA at
+crossings are in doc/crossings.rst (``make crossings`` of the revision that added EN, with the
+core extracted and the other blocks from their schematics): the off current reaches 49.0 nA at
 ff_wcs_hot, the wake-up 18.3 us and the dip's recovery 12.7 us at ss_bcs_cold.
 
 ## Model
@@ -194,30 +196,45 @@ bench's figure 100 us after EN falls from the running state. The doc/datasheet.r
 the equations and the fitted parameters. `make model` writes the parameter sets of the three corners
 to build/model/CORNER.params.
 
-## Drawn core
+## Layout
 
-![pv_core](doc/pv_core.png)
+![powvane](doc/powvane.png)
 
-pv_core is 256.85 um by 120.64 um (30986 um²). The stack column on the left holds M1 at its
-centre between the eight M2 stacks, with a dummy strip at each end. The 103 rppd units of R1 with
-its trim branches, R2A, R2B and R3 stand to the right of it in an order that mirrors about its
-centre unit, which belongs to R1, so that all 31 units of R1, R2A, R2B and R3 share a centroid,
-with a dummy at each end. The mirror M10 to M12 lies above the resistor array in one n-well as
-twelve fingers in the order A B C C B A twice, with a dummy finger at each end. The two trim
-switches and the TRIM1 inverter stand in a small row below the stack column, with the
-inverter's PMOS in an n-well of its own. Every dummy is poly without active or has every
-terminal on one net, so LVS drops it.
+The macro is drawn block by block with gdstk and assembled by layout/powvane.py, which places
+the four blocks as references and joins their pads with straight Metal2 and Metal3 wires. It
+measures 260.35 um by 171.05 um (44533 um², within the 45000 um² allowed). The core lies across
+the top. Under it, VSS and then VDD run as 2 um Metal3 rails from edge to edge, 1 um apart, and
+a channel of five Metal3 tracks (PG, VTOP, VAT, VBT, VTAP) joins the core's pads on its bottom
+edge to the start-up, the amplifier and the selector, which stand side by side under the
+channel. Every pin is on Metal3 at the boundary: VDD and VSS at both ends of their rails, TRIM1
+and TRIM0 on the left edge, EN, RSEL and VREF on the bottom edge. doc/datasheet.rst gives the
+position of every block and pin. `make lef` writes build/lef/powvane.lef with Magic, and
+xschem/powvane.sym is the symbol, whose pins follow the ports of the top subcircuit.
 
-`signoff run signoff/pv_core.toml` of this revision gives no DRC violation in the kit's deck
-(density and antenna rules are not run), an LVS match of 650 devices and 11 ports, 2083 fF of
-extracted wiring capacitance, and a box TC (tc05_core) of 32.1 ppm/C at tt, 28.9 ppm/C at
-slow_cold and 61.4 ppm/C at fast_hot on the extracted core.
+| Block | Script | Size | Contents |
+|---|---|---|---|
+| pv_core | layout/pv_core.py | 256.85 x 122.14 um | stack column with M1 at the centre of the eight M2 stacks, 103 rppd units in an order that mirrors about its centre unit, mirror M10 to M12 as A B C C B A twice in one n-well, trim row, pads for the top cell on its bottom edge |
+| pv_amp | layout/pv_amp.py | 180.00 x 35.41 um | input pair as A B B A and B A A B in two rows with end dummies in an n-well ring, mirror load, folding sinks, sink diodes and cascodes as interdigitated pairs with dummies, all in substrate rings |
+| pv_startup | layout/pv_startup.py | 20.52 x 14.83 um | sense stack and foot on one strip, injector above, in a substrate ring, pull-ups in one n-well with its tie ring |
+| pv_select | layout/pv_select.py | 8.12 x 11.86 um | RSEL inverter and the two transmission gates sharing their VREF diffusion, NMOS row in a substrate ring, PMOS row in an n-well ring |
+
+layout/devices.py holds the primitives that the block scripts share: a MOS finger row with its
+contacts, a gate strap, tie strips and rings, and the rppd unit. Every block is signed off on
+its own by a configuration of kind analog (signoff/pv_core.toml, pv_amp.toml, pv_startup.toml
+and pv_select.toml), with its locked row taken on its extraction and the other blocks from
+their schematics, and the assembled macro by signoff/powvane_macro.toml, with its LEF and the
+settling of the top cell's extraction on tb/macro.sp. signoff/powvane.toml lists the four leaf
+blocks only, so that every one of its rows is taken with all four extracted, and the benches
+carry no estimated wire load. The amplifier's extracted fingers are merged back into
+multi-finger devices there (`make merged`, powvane/fingers.py), with their junction areas
+summed and every wiring capacitor kept, because the macro's DC operating points do not converge
+with the fingers apart (doc/failures.rst).
 
 The project measures two of the kit's rules on the GDS itself (`python3 -m powvane.rules`, the
-bench `rules` of signoff/pv_core.toml): every part of an N+ area outside a well lies within
-20 um of a substrate tie (LU.b), and the spacing beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f
-and TM2.bR). On pv_core the farthest N+ part lies 17.37 um from a tie, and the closest spacing
-beside a wide line is 0.26 um, with no violation of either.
+bench `rules` of signoff/pv_core.toml, pv_amp.toml and powvane_macro.toml): every part of an N+
+area outside a well lies within 20 um of a substrate tie (LU.b), and the spacing beside wide
+metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). On the whole macro the farthest N+ part lies
+17.37 um from a tie, with no violation of either rule.
 
 ## Blocks
 
@@ -229,9 +246,9 @@ beside a wide line is 0.26 um, with no violation of either.
 | Output selector | spice/pv_select.spice | RSEL inverter and two CMOS transmission gates |
 | Top | spice/powvane.spice | the four blocks, amplifier output tied to PG, ports VDD VSS EN RSEL TRIM1 TRIM0 VREF |
 
-The core's netlist is typed out by spice/pv_core.py from its sizes (`make netlist`), because its stacks hold 540 transistors and R1 is a network of 31 units. The drawn core is made by layout/pv_core.py with gdstk (`make gds`), and the other block files are hand-written.
+The core's netlist is typed out by spice/pv_core.py from its sizes (`make netlist`), because its stacks hold 540 transistors and R1 is a network of 31 units, and the other block files are hand-written. Each block is drawn by its own script under layout/ (`make gds`).
 
-The amplifier senses taps at 0.8 of R2A and R2B (VAT and VBT), which lowers its input level to about 0.30 V at tt and keeps the input stack inside 1.08 V at slow_cold. The start-up senses VTOP, which is the branch current times R3, so its inverter is on at zero current. Its thick-oxide sense stack lets go at 0.56 to 0.78 of the corner's own VTOP, always after the point where the open loop's own drive (VAT - VBT) passes 2 mV, so the loop can finish the start against three sigma of amplifier offset. Once released, its thick-oxide pull-up sees only VDD - VTOP of gate drive and draws a few nA at most.
+The amplifier senses taps at 0.8 of R2A and R2B (VAT and VBT), which lowers its input level to about 0.30 V at tt and keeps the input stack inside 1.08 V at slow_cold. The start-up senses VTOP, which is the branch current times R3, so its inverter is on at zero current. Its thick-oxide sense stack lets go at 0.56 to 0.76 of the corner's own VTOP, always after the point where the open loop's own drive (VAT - VBT) passes 2 mV, so the loop can finish the start against three sigma of amplifier offset. Once released, its thick-oxide pull-up sees only VDD - VTOP of gate drive and draws a few nA at most.
 
 ## Setting up
 
@@ -252,25 +269,28 @@ Run the unit tests and then `signoff run` on every configuration in signoff/ (th
 | `make netlist` | types out spice/pv_core.spice |
 | `make corners` | every bench at tt, slow_cold and fast_hot, without mismatch |
 | `make mc SEEDS=40` | the vref bench at tt over the given number of mismatch seeds |
-| `make gds` | draws pv_core into build/gds/pv_core.gds |
-| `make png` | draws doc/pv_core.png from the GDS |
-| `make layout` | draws and extracts the core, then runs vref and tc at tt on the extracted netlist |
+| `make gds` | draws the four blocks and the macro into build/gds/ |
+| `make merged` | extracts the amplifier and merges its fingers into build/merged/pv_amp.spice, for signoff/powvane.toml |
+| `make lef` | writes build/lef/powvane.lef from the drawn macro with Magic |
+| `make png` | draws doc/powvane.png from the macro's GDS |
+| `make layout` | draws and extracts the core, then runs vref and tc at tt on the extracted blocks |
 | `make crossings JOBS=8` | the shortest benches, the trim bench and the power-down and brown-out benches at the ten crossings, with the tables of doc/crossings.rst (outside CI) |
 | `make steps` | vref and tc at tt with R1 and then R2 one unit longer, and with R1 changed by -7.2, -4 and +8 kohm, on the schematic core |
 | `make trim SEEDS=40` | the trim bench at the three corners over the given number of mismatch seeds |
+| `make crossing-trim` | the trim bench over 20 mismatch seeds at sf_cold, sf_hot, fs_cold, fs_hot, ss_bcs_cold and ff_wcs_hot, with its table for doc/crossings.rst (outside CI) |
 | `make widths` | vref and tc at tt with the width of the M1 and M2 units swept from 4.5 um to 7 um, on the schematic core |
 | `make model` | fits the model at the three corners and writes build/model/CORNER.params (about 1 minute) |
 | `make datasheet` | after `make test`, runs the noise, supply-rejection and output-impedance benches (tb/datasheet.toml) at the three corners and writes doc/datasheet.rst and its plots (about 5 minutes) |
 
 The benches are plain ngspice decks in tb/. Each feeds VDD through 1 ohm, drives RSEL through 10 kohm, ties EN to VDD through 10 kohm unless it exercises the power-down, ties TRIM1 and TRIM0 to VSS through 10 kohm (code 00, at which every row of the specification is taken) and loads VREF with 2 pF. The decks vref and settle set no initial conditions, and take the supply current from a transient. Python in powvane/measure.py turns the waveform files of tc, line, settle and loop into figures, and settle prints its time only when the injector carries at most 0.5 nA, VB - VA is within 3 mV, the start-up block draws at most 10 nA and VREF is within 15% of nominal.
 
-Three planted faults are patches under tests/faults/ that `signoff run` applies to a copy of
-the project. In tests/faults/injector_wide.patch the start-up injector is 20 times wider, and
-the row `settle` must fail. In tests/faults/amp_tail_wide.patch the amplifier's tail is ten
-times wider, and the row `idd` must fail. The same slip moves the model's fitted kdd from 4.44 to 14.3 at tt
-(`signoff sim signoff/powvane.toml model --corner tt` on a copy with the patch applied, a
-model fit to the extracted core and the schematic blocks). In
-tests/faults/r3_tap_sixth.patch the drawn R3 is tapped one group too high, and LVS of pv_core
-must fail.
+Four planted faults are patches under tests/faults/ that `signoff run` applies to a copy of
+the project. In tests/faults/injector_wide.patch the start-up injector is 20 times wider in the
+schematic and the drawn block alike, and the row `settle` must fail. In
+tests/faults/amp_tail_wide.patch the amplifier's tail is ten times wider, drawn and in the
+schematic, and the row `idd` must fail. In tests/faults/r3_tap_sixth.patch the drawn R3 is
+tapped one group too high, and LVS of pv_core must fail. In
+tests/faults/pair_finger_swapped.patch one finger of the drawn input pair is wired to the other
+input, and LVS of pv_amp must fail.
 
 The design review of the plan and of the design as built is kept in doc/design_review.rst, the failures met during design in doc/failures.rst, and the crossing record in doc/crossings.rst.
