@@ -14,22 +14,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # devices as (model, width, length), as the schematic sizes them
 DEVICES = {
-    "XSP": ("sg13_hv_pmos", 0.3, 8.0),
-    "XSN1": ("sg13_hv_nmos", 1.05, 0.45),
-    "XSN2": ("sg13_hv_nmos", 1.05, 0.45),
-    "XSN3": ("sg13_hv_nmos", 1.05, 0.45),
-    "XSN4": ("sg13_hv_nmos", 1.05, 0.45),
-    "XSN5": ("sg13_hv_nmos", 1.05, 0.45),
-    "XSN6": ("sg13_hv_nmos", 1.05, 0.45),
-    "XINJ": ("sg13_hv_nmos", 0.3, 14.0),
-    "XFOOT": ("sg13_hv_nmos", 1.05, 0.45),
+    "XSP": ("sg13_hv_pmos", 0.3, 11.0),
+    "XSN1": ("sg13_hv_nmos", 0.76, 0.45),
+    "XSN2": ("sg13_hv_nmos", 0.76, 0.45),
+    "XSN3": ("sg13_hv_nmos", 0.76, 0.45),
+    "XSN4": ("sg13_hv_nmos", 0.76, 0.45),
+    "XSN5": ("sg13_hv_nmos", 0.76, 0.45),
+    "XSN6": ("sg13_hv_nmos", 0.76, 0.45),
+    "XINJ": ("sg13_hv_nmos", 0.3, 3.0),
+    "XDEG": ("sg13_hv_nmos", 0.3, 12.0),
+    "XFOOT": ("sg13_hv_nmos", 0.76, 0.45),
     "XOFF": ("sg13_lv_pmos", 0.15, 2.0),
 }
 
 # Rows, left to right, as diffusion nets and gates. Two gates side by side share an
 # uncontacted diffusion, so the sense stack and the foot sit on one strip.
 SENSE_ROW = ["FOOT", "XFOOT", "VSS", "XSN6", "XSN5", "XSN4", "XSN3", "XSN2", "XSN1", "SENSE"]
-INJECTOR_ROW = ["FOOT", "XINJ", "PG"]
+INJECTOR_ROW = ["FOOT", "XDEG", "XINJ", "PG"]
 PULLUP_ROW = ["SENSE", "XSP", "VDD"]
 OFF_ROW = ["PG", "XOFF", "VDD"]
 
@@ -137,7 +138,14 @@ def draw():
     # draw the injector above, its gate taken down to the stack's SENSE end
     injector_bottom = comb + BAR + 0.25 + CONTACT_PAD / 2 + GATE_REACH + GATE_OVERHANG
     injector, injector_gates, injector_right = strip(cell, 0, injector_bottom, INJECTOR_ROW)
-    sense_y = gate_contact(cell, sense["SENSE"], injector_bottom - GATE_OVERHANG, -1)
+    # Take the short injector's gate down and along Metal1 to SENSE, and join the long one's gate
+    # to the foot's below it, both on EN.
+    injector_x = sum(injector_gates["XINJ"]) / 2
+    sense_y = gate_contact(cell, injector_x, injector_bottom - GATE_OVERHANG, -1)
+    box(cell, METAL1, sense["SENSE"] - 0.15, sense_y - 0.15, injector_x, sense_y + 0.15)
+    landing(cell, sense["SENSE"], sense_y)
+    shared = (max(injector_gates["XDEG"][0], sense_gates["XFOOT"][0]), min(injector_gates["XDEG"][1], sense_gates["XFOOT"][1]))
+    box(cell, GATPOLY, shared[0], stack_width, shared[1], injector_bottom)
     landing(cell, sense["SENSE"], stack_width / 2)
     landing(cell, sense["VSS"], stack_width / 2)
     landing(cell, injector["PG"], injector_bottom + injector_width / 2)
