@@ -368,17 +368,25 @@ With all four blocks extracted, the settle bench at slow_cold on the 10 us ramp 
 never settled: the injector lifted VREF to 0.90 V, the loop then drove PG high enough to turn
 off the amplifier's own tail, the core collapsed to VREF near 0.1 V, and the start-up fired
 again, with a period of about 12 us for the whole 250 us. The macro's bench with the top cell
-showed the same. The schematic start-up at the new sizes settled there in 35 us, and the
+showed the same. The schematic start-up at the 0.3 um sizes settled there in 35 us, and the
 schematic amplifier with the extracted start-up in 18.7 us, so the case had little margin. The
-cause is the sense node: the 0.3 um by 14 um injector puts 4.2 um² of thick gate on SENSE,
-2.3 times the 0.15 um by 12 um device, and the weak sense stack slews it so slowly that the
-injector stays on until VTOP is past 0.8 V. With the injector of the earlier size, or the
-earlier pull-up, the same run settled in 21 us. A longer pull-up, longer sense units and a
-shorter injector each failed in the same run. The pull-up is now 0.3 um by 8 um and the sense
-units 1.05 um wide, both 1.75 times as strong, which keeps the static release at 0.580 of VTOP
-at slow_cold and slews SENSE 1.75 times faster. Every settle run now completes (20.95 us at
-worst), and the released leg draws 7.39 nA at fast_hot against the 10 nA of ``startup_idle``.
-The foot is as wide as the sense units, because it shares their strip.
+cause is the sense node: the 0.3 um by 14 um injector put 4.2 um² of thick gate on SENSE, 2.3
+times the 0.15 um by 12 um device, and the weak sense stack slewed it so slowly that the
+injector stayed on until VTOP was past 0.8 V. With the injector of the earlier size, or the
+earlier pull-up, the same run settled in 21 us, and a longer pull-up, longer sense units or a
+shorter single injector each failed. A pull-up and sense units 1.75 times as strong settled in
+21 us too, but the released leg then drew 11.5 nA at ff, wcs, 105 C, over the 10 nA of
+``startup_idle``, and splitting the injector alone still restarted once extracted.
+
+The injector is now two devices in series: XINJ, 0.3 um by 3 um on SENSE (0.9 um² of gate), and
+XDEG, 0.3 um by 12 um on EN, which together give 0.150, 0.344 and 0.552 uA at zero core current
+at slow_cold, tt and fast_hot. The pull-up is 0.3 um by 11 um and the sense units 0.76 um wide,
+1.27 times as strong as before, which keeps the static release at 0.581 of VTOP at slow_cold.
+Every settle run completes (21.0 us at worst, slow_cold, 10 us ramp, RSEL high), and the
+released leg draws 5.30 nA at fast_hot and 8.29 nA at ff, wcs, 105 C. With the pull-up at
+12 um the slow_cold run took 34.9 us, and at 14 um it restarted without end, so the pull-up's
+length keeps two steps of 1 um from the failure. The foot is as wide as the sense units,
+because it shares their strip.
 
 The macro's operating points failed with the amplifier's fingers apart
 ----------------------------------------------------------------------
