@@ -567,6 +567,15 @@ latest release at 0.775 of VTOP at ff_cold_high, the folding sinks at 53 mV abov
 ff_wcs_hot, and the start-up block's idle current of 6.4 nA at ff_wcs_hot. The loop gain at DC
 is lowest at ff_wcs_hot (57.7 dB), where line08 is still only 1.41 mV.
 
+The start-up was resized when it was drawn, to the kit's least width for thick oxide and with
+its injector split in two (doc/failures.rst), after this record was made. With every block
+extracted, the startup bench at the five cold crossings (``signoff sim tb/crossings.toml startup
+--corner ff_cold_high,ff_cold_low,ss_bcs_cold,sf_cold,fs_cold --samples 0``) now gives the
+release 0.029 of VTOP after the 2 mV point at ss_bcs_cold and the latest release at 0.759 of
+VTOP at ff_cold_high, and the settle bench at ff_wcs_hot on the 10 us ramp with RSEL high gives
+the start-up block's idle current as 8.29 nA, with settling in 4.5 us. The rest of the record
+was not run again.
+
 Resistor steps
 --------------
 
