@@ -1,6 +1,11 @@
 """Device primitives of the Powvane layouts."""
 
+import argparse
+import pathlib
+
 import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # layers of the kit, as its PCells draw them
 ACTIV = (1, 0)
@@ -154,3 +159,20 @@ def rppd_unit(cell, left, width, length, head):
         box(cell, CONT, left + 0.07, cut, right - 0.07, cut + CUT)
         metal = bottom if bottom < 0 else top - WIRE
         box(cell, METAL1, left + 0.02, metal, right - 0.02, metal + WIRE)
+
+
+def run(draw, name, description, area_format="{:.0f}"):
+    """Draw a cell with draw(), write its GDS to --out and print its device counts and area."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / f"{name}.gds"))
+    args = parser.parse_args()
+    library, counts = draw()
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (left, bottom), (right, top) = library.top_level()[0].bounding_box()
+    for device, count in counts.items():
+        print(f"{name}.py: {device} = {count}")
+    area = area_format.format((right - left) * (top - bottom))
+    print(f"{name}.py: area_um2 = {area} ({right - left:.2f} um x {top - bottom:.2f} um)")
+    print(f"{name}.py: wrote {out}")

@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
 """Draws the Powvane error amplifier."""
 
-import argparse
-import pathlib
-
 import gdstk
 
 from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_TO_GATE, END, GATE_OVERHANG, GATPOLY, INNER, METAL1, METAL2,
-                     METAL2_TEXT, NWELL, PSD, STRAP, TIE_WIDTH, VIA1, WIRE, box, contact_row, finger_row, label, tap,
-                     tie_ring, via)
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+                     METAL2_TEXT, NWELL, PSD, STRAP, TIE_WIDTH, VIA1, WIRE, box, contact_row, finger_row, label, run,
+                     tap, tie_ring, via)
 
 ISLAND_SPACE = 0.6
 STRAP_GAP = 0.4
@@ -599,18 +594,7 @@ def finger_counts():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the Powvane error amplifier.")
-    parser.add_argument("--out", default=str(ROOT / "build/gds/pv_amp.gds"))
-    args = parser.parse_args()
-    library, counts = draw()
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (left, bottom), (right, top) = library.top_level()[0].bounding_box()
-    for name, count in counts.items():
-        print(f"pv_amp.py: {name} = {count}")
-    print(f"pv_amp.py: area_um2 = {(right - left) * (top - bottom):.0f} ({right - left:.2f} um x {top - bottom:.2f} um)")
-    print(f"pv_amp.py: wrote {out}")
+    run(draw, "pv_amp", "Draw the Powvane error amplifier.")
 
 
 if __name__ == "__main__":

@@ -1,17 +1,11 @@
 #!/usr/bin/env python3
 """Draws the Powvane core."""
 
-import argparse
-import pathlib
-
 import gdstk
 
 from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, END, GATE_OVERHANG, GATPOLY, INNER, METAL1, METAL1_TEXT, METAL2,
-                     METAL2_TEXT, METAL3, METAL3_TEXT,
-                     NWELL, PSD, STRAP, TIE_WIDTH, TRACK, VIA1, VIA2, WIRE, box, contact_column, contact_row,
-                     finger_row, gate_strap, label, rppd_unit, tap, tie_ring, via)
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+                     METAL2_TEXT, METAL3, METAL3_TEXT, NWELL, PSD, STRAP, TIE_WIDTH, TRACK, VIA1, VIA2, WIRE, box,
+                     contact_column, contact_row, finger_row, gate_strap, label, rppd_unit, run, tap, tie_ring, via)
 
 TRACK_PITCH = 0.9
 
@@ -553,18 +547,7 @@ def draw():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the Powvane core.")
-    parser.add_argument("--out", default=str(ROOT / "build/gds/pv_core.gds"))
-    args = parser.parse_args()
-    library, counts = draw()
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (left, bottom), (right, top) = library.top_level()[0].bounding_box()
-    for name, count in counts.items():
-        print(f"pv_core.py: {name} = {count}")
-    print(f"pv_core.py: area_um2 = {(right - left) * (top - bottom):.0f} ({right - left:.2f} um x {top - bottom:.2f} um)")
-    print(f"pv_core.py: wrote {out}")
+    run(draw, "pv_core", "Draw the Powvane core.")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
 """Draws the Powvane output selector."""
 
-import argparse
-import pathlib
-
 import gdstk
 
 from devices import (CONT, CUT, GATE_OVERHANG, GATPOLY, METAL1, METAL2, METAL2_TEXT, NWELL, PSD, STRAP, TIE_WIDTH,
-                     VIA1, WIRE, box, finger_row, label, tie_ring, via)
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+                     VIA1, WIRE, box, finger_row, label, run, tie_ring, via)
 
 # Rows, left to right, as islands of (width, length, [diffusion net, gate net, diffusion net...]).
 # The RSEL inverter stands at the left, and the tap and top gates share their VREF diffusion
@@ -192,18 +187,7 @@ def draw():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the Powvane output selector.")
-    parser.add_argument("--out", default=str(ROOT / "build/gds/pv_select.gds"))
-    args = parser.parse_args()
-    library, counts = draw()
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (left, bottom), (right, top) = library.top_level()[0].bounding_box()
-    for name, count in counts.items():
-        print(f"pv_select.py: {name} = {count}")
-    print(f"pv_select.py: area_um2 = {(right - left) * (top - bottom):.1f} ({right - left:.2f} um x {top - bottom:.2f} um)")
-    print(f"pv_select.py: wrote {out}")
+    run(draw, "pv_select", "Draw the Powvane output selector.", area_format="{:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
 """Draws the Powvane start-up."""
 
-import argparse
-import pathlib
-
 import gdstk
 
-from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_TO_GATE, GATE_OVERHANG, GATPOLY, METAL1, METAL2, METAL2_TEXT,
-                     NWELL, PSD, STRAP, THICKGATEOX, TIE_WIDTH, TRACK, VIA1, box, contact_column, gate_strap,
-                     label, tie_ring, via)
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, CUT_TO_GATE, GATE_OVERHANG, GATPOLY, METAL1, METAL2,
+                     METAL2_TEXT, NWELL, PSD, STRAP, THICKGATEOX, TIE_WIDTH, TRACK, VIA1, box, contact_column,
+                     gate_strap, label, run, tie_ring, via)
 
 # devices as (model, width, length), as the schematic sizes them
 DEVICES = {
@@ -229,18 +224,7 @@ def draw():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the Powvane start-up.")
-    parser.add_argument("--out", default=str(ROOT / "build/gds/pv_startup.gds"))
-    args = parser.parse_args()
-    library, counts = draw()
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (left, bottom), (right, top) = library.top_level()[0].bounding_box()
-    for name, count in counts.items():
-        print(f"pv_startup.py: {name} = {count}")
-    print(f"pv_startup.py: area_um2 = {(right - left) * (top - bottom):.0f} ({right - left:.2f} um x {top - bottom:.2f} um)")
-    print(f"pv_startup.py: wrote {out}")
+    run(draw, "pv_startup", "Draw the Powvane start-up.")
 
 
 if __name__ == "__main__":
