@@ -215,7 +215,7 @@ xschem/powvane.sym is the symbol, whose pins follow the ports of the top subcirc
 |---|---|---|---|
 | pv_core | layout/pv_core.py | 256.85 x 122.14 um | stack column with M1 at the centre of the eight M2 stacks, 103 rppd units in an order that mirrors about its centre unit, mirror M10 to M12 as A B C C B A twice in one n-well, trim row, pads for the top cell on its bottom edge |
 | pv_amp | layout/pv_amp.py | 180.00 x 35.41 um | input pair as A B B A and B A A B in two rows with end dummies in an n-well ring, mirror load, folding sinks, sink diodes and cascodes as interdigitated pairs with dummies, all in substrate rings |
-| pv_startup | layout/pv_startup.py | 20.52 x 14.83 um | sense stack and foot on one strip, injector above, in a substrate ring, pull-ups in one n-well with its tie ring |
+| pv_startup | layout/pv_startup.py | 21.82 x 14.54 um | sense stack and foot on one strip, the injector pair above, in a substrate ring, pull-ups in one n-well with its tie ring |
 | pv_select | layout/pv_select.py | 8.12 x 11.86 um | RSEL inverter and the two transmission gates sharing their VREF diffusion, NMOS row in a substrate ring, PMOS row in an n-well ring |
 
 layout/devices.py holds the primitives that the block scripts share: a MOS finger row with its
@@ -242,7 +242,7 @@ metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). On the whole macro the farthest
 |---|---|---|
 | Core | spice/pv_core.spice | M1 and eight M2 units as stacks of 60 short NMOS, R1 with its trim switches and TRIM1 inverter, R2A, R2B, R3 of one rppd unit, mirror M10 to M12 |
 | Amplifier | spice/pv_amp.spice | PMOS input pair with its tail on PG, boosted NMOS cascodes over folding sinks, PMOS mirror load |
-| Start-up | spice/pv_startup.spice | inverter sensing VTOP with six thick-oxide NMOS in series, thick-oxide NMOS injector on PG with a foot switch on EN, PMOS pull-up of PG on EN |
+| Start-up | spice/pv_startup.spice | inverter sensing VTOP with six thick-oxide NMOS in series, thick-oxide NMOS injector on PG (a short device on SENSE in series with a long one on EN) with a foot switch on EN, PMOS pull-up of PG on EN |
 | Output selector | spice/pv_select.spice | RSEL inverter and two CMOS transmission gates |
 | Top | spice/powvane.spice | the four blocks, amplifier output tied to PG, ports VDD VSS EN RSEL TRIM1 TRIM0 VREF |
 
