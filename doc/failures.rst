@@ -409,3 +409,12 @@ A gate contact beyond the poly left a gate open
 In the first unit cell of the narrow power-down pull-up, the gate contact sat 0.15 um beyond the
 end of the poly, and the extraction showed an open gate. The contact is now taken from the end
 of the poly, in the unit and in the block.
+
+Two channel wires came too close after the start-up changed size
+----------------------------------------------------------------
+
+The top cell first placed the amplifier at a fixed space after the start-up. When the start-up
+grew narrower, the amplifier moved left by 1.5 um, and its INN wire stood 0.11 um from the core's
+VAT wire on Metal2, under the 0.21 um of M2.b. The top cell now places the amplifier so that INN
+lies exactly under the core's VAT pad, where both are one net, and refuses a placement that
+leaves less than 2 um to the start-up.

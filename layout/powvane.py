@@ -12,7 +12,12 @@ from devices import (METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, METAL3_PI
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # blocks in the strip under the rails, left to right, with the space before each
-STRIP = [("pv_startup", 10.0), ("pv_amp", 4.0), ("pv_select", 4.0)]
+STRIP = [("pv_startup", 10.0), ("pv_amp", None), ("pv_select", 4.0)]
+
+# The amplifier stands with INN under the core's VAT pad, so that the two share one vertical
+# wire, and it keeps at least this much space from the start-up.
+ALIGNED = ("pv_amp", "INN", "VAT")
+LEAST_SPACE = 2.0
 
 # The core's left edge leaves room for the trim pins.
 CORE_LEFT = 3.0
@@ -117,10 +122,19 @@ def draw(folder):
     tallest = max(bounds[name][1][1] - bounds[name][0][1] for name, _ in STRIP)
     strip_top = BOTTOM_GAP + tallest
     origins = {}
+    (core_left, core_low), (core_right, core_high) = bounds["pv_core"]
     x = CORE_LEFT
     for name, space in STRIP:
         (left, bottom), (right, block_top) = bounds[name]
-        x += space
+        if space is None:
+            block, port, core_port = ALIGNED
+            target = centre(block_pins(cells["pv_core"])[core_port])[0] + CORE_LEFT - core_left
+            origin = target - centre(block_pins(cells[block])[port])[0]
+            if origin + left - x < LEAST_SPACE:
+                raise SystemExit(f"powvane.py: {name} would stand {origin + left - x:.2f} um from its neighbour")
+            x = origin + left
+        else:
+            x += space
         origins[name] = (x - left, strip_top - block_top)
         x += right - left
 
@@ -129,7 +143,6 @@ def draw(folder):
     vdd_rail = max(tracks.values()) + CHANNEL_GAP + RAIL / 2
     vss_rail = vdd_rail + RAIL + RAIL_GAP
     core_bottom = vss_rail + RAIL / 2 + RAIL_GAP
-    (core_left, core_low), (core_right, core_high) = bounds["pv_core"]
     origins["pv_core"] = (CORE_LEFT - core_left, core_bottom - core_low)
     width = max(CORE_LEFT + core_right - core_left, x) + RIGHT_MARGIN
     height = core_bottom + core_high - core_low
