@@ -418,3 +418,13 @@ grew narrower, the amplifier moved left by 1.5 um, and its INN wire stood 0.11 u
 VAT wire on Metal2, under the 0.21 um of M2.b. The top cell now places the amplifier so that INN
 lies exactly under the core's VAT pad, where both are one net, and refuses a placement that
 leaves less than 2 um to the start-up.
+
+A slow ramp stopped ngspice with the start-up drawn
+---------------------------------------------------
+
+With the split injector drawn, the settle run of signoff/pv_startup.toml at tt on the 1 ms ramp
+with RSEL high stopped with "timestep too small" at VDD 614 us into the ramp, and gave no figure;
+the other eleven runs and the same case with every block extracted ran through. Sparse in place
+of KLU stopped at the same time. A largest step of 0.75 us or a tighter truncation error
+(trtol 1) each ran through, the second in the time of the others, so the settle and macro
+benches now hold trtol at 1.

@@ -23,8 +23,8 @@ Xmacro vdd 0 en rsel trim1 trim0 vref powvane
 * load
 Cload vref 0 2p
 
-* solve with KLU, as the settle bench does
-.options klu
+* solve with KLU and the truncation error of the settle bench
+.options klu trtol=1
 
 * run to 250 us after the end of the ramp, with the settle bench's largest step
 .tran 0.5u {(ramp_us + 250)*1u} 0 1u

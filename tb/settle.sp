@@ -27,8 +27,10 @@ Xselect vdd 0 rsel vtap vtop vref pv_select
 * load
 Cload vref 0 2p
 
-* solve with KLU, which halves the run time against Sparse with the same waveforms
-.options klu
+* Solve with KLU, which halves the run time against Sparse with the same waveforms. Hold the
+* truncation error tighter (trtol 1), because with the start-up drawn one run of the 1 ms ramp at
+* tt with RSEL high stopped with a timestep too small at VDD, and a tighter step holds it.
+.options klu trtol=1
 
 * run to 250 us after the end of the ramp, 50 us past the settling limit
 * Keep the largest step at 1 us. At 2 us and 5 us on the 1 ms ramp some runs stopped with a step too small.
