@@ -449,6 +449,25 @@ corner, and the slope would need four to five codes more. The step also shrinks 
 ss_bcs_cold. The CI corners pair ss with wcs and ff with bcs passives, where the two tilts
 partly cancel, so the trimmed TC of ``tc05_trimmed`` holds at the matched corners only.
 
+Trim over mismatch seeds
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossing-trim`` runs the trim bench over 20 mismatch seeds at sf_cold, sf_hot, fs_cold,
+fs_hot, ss_bcs_cold and ff_wcs_hot (``signoff sim tb/crossings.toml trim --samples 20``), with
+every block extracted, on the revision that drew the macro. Each seed reads code 00 at -40 C,
+27 C and 105 C, chooses its code and sweeps that code. The table gives the worst trimmed box TC
+over the seeds at each crossing, with its seed and code, and how many seeds exceed the 45 ppm/C
+of ``tc05_trimmed``.
+
+.. list-table::
+   :header-rows: 1
+
+At sf_cold, sf_hot and fs_cold every seed holds 45 ppm/C. At fs_hot two seeds exceed it (48.5
+ppm/C at seed 1 and 45.0 ppm/C at seed 19, both at code +1). At ss_bcs_cold 15 of the 20 seeds
+exceed it, up to 77.3 ppm/C at code -2, and at ff_wcs_hot every seed does, from 69.2 to 126.3
+ppm/C at code +1, because there the tilt of the passives lies beyond the two bits, as without
+mismatch above. signoff/pending lists these crossings under ``crossing_trim``.
+
 Power-down and brown-out
 ------------------------
 
