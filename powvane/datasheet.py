@@ -613,6 +613,9 @@ The trim reaches the tilt of matched process and passives. At the crossings of f
 with slow passives and the reverse the tilt lies beyond two bits, and the crossing record
 (``make crossings``) gives these trimmed box TCs above {TRIM_LIMIT} ppm/C:
 {", ".join(f"{name} {value[1]:.1f} ppm/C at code {code_text(value[0])}" for name, value in sorted(beyond.items())) or "none"}.
+Over 20 mismatch seeds at six of the crossings (``make crossing-trim``, every block extracted) the
+seeds that exceed {TRIM_LIMIT} ppm/C are listed in the crossing record and under ``crossing_trim`` in
+signoff/pending.
 """
 
 
