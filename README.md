@@ -45,11 +45,12 @@ a register, so the project has no SystemVerilog and no logic flow.
 
 The full table of every row, with the worst value of each and where it was, is in
 doc/datasheet.rst, which `make datasheet` writes from the last sign-off runs. The figures below
-follow it. They come from `make test` on this revision, that is `signoff run
-signoff/powvane.toml` (SIGNOFF OPEN, with only `mirror_headroom` listed) and `signoff run
-signoff/pv_core.toml` (SIGNOFF PASS), whose benches print more figures than their rows judge
+follow it. They come from the test command of CI on a clean clone of the revision that drew the
+macro, that is `signoff run signoff/powvane.toml` (SIGNOFF OPEN, with `mirror_headroom` and
+`tc05_trimmed` listed) and the runs of pv_core, pv_amp, pv_startup, pv_select and
+powvane_macro (each SIGNOFF PASS), whose benches print more figures than their rows judge
 (VREF08, the unity-gain frequency, the loop gain at DC, the supply current at every corner).
-`make test` took 21 minutes on 8 cores (1204 s for powvane, 39 s for pv_core). Every row but
+signoff/powvane.toml took 1475 s on 8 cores, and the five drawn configurations 249 s. Every row but
 the trim's is taken at trim code 00. The last four lines come from the benches of
 tb/datasheet.toml, run by `make datasheet`.
 Every block is simulated from its extraction by Magic, with wiring capacitance and the drawn
@@ -68,7 +69,7 @@ from their schematics, except the trim over mismatch seeds, which ran on this re
 | Box TC, 0.5 V range, -40 to 105 C, code 00 | 175 ppm/C (60 at tt, stretch) | 32.1 ppm/C | 28.9 ppm/C | 61.0 ppm/C |
 | Trim code that the procedure chooses | | 0 | +1 | -2 |
 | Box TC at that code | | 32.1 ppm/C | 19.2 ppm/C | 35.2 ppm/C |
-| Box TC at the chosen code, 40 seeds, worst | 45 ppm/C (project's own) | 36.3 ppm/C | 35.2 ppm/C | 43.3 ppm/C |
+| Box TC at the chosen code, 40 seeds, worst | 45 ppm/C (project's own) | 38.0 ppm/C | 36.8 ppm/C | 45.4 ppm/C (unmet, one seed) |
 | Slope step of one trim code | 7.5 to 12.5 uV/K at tt (project's own) | 9.86 uV/K | 8.89 uV/K | 10.16 uV/K |
 | Smallest step between neighbouring codes | above 0 (project's own) | 9.57 uV/K | 8.74 uV/K | 9.71 uV/K |
 | VREF change, 1.08 to 1.32 V, 0.5 V range | 10 mV | 1.88 mV | 3.38 mV | 1.19 mV |
@@ -76,29 +77,29 @@ from their schematics, except the trim over mismatch seeds, which ran on this re
 | Supply current | 12 uA at tt | 5.59 uA | 5.54 uA | 5.71 uA |
 | Supply current at 105 C | 6 uA at tt (stretch) | 5.52 uA | | |
 | Mismatch sigma over mean of VREF at tt, 40 seeds | 1.67% (3 sigma at most 5%) | 0.77% (3 sigma 2.3%) | | |
-| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 7.9 us | 17.9 us | 4.2 us |
+| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 8.5 us | 21.2 us | 4.4 us |
 | Settling after a 1 ms ramp, 40 seeds, worst | 200 us | | 0 us (40 of 40 start) | 0 us (40 of 40 start) |
-| Loop phase margin | 50 deg | 65.6 deg | 58.7 deg | 74.2 deg |
-| Loop unity-gain frequency | | 316 kHz | 419 kHz | 228 kHz |
-| Loop gain at DC | | 68.3 dB | 76.2 dB | 58.0 dB |
+| Loop phase margin | 50 deg | 64.9 deg | 57.8 deg | 73.8 deg |
+| Loop unity-gain frequency | | 313 kHz | 416 kHz | 226 kHz |
+| Loop gain at DC | | 68.3 dB | 76.2 dB | 58.2 dB |
 | VDS of M2 over VT at 105 C | | 6.9 | 8.4 | 5.5 |
 | VSD of M12 | 0.28 V (out of reach, see below) | 0.400 V | 0.218 V | 0.576 V |
 | M12 above its Vdsat at 1.08 V | 50 mV | 147 mV | 106 mV | 176 mV |
 | Input pair above its Vdsat at 1.08 V | 50 mV | 189 mV | 280 mV | 71 mV |
 | Folding sinks above their Vdsat at 1.08 V | 50 mV | 186 mV | 292 mV | 70 mV |
-| Start-up block current after release | 10 nA | 0.01 nA | 0.00 nA | 4.34 nA |
-| Injector current at zero core current | at least 0.1 uA | 0.33 uA | 0.13 uA | 0.57 uA |
-| Start-up release, share of VTOP | at most 0.85 | 0.672 | 0.607 | 0.636 |
+| Start-up block current after release | 10 nA | 0.01 nA | 0.00 nA | 5.30 nA |
+| Injector current at zero core current | at least 0.1 uA | 0.34 uA | 0.15 uA | 0.55 uA |
+| Start-up release, share of VTOP | at most 0.85 | 0.660 | 0.581 | 0.646 |
 | Loop's 2 mV point, share of VTOP | below the release | 0.320 | 0.540 | 0.078 |
-| Model against transistors, largest VREF difference, code 00 | 3 mV | 1.44 mV | 1.34 mV | 1.69 mV |
+| Model against transistors, largest VREF difference, code 00 | 3 mV | 1.44 mV | 1.34 mV | 1.70 mV |
 | The same at codes -2, -1 and +1 | 3 mV (project's own) | 1.51 mV | 1.91 mV | 1.62 mV |
 | Supply current over branch current, model's fit | 5 (project's own) | 4.44 | 4.41 | 4.48 |
-| Supply current 100 us after EN falls, worst of 8 runs | 10 nA at tt, 100 nA (project's own) | 2.53 nA | 3.36 nA | 49.0 nA |
-| VREF 100 us after EN falls, worst of 8 runs | 10 mV (project's own) | 0.040 mV | 0.004 mV | 1.86 mV |
-| Settling within 1% after EN rises, four sequences, worst | 200 us (project's own) | 9.9 us | 20.1 us | 6.5 us |
-| Back within 1% after 18 us at 0.5 V, worst | 200 us (project's own) | 1.3 us | 15.6 us | 2.1 us |
+| Supply current 100 us after EN falls, worst of 8 runs | 10 nA at tt, 100 nA (project's own) | 2.90 nA | 3.77 nA | 48.8 nA |
+| VREF 100 us after EN falls, worst of 8 runs | 10 mV (project's own) | 0.039 mV | 0.004 mV | 1.85 mV |
+| Settling within 1% after EN rises, four sequences, worst | 200 us (project's own) | 10.5 us | 46.2 us | 6.7 us |
+| Back within 1% after 18 us at 0.5 V, worst | 200 us (project's own) | 2.8 us | 18.6 us | 2.2 us |
 | Leakage of the PG pull-up into PG while running | 0.1 nA (project's own) | 0.0002 nA | 0.000003 nA | 0.057 nA |
-| Off current of the model, settled (ioff) | | 0.93 nA | 0.032 nA | 49.0 nA |
+| Off current of the model, settled (ioff) | | 0.91 nA | 0.031 nA | 48.8 nA |
 | Output noise at 1 kHz, 0.5 / 0.8 V range | | 1.59 / 2.54 uV/√Hz | 1.61 / 2.58 uV/√Hz | 1.60 / 2.56 uV/√Hz |
 | Output noise, 0.1 Hz to 10 Hz, 0.5 / 0.8 V range | | 84 / 134 uV rms | 88.5 / 142 uV rms | 81 / 130 uV rms |
 | Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.7 / -37.3 dB | -31.5 / -33.5 dB | -50.3 / -35.5 dB |
