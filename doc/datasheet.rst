@@ -72,11 +72,14 @@ The table holds every row of the specification and the project's own rows, with 
 value at tt and the value nearest the limit over the corners, with where it was. The corners
 are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V,
 105 C, bcs passives). The rows of the whole macro come from ``signoff run signoff/powvane.toml``
-(verdict SIGNOFF OPEN), and those of the drawn core from ``signoff run
-signoff/pv_core.toml`` (verdict SIGNOFF PASS), both run by ``make test`` on the
-revision that this datasheet was made from. In the view column, "extracted" is pv_core alone from
-its layout, "extracted core, schematic blocks" is the whole macro with pv_core from its layout and
-the amplifier, start-up and selector from their schematics, and "model" is the Verilog-A model.
+(verdict SIGNOFF OPEN), which simulates the four leaf blocks, each from its own
+extraction by Magic, wired as the top subcircuit wires them. The amplifier's extracted fingers
+are merged into multi-finger devices there (``make merged``). Each drawn block is also judged
+on its own, with the other blocks from their schematics, and the assembled macro from the
+extraction of its top cell, wiring included. All of them ran in ``make test`` on the revision
+that this datasheet was made from. In the view column, "extracted blocks" is the whole macro
+from the blocks' extractions, "extracted block" is the block of its table from its extraction,
+"extracted macro" is the top cell's extraction, and "model" is the Verilog-A model.
 
 Whole macro
 ~~~~~~~~~~~
@@ -98,7 +101,7 @@ Whole macro
      - 0.4998
      - 0.4998
      - tt
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - vref_corners
      - VREF on the 0.5 V range, untrimmed, at every corner
@@ -106,23 +109,23 @@ Whole macro
      - 0.4998
      - 0.5389
      - slow_cold
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - tc05
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C
      - at most 175 ppm/C
-     - 32.07
-     - 61.04
+     - 32.06
+     - 61.01
      - fast_hot
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - tc05_typ
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C, at typical
      - at most 60 ppm/C
-     - 32.07
-     - 32.07
+     - 32.06
+     - 32.06
      - tt
-     - extracted core, schematic blocks
+     - extracted blocks
      - met (stretch)
    * - ratio
      - VREF on the 0.8 V range over VREF on the 0.5 V range
@@ -130,31 +133,31 @@ Whole macro
      - 1.6
      - 1.6
      - fast_hot
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - spread05
      - Untrimmed mismatch spread of VREF at 27 C, 0.5 V range, as sigma over mean (3 sigma at most 5%)
      - at most 0.0166667
-     - 0.007748
-     - 0.007748
+     - 0.006614
+     - 0.006614
      - tt, sigma/mean of 40 samples
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - line05
      - VREF change over 1.08 to 1.32 V, 0.5 V range
      - at most 10 mV
-     - 1.883
-     - 3.383
+     - 1.884
+     - 3.385
      - slow_cold
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - line08
      - VREF change over 1.08 to 1.32 V, 0.8 V range
      - at most 10 mV
-     - 3.005
-     - 5.401
+     - 3.007
+     - 5.403
      - slow_cold
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - idd
      - Supply current at 1.2 V, 27 C, typical
@@ -162,7 +165,7 @@ Whole macro
      - 5.59
      - 5.59
      - tt
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - idd_hot
      - Supply current at 1.2 V, 105 C, typical
@@ -170,15 +173,15 @@ Whole macro
      - 5.515
      - 5.515
      - tt temp=105
-     - extracted core, schematic blocks
+     - extracted blocks
      - met (stretch)
    * - settle
      - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state
      - at most 200 us
-     - 7.947
-     - 17.9
+     - 8.459
+     - 21.23
      - slow_cold ramp_us=10 rsel=1
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - mirror_headroom
      - Voltage across the output mirror M12 (VDD - VTOP), at least 0.28 V
@@ -186,21 +189,21 @@ Whole macro
      - 0.4003
      - 0.2177
      - slow_cold
-     - extracted core, schematic blocks
+     - extracted blocks
      - unmet, listed in signoff/pending
    * - pm
      - Loop phase margin, loop broken at the amplifier output
      - at least 50 deg
-     - 65.55
-     - 58.74
+     - 64.9
+     - 57.77
      - slow_cold
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - model
      - Verilog-A model against the transistors on VREF over -40 to 105 C, both ranges
      - at most 3 mV
-     - 1.439
-     - 1.691
+     - 1.438
+     - 1.695
      - fast_hot
      - model against transistors
      - met
@@ -210,7 +213,7 @@ Whole macro
      - 146.5
      - 105.7
      - slow_cold vdd=1.08
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - tail_saturation
      - VSD of the amplifier's tail above its Vdsat at 1.08 V
@@ -218,7 +221,7 @@ Whole macro
      - 317.7
      - 194.6
      - slow_cold vdd=1.08
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - pair_saturation
      - VSD of the amplifier's input pair above its Vdsat at 1.08 V
@@ -226,7 +229,7 @@ Whole macro
      - 188.7
      - 71.16
      - fast_hot vdd=1.08
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - sink_saturation
      - Drop across the amplifier's folding sinks above their Vdsat at 1.08 V
@@ -234,63 +237,63 @@ Whole macro
      - 186.3
      - 70.36
      - fast_hot vdd=1.08
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - startup_on
      - Injector current at zero core current, so that the start-up fires from the zero state
      - at least 0.1 uA
-     - 0.326
-     - 0.1327
+     - 0.344
+     - 0.1498
      - slow_cold
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - startup_on_mismatch
      - Injector current at zero core current over 40 mismatch seeds at fast_hot
      - at least 0.1 uA
      - 
-     - 0.5495
-     - fast_hot sample 16
-     - extracted core, schematic blocks
+     - 0.5398
+     - fast_hot sample 7
+     - extracted blocks
      - met
    * - pullup_leak
      - Leakage of the power-down pull-up into PG with EN high, which adds to the gate currents on PG
      - at most 0.1 nA
-     - 0.0001657
-     - 0.05699
+     - 0.0001579
+     - 0.05607
      - fast_hot
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - startup_idle
      - Supply current of the start-up block after release
      - at most 10 nA
-     - 0.0137
-     - 4.337
+     - 0.007206
+     - 5.304
      - fast_hot ramp_us=10 rsel=1
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - injector_leak
      - Net current that the released start-up block draws from PG, the injector's less the power-down pull-up's leakage
      - at most 0.5 nA
-     - 0.0001639
-     - 0.0565
+     - 0.0001567
+     - 0.05558
      - fast_hot ramp_us=10 rsel=0
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - startup_release_late
      - VTOP at which the injector falls to 10 nA, as a share of the corner's own closed-loop VTOP, so that the injector is off in steady state
      - at most 0.85 V/V
-     - 0.6716
-     - 0.6716
+     - 0.6597
+     - 0.6597
      - tt
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - startup_release_margin
      - Share of VTOP at release less the share at which the open loop's own drive (VAT - VBT) exceeds 2 mV, so that the loop holds the start against three sigma of amplifier offset
      - at least 0 V/V
-     - 0.352
-     - 0.06685
+     - 0.3401
+     - 0.04061
      - slow_cold
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - settle_mismatch
      - Settling after a 1 ms supply ramp over 40 mismatch seeds, printed only for a complete start
@@ -298,12 +301,12 @@ Whole macro
      - 
      - 0
      - slow_cold ramp_us=1000 rsel=0 sample 1
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - model_codes
      - Verilog-A model against the transistors on VREF over -40 to 105 C, both ranges, at trim codes -2, -1 and +1
      - at most 3 mV
-     - 1.509
+     - 1.51
      - 1.911
      - slow_cold
      - model fit
@@ -319,18 +322,18 @@ Whole macro
    * - tc05_trimmed
      - Box TC of VREF on the 0.5 V range at the code that the production procedure chooses from three reads
      - at most 45 ppm/C
-     - 36.27
-     - 43.33
-     - fast_hot sample 21
-     - extracted core, schematic blocks
-     - met
+     - 38.01
+     - 45.42
+     - fast_hot sample 3
+     - extracted blocks
+     - unmet, listed in signoff/pending
    * - trim_step
      - Slope of VREF05 added by one step of the trim code, mean of the three steps
      - 7.5 to 12.5 uV/K
      - 9.863
      - 9.863
      - tt
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - trim_step_spread
      - Largest over smallest of the three steps of the trim code, equal within 20%
@@ -338,59 +341,61 @@ Whole macro
      - 1.058
      - 1.058
      - tt
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - trim_monotonic
      - Smallest slope step between neighbouring codes, positive when the codes are monotonic
      - at least 0 uV/K
-     - 9.566
-     - 8.741
+     - 9.564
+     - 8.742
      - slow_cold
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - idd_off_typ
      - Supply current with EN low, from the transient 100 us after EN falls
      - at most 10 nA
-     - 2.532
-     - 2.532
-     - tt rsel=0 seq=3
-     - extracted core, schematic blocks
+     - 2.904
+     - 2.904
+     - tt rsel=0 seq=2
+     - extracted blocks
      - met
    * - idd_off
      - Supply current with EN low, from the transient 100 us after EN falls
      - at most 100 nA
-     - 2.532
-     - 49.02
+     - 2.904
+     - 48.77
      - fast_hot rsel=0 seq=0
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - wake_settle
      - Settling within 1% after EN rises, or after the supply ramp where EN rose first, printed only for a complete start
      - at most 200 us
-     - 9.943
-     - 20.08
+     - 10.49
+     - 46.25
      - slow_cold rsel=1 seq=2
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - vref_off
      - VREF with EN low, 100 us after EN falls
      - at most 10 mV
-     - 0.04042
-     - 1.859
+     - 0.03921
+     - 1.847
      - fast_hot rsel=1 seq=0
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
    * - dip_settle
      - VREF back within 1% of its level before the dip, from the supply's return after 18 us at 0.5 V, printed only for a complete restart
      - at most 200 us
-     - 1.302
-     - 15.55
+     - 2.794
+     - 18.58
      - slow_cold rsel=1
-     - extracted core, schematic blocks
+     - extracted blocks
      - met
 
 Drawn core
 ~~~~~~~~~~
+
+``signoff run signoff/pv_core.toml`` ends SIGNOFF PASS (drc pass, faults pass, goals n/a, lef n/a, lock pass, lvs pass, pex pass, rebuilt n/a, spec pass).
 
 .. list-table::
    :header-rows: 1
@@ -407,9 +412,9 @@ Drawn core
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C, with the core drawn and extracted
      - at most 175 ppm/C
      - 32.07
-     - 61.04
+     - 61.05
      - fast_hot
-     - extracted
+     - extracted block
      - met
    * - latchup_core
      - N+ parts outside a well more than 20 um from a substrate tie (LU.b, any part of the area)
@@ -417,7 +422,7 @@ Drawn core
      - 0
      - 0
      - tt
-     - extracted
+     - extracted block
      - met
    * - latchup_distance_core
      - Largest distance from an N+ part outside a well to its nearest substrate tie
@@ -425,7 +430,7 @@ Drawn core
      - 17.37
      - 17.37
      - tt
-     - extracted
+     - extracted block
      - met
    * - wide_space_core
      - Spacings under the wide-metal rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR
@@ -433,52 +438,202 @@ Drawn core
      - 0
      - 0
      - tt
-     - extracted
+     - extracted block
      - met
+Drawn amplifier
+~~~~~~~~~~~~~~~
 
-The same run of pv_core gives drc pass, faults pass, goals n/a, lef n/a, lock pass, lvs pass, pex pass, rebuilt n/a, spec pass.
+``signoff run signoff/pv_amp.toml`` ends SIGNOFF PASS (drc pass, faults pass, goals n/a, lef n/a, lock pass, lvs pass, pex pass, rebuilt n/a, spec pass).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - What
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - View
+     - Status
+   * - pm_amp
+     - Loop phase margin, loop broken at the amplifier output, with the amplifier drawn and extracted
+     - at least 50 deg
+     - 67.81
+     - 61.91
+     - slow_cold
+     - extracted block
+     - met
+   * - input_cap_match
+     - Larger over smaller wiring capacitance of INP and INN in the drawn pair, equal within 10%
+     - at most 1.1 F/F
+     - 1.001
+     - 1.001
+     - tt
+     - extracted block
+     - met
+   * - latchup_amp
+     - N+ parts outside a well more than 20 um from a substrate tie (LU.b, any part of the area)
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - extracted block
+     - met
+   * - latchup_distance_amp
+     - Largest distance from an N+ part outside a well to its nearest substrate tie
+     - at most 20 um
+     - 8.27
+     - 8.27
+     - tt
+     - extracted block
+     - met
+   * - wide_space_amp
+     - Spacings under the wide-metal rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - extracted block
+     - met
+Drawn start-up
+~~~~~~~~~~~~~~
+
+``signoff run signoff/pv_startup.toml`` ends SIGNOFF PASS (drc pass, faults n/a, goals n/a, lef n/a, lock pass, lvs pass, pex pass, rebuilt n/a, spec pass).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - What
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - View
+     - Status
+   * - settle_startup
+     - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state, with the start-up drawn and extracted
+     - at most 200 us
+     - 7.393
+     - 16.67
+     - slow_cold ramp_us=10 rsel=1
+     - extracted block
+     - met
+Drawn selector
+~~~~~~~~~~~~~~
+
+``signoff run signoff/pv_select.toml`` ends SIGNOFF PASS (drc pass, faults n/a, goals n/a, lef n/a, lock pass, lvs pass, pex pass, rebuilt n/a, spec pass).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - What
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - View
+     - Status
+   * - ratio_select
+     - VREF on the 0.8 V range over VREF on the 0.5 V range, with the selector drawn and extracted
+     - 1.584 to 1.616
+     - 1.6
+     - 1.6
+     - fast_hot
+     - extracted block
+     - met
+Assembled macro
+~~~~~~~~~~~~~~~
+
+``signoff run signoff/powvane_macro.toml`` ends SIGNOFF PASS (drc pass, faults n/a, goals n/a, lef pass, lock pass, lvs pass, pex pass, rebuilt n/a, spec pass).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - What
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - View
+     - Status
+   * - settle_macro
+     - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state, with the whole macro drawn and extracted
+     - at most 200 us
+     - 8.514
+     - 34.42
+     - slow_cold ramp_us=10 rsel=1
+     - extracted macro
+     - met
+   * - latchup_macro
+     - N+ parts outside a well more than 20 um from a substrate tie (LU.b, any part of the area)
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - extracted macro
+     - met
+   * - latchup_distance_macro
+     - Largest distance from an N+ part outside a well to its nearest substrate tie
+     - at most 20 um
+     - 17.37
+     - 17.37
+     - tt
+     - extracted macro
+     - met
+   * - wide_space_macro
+     - Spacings under the wide-metal rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - extracted macro
+     - met
 
 Curves
 ------
 
 .. figure:: vref_temperature.png
 
-   VREF against temperature on the 0.5 V and 0.8 V ranges at tt, slow_cold and fast_hot (tc bench). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+   VREF against temperature on the 0.5 V and 0.8 V ranges at tt, slow_cold and fast_hot (tc bench). Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: vref_supply.png
 
-   VREF against supply at each corner's temperature, from the Verilog-A model fitted at that corner (lines, make model), with the transistors' VREF at 0.5 V and VTOP at 0.8 V from the same model bench (dots). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff sim in build/model/run.
+   VREF against supply at each corner's temperature, from the Verilog-A model fitted at that corner (lines, make model), with the transistors' VREF at 0.5 V and VTOP at 0.8 V from the same model bench (dots). Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff sim in build/model/run.
 
 .. figure:: vref_trim.png
 
-   VREF on the 0.5 V range less its mean over -40 C to 105 C, at every trim code at tt (left), and at code 00 (dashed) and the code that the production procedure chooses (solid) at each corner (right) (trim bench). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+   VREF on the 0.5 V range less its mean over -40 C to 105 C, at every trim code at tt (left), and at code 00 (dashed) and the code that the production procedure chooses (solid) at each corner (right) (trim bench). Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: startup.png
 
-   VREF after a supply ramp of 10 us and of 1 ms at tt, with RSEL at 0 (0.5 V) and at 1 (0.8 V) (settle bench). Time counts from the ramp's start, and the dashed line marks its end. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+   VREF after a supply ramp of 10 us and of 1 ms at tt, with RSEL at 0 (0.5 V) and at 1 (0.8 V) (settle bench). Time counts from the ramp's start, and the dashed line marks its end. Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: powerdown.png
 
-   VREF on the 0.5 V range at tt, slow_cold and fast_hot: after EN rises through 10 kohm with the supply steady (left, enable bench, sequence 0), and around a supply dip to 0.5 V for 18 us with the supply (dashed) (right, dip bench). Time counts from EN's rise and from the supply's return. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+   VREF on the 0.5 V range at tt, slow_cold and fast_hot: after EN rises through 10 kohm with the supply steady (left, enable bench, sequence 0), and around a supply dip to 0.5 V for 18 us with the supply (dashed) (right, dip bench). Time counts from EN's rise and from the supply's return. Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: loop.png
 
-   Loop gain and phase, broken at the amplifier output (loop bench). Unity gain and phase margin are 316 kHz and 65.6 deg at tt, 419 kHz and 58.7 deg at slow_cold, 228 kHz and 74.2 deg at fast_hot. Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+   Loop gain and phase, broken at the amplifier output (loop bench). Unity gain and phase margin are 313 kHz and 64.9 deg at tt, 416 kHz and 57.8 deg at slow_cold, 226 kHz and 73.8 deg at fast_hot. Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: mismatch.png
 
-   VREF on the 0.5 V range over 40 mismatch samples at tt (vref bench), with a mean of 498.79 mV and a sigma of 3.86 mV (0.77% of the mean). Simulated with pv_core from layout extraction and pv_amp, pv_startup and pv_select from schematics. Runs of signoff run in build/signoff/powvane.
+   VREF on the 0.5 V range over 40 mismatch samples at tt (vref bench), with a mean of 499.29 mV and a sigma of 3.30 mV (0.66% of the mean). Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
 
-.. figure:: pv_core.png
+.. figure:: powvane.png
 
-   The drawn core pv_core (make png, from build/gds/pv_core.gds).
+   The drawn macro (make png, from build/gds/powvane.gds).
 
 Figures for integration
 -----------------------
 
 No row holds the figures below. They come from ``signoff sim tb/datasheet.toml noise psrr zout``
-at the three corners (``make datasheet``), with pv_core from its layout and the other blocks from
-their schematics. Noise comes from ngspice's ``.noise`` at the DC operating point, so it holds
+at the three corners (``make datasheet``), with every block from its extraction, as
+signoff/powvane.toml simulates them. Noise comes from ngspice's ``.noise`` at the DC operating point, so it holds
 the thermal and flicker noise of the kit's device models. In the same noise run one rppd unit of
 20.01 kohm gives 18.2 nV/sqrt(Hz), which is sqrt(4kTR), so the
 poly resistors make noise in these runs. ngspice's noise of each device gives the shares below,
@@ -536,9 +691,9 @@ the transmission gate, so VREF must drive a gate and no DC load.
      - -50.3
    * - Supply rejection at 100 kHz, 0.5 V range
      - dB
-     - -37.3
-     - -33.5
-     - -35.5
+     - -35.3
+     - -33.1
+     - -33.4
    * - Supply rejection at 1 kHz, 0.8 V range
      - dB
      - -38.7
@@ -546,9 +701,9 @@ the transmission gate, so VREF must drive a gate and no DC load.
      - -46.4
    * - Supply rejection at 100 kHz, 0.8 V range
      - dB
-     - -34.5
-     - -30.2
      - -32.6
+     - -29.8
+     - -30.5
    * - Output impedance at 1 Hz, 0.5 V range
      - kohm
      - 399
@@ -563,8 +718,90 @@ the transmission gate, so VREF must drive a gate and no DC load.
 The level of VREF is untrimmed, so it carries the process spread of the NMOS threshold and the
 passives. In the crossing record (``make crossings``, doc/crossings.rst) VREF on the 0.5 V range
 lies between 0.4382 V (ff_wcs_hot) and 0.5547 V (ss_bcs_cold), which is -12.4% to
-+10.9% of 0.5 V. The drawn core measures 256.85 um by 120.64 um
-(30986 um2, from build/gds/pv_core.gds).
++10.9% of 0.5 V.
+
+Layout
+------
+
+The macro is 260.35 um by 171.05 um (44533 um², from build/gds/powvane.gds,
+made by ``make gds``). The core lies across the top. Under it, VSS and then VDD run as 2 um
+Metal3 rails across the whole macro, and a channel of Metal3 tracks joins the core's pads on its
+bottom edge to the amplifier, the start-up and the selector, which stand side by side under the
+rails. These three blocks keep Metal3 free, and every pin is on Metal3 at the boundary. The
+origin is the lower left corner, and positions run along the edge from there, in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Place
+     - Lower left (um)
+     - Size (um)
+   * - pv_core
+     - top, above the rails
+     - 3.00, 48.91
+     - 256.85 x 122.14
+   * - pv_select
+     - under the rails, at the right
+     - 223.33, 25.05
+     - 8.12 x 11.86
+   * - pv_startup
+     - under the rails, at the left
+     - 13.00, 22.38
+     - 21.82 x 14.53
+   * - pv_amp
+     - under the rails, in the middle
+     - 39.33, 1.50
+     - 180.00 x 35.41
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Position (um)
+     - Layer
+   * - VDD
+     - left
+     - 43.91
+     - Metal3
+   * - VDD
+     - right
+     - 43.91
+     - Metal3
+   * - VSS
+     - left
+     - 46.91
+     - Metal3
+   * - VSS
+     - right
+     - 46.91
+     - Metal3
+   * - EN
+     - bottom
+     - 15.02
+     - Metal3
+   * - RSEL
+     - bottom
+     - 227.24
+     - Metal3
+   * - VREF
+     - bottom
+     - 229.10
+     - Metal3
+   * - TRIM1
+     - left
+     - 58.81
+     - Metal3
+   * - TRIM0
+     - left
+     - 62.41
+     - Metal3
+
+VDD and VSS have a pin at each end of their rails. ``make lef`` writes build/lef/powvane.lef with
+Magic from the same GDS, and the LEF check of ``signoff run signoff/powvane_macro.toml`` compares
+it with the layout. xschem/powvane.sym is the symbol, with the pins in the order of the top
+subcircuit.
 
 Power-down and brown-out
 ------------------------
@@ -580,7 +817,7 @@ each wake-up must be a complete start. It then lowers EN, and the off current an
 averaged from 100 us to 110 us after EN falls, from the transient. The dip bench lowers the
 supply of the running macro to 0.5 V in 2 us, holds it there 18 us and raises it again in 2 us.
 The table gives the value nearest the limit at each corner, from ``signoff run
-signoff/powvane.toml`` by ``make test`` (extracted core, schematic blocks). The model's off
+signoff/powvane.toml`` by ``make test`` (extracted blocks). The model's off
 current ioff comes from the model bench of the same run: the transistors' supply current over
 the last 10 us of 100 us with EN low, run from an operating point with EN already low. It is
 lower than the figure 100 us after EN falls from the running state, because then PG is still
@@ -601,34 +838,34 @@ loop was closed (doc/failures.rst).
      - fast_hot
    * - Supply current 100 us after EN falls
      - nA
-     - 2.53
-     - 3.36
-     - 49
+     - 2.9
+     - 3.77
+     - 48.8
    * - VREF 100 us after EN falls
      - mV
-     - 0.0404
-     - 0.00373
-     - 1.86
+     - 0.0392
+     - 0.00368
+     - 1.85
    * - Settling to 1% after EN rises, slowest of the four sequences and both ranges
      - us
-     - 9.94
-     - 20.1
-     - 6.48
+     - 10.5
+     - 46.2
+     - 6.74
    * - Back within 1% of the level before a dip to 0.5 V for 18 us, both ranges
      - us
-     - 1.3
-     - 15.5
-     - 2.11
+     - 2.79
+     - 18.6
+     - 2.2
    * - Leakage of the PG pull-up into PG while the macro runs
      - nA
-     - 0.000166
-     - 2.61e-06
-     - 0.057
+     - 0.000158
+     - 1.65e-06
+     - 0.0561
    * - Off current of the model (ioff), settled
      - nA
-     - 0.934
-     - 0.0321
-     - 49
+     - 0.914
+     - 0.031
+     - 48.8
 
 Curvature trim
 --------------
@@ -637,8 +874,8 @@ At code 00 VREF05 against temperature is a convex bow, tilted by the process. Th
 R1, and with it the PTAT share of the branch current, by 0.2 rppd unit (about 4 kohm) a code, so
 each code adds a nearly equal step to the slope of VREF05 and moves its level by about 0.6%.
 A higher code means a smaller R1 and a slope tilted up with temperature. The table gives the
-four codes at tt from the trim bench of ``signoff run signoff/powvane.toml`` (extracted core,
-schematic blocks). The slope is fitted through VREF05 at -40 C, 27 C and 105 C, as the
+four codes at tt from the trim bench of ``signoff run signoff/powvane.toml`` (extracted
+blocks). The slope is fitted through VREF05 at -40 C, 27 C and 105 C, as the
 production procedure fits it.
 
 .. list-table::
@@ -670,7 +907,7 @@ production procedure fits it.
      - 0.5028
      - 7.8
 
-The mean step there is 9.86 uV/K, between 9.57 and 10.12 uV/K from
+The mean step there is 9.86 uV/K, between 9.56 and 10.12 uV/K from
 one code to the next. The rows ``trim_step``,
 ``trim_step_spread`` and ``trim_monotonic`` above hold the step at tt and the order of the codes
 at every corner, and ``tc05_trimmed`` holds the box TC at the chosen code in every one of 40
@@ -707,6 +944,9 @@ The trim reaches the tilt of matched process and passives. At the crossings of f
 with slow passives and the reverse the tilt lies beyond two bits, and the crossing record
 (``make crossings``) gives these trimmed box TCs above 45 ppm/C:
 ff_wcs_hot 96.1 ppm/C at code +1, ss_bcs_cold 52.4 ppm/C at code -2.
+Over 20 mismatch seeds at six of the crossings (``make crossing-trim``, every block extracted) the
+seeds that exceed 45 ppm/C are listed in the crossing record and under ``crossing_trim`` in
+signoff/pending.
 
 Model
 -----
@@ -765,44 +1005,44 @@ parameters of that run are below.
      - 1.7984
    * - n1
      - -0.00041443
-     - -0.00028525
-     - -0.00045525
+     - -0.00028524
+     - -0.00045531
    * - n2
-     - 7.8938e-06
+     - 7.8937e-06
      - 7.0842e-06
-     - 8.1473e-06
+     - 8.1468e-06
    * - vth0
      - 0.11732
      - 0.1791
-     - 0.061093
+     - 0.061092
    * - kvt
      - 0.00043411
      - 0.00044229
-     - 0.0004382
+     - 0.00043822
    * - xti
-     - 6.1766
-     - 6.126
-     - 6.1401
+     - 6.1765
+     - 6.1259
+     - 6.14
    * - kdvgs
      - 0.26
      - 0.25401
-     - 0.26738
+     - 0.26739
    * - kvgs
-     - 0.32469
-     - 0.31042
-     - 0.34046
+     - 0.32468
+     - 0.31043
+     - 0.34048
    * - mirror
      - 0.99229
      - 0.9873
-     - 0.99431
+     - 0.99432
    * - tcmirror
-     - 1.4313e-05
-     - 1.8845e-05
-     - 7.8194e-06
+     - 1.4322e-05
+     - 1.885e-05
+     - 7.8129e-06
    * - kline
-     - 0.01622
-     - 0.023887
-     - 0.012026
+     - 0.016215
+     - 0.023885
+     - 0.012008
    * - vfit
      - 1.2
      - 1.08
@@ -812,9 +1052,9 @@ parameters of that run are below.
      - 4.4146
      - 4.4818
    * - ioff
-     - 9.3411e-10
-     - 3.2058e-11
-     - 4.902e-08
+     - 9.1386e-10
+     - 3.0977e-11
+     - 4.8771e-08
 
 Open items
 ----------
@@ -822,14 +1062,10 @@ Open items
 The rows below stand in signoff/pending, each with its reason.
 
 - ``powvane:spec:mirror_headroom``: out of reach, best figure 0.218 V of VSD across M12 at slow_cold against 0.28 V (0.192 V at ss, bcs, -40 C, 1.08 V in make crossings); VSD12 is VDD - VTOP, so 0.28 V at 1.08 V needs VTOP at most 0.80 V, while the untrimmed process spread puts VREF08 up to 7.8% above nominal at ss, and the curvature trim moves the slope, not the level; M12 stays in saturation there (106 mV above Vdsat at slow_cold); the three attempts in doc/attempts (R2 one unit longer 0.250 V, wider diode units 0.234 V, a wider mirror 0.217 V) each leave the row unmet or move VREF05 out of vref_typ
+- ``powvane:spec:tc05_trimmed``: one of 40 mismatch seeds at fast_hot (sample 3) trims to 45.42 ppm/C against 45 ppm/C in make test with every block extracted; its slope at code 00 is +30.2 uV/K, and code -2, the end of the two-bit range, leaves about +10 uV/K; the other 119 seeds trim to 15.2 to 43.7 ppm/C (38.0 at tt, 36.8 at slow_cold); with the blocks drawn the netlist holds other devices, so each fixed seed draws another mismatch than before, when the worst of 40 was 43.3 ppm/C; no attempt is recorded yet
 - ``crossing_vref``: vref_corners is unmet at three crossings in make crossings: 0.5547 V at ss, bcs, -40 C, 1.08 V, 0.5527 V at ss, 105 C, 1.32 V and 0.4382 V at ff, wcs, 105 C, 1.32 V, against 0.45 to 0.55 V; the spread comes from the NMOS threshold through VGS1 and from the passives through the branch current, and the level of VREF is untrimmed, because the curvature trim moves the slope and only 0.6% of the level a code
 - ``crossing_m12``: m12_saturation is unmet at ss, 105 C, 1.08 V in make crossings, with M12 35 mV above its Vdsat against 50 mV; line08 is still 6.57 mV there
-- ``crossing_trim``: the trimmed box TC exceeds tc05_trimmed's 45 ppm/C at two crossings in make crossings: 52.4 ppm/C at ss, bcs, -40 C (code -2, slope +40.0 uV/K at code 00) and 96.1 ppm/C at ff, wcs, 105 C (code +1, slope -52.0 uV/K); there the passives tilt VREF against the transistors, four to five codes beyond the reach of two bits, while the rows' corners pair ss with wcs and ff with bcs passives
+- ``crossing_trim``: the trimmed box TC exceeds tc05_trimmed's 45 ppm/C at three of the six crossings of make crossing-trim (20 mismatch seeds each, every block extracted): at fs, 105 C, 1.32 V two seeds (48.5 and 45.0 ppm/C, code +1); at ss, bcs, -40 C, 1.08 V 15 seeds, up to 77.3 ppm/C (code -2); at ff, wcs, 105 C, 1.32 V all 20 seeds, 69.2 to 126.3 ppm/C (code +1); without mismatch make crossings gave 52.4 ppm/C at ss, bcs, -40 C and 96.1 ppm/C at ff, wcs, 105 C; there the passives tilt VREF against the transistors, four to five codes beyond the reach of two bits, while the rows' corners pair ss with wcs and ff with bcs passives
 - ``amp_gain``: the loop gain at DC is 58.1 dB at fast_hot and 57.7 dB at ff, wcs, 105 C in make crossings, because gate tunnelling of the PMOS gates on PG (M10 to M12 and the tail) loads the amplifier's output; line08 is 1.5 to 2 mV there, and no row measures the amplifier alone
 - ``pg_gate_leak``: M10 to M12 draw about 0.1 nA of gate current each from PG at tt, and more at fast_hot, which adds about 0.07 mV of amplifier input error there; the power-down pull-up adds its leakage to PG whenever the macro runs, 0.057 nA at fast_hot (pullup_leak_na of the injector bench, held by the row pullup_leak at 0.1 nA); the released injector's own 0.5 nA budget counts neither
-- ``kit_deck_rules``: tool: the kit's DRC deck that signoff runs flags LU.b only for an N+ area that no substrate tie reaches at all, and checks wide-metal spacing with shielding on, which hides a pair of two wide lines (two 0.5 um Metal1 lines 0.20 um apart), as read in the deck's source; the project's tests do not run the deck on those cases, and the deck is not the project's file to change; powvane.rules stands in, measuring both rules on the drawn core (rows latchup_core, latchup_distance_core and wide_space_core of pv_core)
-- ``macro_rules``: the design review's finding M5 (LU.b and wide-metal spacing measured by powvane.rules on the whole macro, with a test GDS of two 0.22 um apart rails) belongs to the drawn macro, whose layout and configuration are not built yet; powvane.rules runs on pv_core alone
-- ``pm_amp_drawn``: pv_amp is not drawn yet, so the locked row pm_amp (loop phase margin with the amplifier extracted) has no configuration; the loop row pm holds the schematic amplifier at every corner
-- ``settle_startup_drawn``: pv_startup is not drawn yet, so the locked row settle_startup (settling with the start-up extracted) has no configuration; the settle row holds the schematic start-up at every corner
-- ``ratio_select_drawn``: pv_select is not drawn yet, so the locked row ratio_select (ratio of the ranges with the selector extracted) has no configuration; the ratio row holds the schematic selector at every corner
-- ``settle_macro_drawn``: the top cell is not drawn yet, so the locked row settle_macro (settling of the assembled macro on a bench named macro) has no configuration, layout or LEF
+- ``kit_deck_rules``: tool: the kit's DRC deck that signoff runs flags LU.b only for an N+ area that no substrate tie reaches at all, and checks wide-metal spacing with shielding on, which hides a pair of two wide lines (two 0.5 um Metal1 lines 0.20 um apart), as read in the deck's source; the project's tests do not run the deck on those cases, and the deck is not the project's file to change; powvane.rules stands in, measuring both rules on the drawn core, on the drawn amplifier and on the whole macro (rows latchup_*, latchup_distance_* and wide_space_* of pv_core, pv_amp and powvane_macro)
