@@ -101,8 +101,8 @@ from their schematics, except the trim over mismatch seeds, which ran on this re
 | Leakage of the PG pull-up into PG while running | 0.1 nA (project's own) | 0.0002 nA | 0.000003 nA | 0.057 nA |
 | Off current of the model, settled (ioff) | | 0.91 nA | 0.031 nA | 48.8 nA |
 | Output noise at 1 kHz, 0.5 / 0.8 V range | | 1.59 / 2.54 uV/√Hz | 1.61 / 2.58 uV/√Hz | 1.60 / 2.56 uV/√Hz |
-| Output noise, 0.1 Hz to 10 Hz, 0.5 / 0.8 V range | | 84 / 134 uV rms | 88.5 / 142 uV rms | 81 / 130 uV rms |
-| Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.7 / -37.3 dB | -31.5 / -33.5 dB | -50.3 / -35.5 dB |
+| Output noise, 0.1 Hz to 10 Hz, 0.5 / 0.8 V range | | 84 / 134 uV rms | 88.5 / 142 uV rms | 81.2 / 130 uV rms |
+| Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.7 / -35.3 dB | -31.5 / -33.1 dB | -50.3 / -33.4 dB |
 | Output impedance at 1 Hz, 0.5 / 0.8 V range | | 399 / 629 kohm | 543 / 660 kohm | 365 / 580 kohm |
 
 Settling is counted from the end of the supply ramp, so 0 us means that VREF was within 1% when
@@ -114,7 +114,7 @@ its best figure. VREF05 also leaves 0.45 V to 0.55 V at three crossings (0.4382 
 which is the untrimmed process spread of the level and is listed too.
 
 Most of the output noise is flicker noise of the core's transistors, and the poly resistors make
-5% to 8% of its power at 1 kHz (the share of each device group is in doc/datasheet.rst).
+5% to 8% of its power at 1 kHz, and the amplifier 13% to 27% (the share of each device group is in doc/datasheet.rst).
 
 ## Curvature trim
 
