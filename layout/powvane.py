@@ -113,6 +113,7 @@ def draw(folder):
     """Place the core above the rails and the strip of blocks below, and join them; return the library and sizes."""
     cells = {name: read_block(folder, name) for name in ["pv_core"] + [name for name, _ in STRIP]}
     bounds = {name: cell.bounding_box() for name, cell in cells.items()}
+    local = {name: block_pins(cell) for name, cell in cells.items()}
     library = gdstk.Library("powvane")
     top = library.new_cell("powvane")
     for cell in cells.values():
@@ -128,8 +129,8 @@ def draw(folder):
         (left, bottom), (right, block_top) = bounds[name]
         if space is None:
             block, port, core_port = ALIGNED
-            target = centre(block_pins(cells["pv_core"])[core_port])[0] + CORE_LEFT - core_left
-            origin = target - centre(block_pins(cells[block])[port])[0]
+            target = centre(local["pv_core"][core_port])[0] + CORE_LEFT - core_left
+            origin = target - centre(local[block][port])[0]
             if origin + left - x < LEAST_SPACE:
                 raise SystemExit(f"powvane.py: {name} would stand {origin + left - x:.2f} um from its neighbour")
             x = origin + left
@@ -148,8 +149,8 @@ def draw(folder):
     height = core_bottom + core_high - core_low
     for name, cell in cells.items():
         top.add(gdstk.Reference(cell, origins[name]))
-    pins = {name: {port: shifted(place, *origins[name]) for port, place in block_pins(cell).items()}
-            for name, cell in cells.items()}
+    pins = {name: {port: shifted(place, *origins[name]) for port, place in local[name].items()}
+            for name in cells}
 
     # signal nets through the channel, from pads at the core's bottom edge and the blocks' top edges
     for net, ends in CHANNEL:
