@@ -211,7 +211,9 @@ when the macro was drawn.
      - high
      - ``make steps`` at tt on the schematic with R1 changed by -7.2, -4 and +8 kohm gave slopes
        of +16.5, +8.1 and -21.6 uV/K against -2.1 uV/K at code 00, so the step is 0.2 rppd unit
-       (4 kohm, 1.3% of R1). R1 stays 15 units at code 00, built from the one unit.
+       (4 kohm, 1.3% of R1). R1 stays 15 units at code 00, built from the one unit. Its third
+       trim branch was later made four units long, so R1 is 15.044 units at code 00 (Design failures,
+       "One mismatch seed at fast_hot trimmed past the limit").
      - ``make steps`` (the steps table of the crossing record), and ``trim_step``,
        ``trim_step_spread`` and ``trim_monotonic`` on the trim bench.
    * - M2

@@ -7,7 +7,7 @@ from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, END, GATE_OVERHANG, GATPOLY
                      METAL2_TEXT, METAL3, METAL3_TEXT, NWELL, PSD, STRAP, TIE_WIDTH, TRACK, VIA1, VIA2, WIRE, box,
                      contact_column, contact_row, finger_row, gate_strap, label, rppd_unit, run, tap, tie_ring, via)
 
-TRACK_PITCH = 0.9
+TRACK_PITCH = 0.8
 
 # diode stacks
 STACK_WIDTH = 5.67
@@ -55,7 +55,7 @@ UNIT_ORDER = """
     dummy R3    R1    R2A   R2B   R3    R1YS  R2A   R2B   R3    R1XS  R3    R1    R2A   R2B
     R3    R1F1  R2A   R3    R2B   R1YS  R3    R1    R2A   R2B   R3    R1Y   R3    R2A   R2B
     R1    R3    R1YS  R2A   R2B   R3    R1XS  R3    R2A   R2B   R1    R3    R1F3  R3    R2A
-    R2B   R1YS  R3    R2A   R2B   R1    R3    R1X   R3    R1    R2B   R2A   R3    R1YS  R2B
+    R2B   R1YS  R3    R2A   R2B   R1    R3    R1F3  R1X   R1F3  R3    R1    R2B   R2A   R3    R1YS  R2B
     R2A   R3    R1F3  R3    R1    R2B   R2A   R3    R1XS  R3    R2B   R2A   R1YS  R3    R1
     R2B   R2A   R3    R1Y   R3    R2B   R2A   R1    R3    R1YS  R2B   R3    R2A   R1F2  R3
     R2B   R2A   R1    R3    R1XS  R3    R2B   R2A   R1YS  R3    R2B   R2A   R1    R3    dummy
@@ -69,7 +69,7 @@ CHAINS = {
     "R1": {"units": 12, "ends": ("VB", "r1f")},
     "R1F1": {"units": 1, "ends": ("r1f", "r1x")},
     "R1F2": {"units": 1, "ends": ("r1f", "r1x")},
-    "R1F3": {"units": 2, "ends": ("r1f", "r1x")},
+    "R1F3": {"units": 4, "ends": ("r1f", "r1x")},
     # Run R1X up from r1y, so that every net of the trim row ends below the array.
     "R1X": {"units": 1, "ends": ("r1y", "r1x")},
     "R1XS": {"units": 4, "ends": ("r1x", "r1xs")},
@@ -84,7 +84,7 @@ CHAINS = {
 # Tracks beside the resistor array, nearest first. The nets of the trim row come last below,
 # because their tracks run on under the stacks to the row.
 TRACKS_ABOVE = ["R1", "R1F3", "R1XS", "R1Y", "R1YS", "R2A", "R2B", "R3", "r1x"]
-TRACKS_BELOW = ["R1", "R1XS", "R1YS", "R2A", "R2B", "R3", "VA", "VB", "VTOP", "r1f", "r1x",
+TRACKS_BELOW = ["R1", "R1F3", "R1XS", "R1YS", "R2A", "R2B", "R3", "VA", "VB", "VTOP", "r1f", "r1x",
                 "VSS", "N2", "r1y", "r1xs", "r1ys", "VDD"]
 
 # vertical wires between the stacks and the array, left to right

@@ -47,7 +47,7 @@ module powvane(VDD, VSS, EN, RSEL, TRIM1, TRIM0, VREF);
 
     // fixed by the design
     parameter real tnom = 300.15 from (0:inf);
-    parameter real units1 = 15;
+    parameter real units1 = 15.044;
     parameter real trimstep = 0.2;
     parameter real units2 = 20;
     parameter real units3 = 32;

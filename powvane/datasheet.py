@@ -630,8 +630,8 @@ trim code k, in continuous time. With VT = kT/q, dT = T - 27 C and r the rppd un
 
 .. code-block:: text
 
-   R1     = (15 - 0.2 k) r
-   shift  = ln(15 / (15 - 0.2 k))
+   R1     = (15.044 - 0.2 k) r
+   shift  = ln(15.044 / (15.044 - 0.2 k))
    n      = n0 + n1 dT + n2 dT^2
    dVGS   = n VT ln 8 (1 + kdvgs shift)
    I1     = dVGS / R1

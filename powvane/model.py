@@ -20,7 +20,8 @@ RANGES = {0: 0.5, 1: 0.8}
 CODES = {"10": -2, "11": -1, "00": 0, "01": 1}
 TRIMMED = ("10", "11", "01")
 PINS = ("rsel", "trim1", "trim0")
-UNITS = {"r1": 15, "r2": 20, "r3": 32}
+# R1 at code 00: 12 units, the trim's fixed branches of 0.444 unit, one unit and 1.6 units
+UNITS = {"r1": 15.044, "r2": 20, "r3": 32}
 TRIM_STEP = 0.2
 DIODES = 8
 ISPEC = 1e-9

@@ -68,7 +68,7 @@ def r1_lines(lines, units):
     share = round(fixed - whole, 6)
     count = whole + (1 if share else 0)
     nodes = series_nodes("r1", "VB", "r1f", count)
-    chain(lines, "R1", nodes[:whole + 1], f"{units:g} units of 20 kohm at code 00 set the PTAT share")
+    chain(lines, "R1", nodes[:whole + 1], f"{fixed:g} units of 20 kohm and the trim's 3.044 at code 00 set the PTAT share")
     if share:
         length = partial_length(share)
         lines.append(f"XR1_{count} {nodes[-2]} r1f VSS rppd w=1u l={length:.3f}u b=0 $ {share:g} of a unit, for the steps only")
@@ -77,14 +77,13 @@ def r1_lines(lines, units):
 def trim_lines(lines):
     """Append the trim part of R1 from R1F to N2, with its switches and the TRIM1 inverter."""
     lines += [
-        "* R1 trim, 3 units at code 00, in steps of 0.2 unit (4 kohm, about 10 uV/K at tt)",
+        "* R1 trim, 3.044 units at code 00, in steps of 0.2 unit (4 kohm, about 10 uV/K at tt)",
         "* Every branch is the rppd unit, so the trimmed R1 tracks R2 and R3. A closed switch only shunts",
         "* a segment through a branch four times longer, so its on resistance reaches R1 scaled by 0.04.",
-        f"XR1F_1 r1f r1x VSS {RESISTOR} $ branches of 1, 1 and 2 units make the 0.4 unit that code 00 needs",
+        f"XR1F_1 r1f r1x VSS {RESISTOR} $ branches of 1, 1 and 4 units make 0.444 unit: 0.044 unit more than 0.4 holds code 00 2.2 uV/K lower, so code -2 reaches the steepest seeds at fast_hot",
         f"XR1F_2 r1f r1x VSS {RESISTOR}",
-        f"XR1F_3 r1f r1f_1 VSS {RESISTOR}",
-        f"XR1F_4 r1f_1 r1x VSS {RESISTOR}",
     ]
+    chain(lines, "R1F3", series_nodes("r1f3", "r1f", "r1x", 4), "four units in series, the third branch")
     chain(lines, "R1X", series_nodes("r1x", "r1x", "r1y", 1), "one unit, 0.8 unit with its shunt")
     chain(lines, "R1XS", series_nodes("r1xs", "r1x", "r1xs", 4), "4 units take 0.2 unit off R1 with TRIM0 high")
     chain(lines, "R1Y", series_nodes("r1y", "r1y", "N2", 2), "two units, 1.6 units with their shunt")

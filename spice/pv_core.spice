@@ -570,7 +570,7 @@ XM2H_60 m2h_59 N2 VSS VSS sg13_lv_nmos w=5.67u l=0.3u
 
 * PTAT resistor
 * Every resistor is the same rppd unit of 20 kohm, so the ratios hold over process and temperature.
-XR1_1 VB r1_1 VSS rppd w=1u l=77.6u b=0 $ 15 units of 20 kohm at code 00 set the PTAT share
+XR1_1 VB r1_1 VSS rppd w=1u l=77.6u b=0 $ 12 units of 20 kohm and the trim's 3.044 at code 00 set the PTAT share
 XR1_2 r1_1 r1_2 VSS rppd w=1u l=77.6u b=0
 XR1_3 r1_2 r1_3 VSS rppd w=1u l=77.6u b=0
 XR1_4 r1_3 r1_4 VSS rppd w=1u l=77.6u b=0
@@ -583,13 +583,15 @@ XR1_10 r1_9 r1_10 VSS rppd w=1u l=77.6u b=0
 XR1_11 r1_10 r1_11 VSS rppd w=1u l=77.6u b=0
 XR1_12 r1_11 r1f VSS rppd w=1u l=77.6u b=0
 
-* R1 trim, 3 units at code 00, in steps of 0.2 unit (4 kohm, about 10 uV/K at tt)
+* R1 trim, 3.044 units at code 00, in steps of 0.2 unit (4 kohm, about 10 uV/K at tt)
 * Every branch is the rppd unit, so the trimmed R1 tracks R2 and R3. A closed switch only shunts
 * a segment through a branch four times longer, so its on resistance reaches R1 scaled by 0.04.
-XR1F_1 r1f r1x VSS rppd w=1u l=77.6u b=0 $ branches of 1, 1 and 2 units make the 0.4 unit that code 00 needs
+XR1F_1 r1f r1x VSS rppd w=1u l=77.6u b=0 $ branches of 1, 1 and 4 units make 0.444 unit: 0.044 unit more than 0.4 holds code 00 2.2 uV/K lower, so code -2 reaches the steepest seeds at fast_hot
 XR1F_2 r1f r1x VSS rppd w=1u l=77.6u b=0
-XR1F_3 r1f r1f_1 VSS rppd w=1u l=77.6u b=0
-XR1F_4 r1f_1 r1x VSS rppd w=1u l=77.6u b=0
+XR1F3_1 r1f r1f3_1 VSS rppd w=1u l=77.6u b=0 $ four units in series, the third branch
+XR1F3_2 r1f3_1 r1f3_2 VSS rppd w=1u l=77.6u b=0
+XR1F3_3 r1f3_2 r1f3_3 VSS rppd w=1u l=77.6u b=0
+XR1F3_4 r1f3_3 r1x VSS rppd w=1u l=77.6u b=0
 XR1X_1 r1x r1y VSS rppd w=1u l=77.6u b=0 $ one unit, 0.8 unit with its shunt
 XR1XS_1 r1x r1xs_1 VSS rppd w=1u l=77.6u b=0 $ 4 units take 0.2 unit off R1 with TRIM0 high
 XR1XS_2 r1xs_1 r1xs_2 VSS rppd w=1u l=77.6u b=0

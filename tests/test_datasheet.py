@@ -105,8 +105,8 @@ def test_trim_table_orders_codes_by_r1():
     print("writing the table of the four codes")
     text = datasheet.trim_table(datasheet.trim_figures(CASES / "signoff")["tt"])
     rows = datasheet.list_tables(text)[0]
-    assert [row[:3] for row in rows[1:]] == [["-2", "10", "15.4"], ["-1", "11", "15.2"], ["0", "00", "15"],
-                                             ["+1", "01", "14.8"]]
+    assert [row[:3] for row in rows[1:]] == [["-2", "10", "15.444"], ["-1", "11", "15.244"], ["0", "00", "15.044"],
+                                             ["+1", "01", "14.844"]]
     assert rows[1][3:] == ["0.4940", "-21.7"] and rows[4][3:] == ["0.5028", "7.9"]
 
 

@@ -77,14 +77,14 @@ def layout_pieces():
 def test_unit_order_is_a_palindrome_about_r1x():
     print("checking the resistor unit order")
     order = layout.UNIT_ORDER
-    assert len(order) == 105
+    assert len(order) == 107
     assert order[0] == order[-1] == "dummy"
     centre = len(order) // 2
     assert order[centre] == "R1X"
     mirrored = [{"R1F1": "R1F2", "R1F2": "R1F1"}.get(name, name) for name in reversed(order)]
     assert order == mirrored
     counts = collections.Counter(resistor(name) for name in order)
-    assert counts == {"dummy": 2, "R1": 31, "R2A": 20, "R2B": 20, "R3": 32}
+    assert counts == {"dummy": 2, "R1": 33, "R2A": 20, "R2B": 20, "R3": 32}
     for name in ("R1", "R2A", "R2B", "R3"):
         places = [index for index, unit in enumerate(order) if resistor(unit) == name]
         print(f"  {name}: {len(places)} units, centroid at unit {sum(places) / len(places):g} of {len(order)}")
@@ -176,7 +176,7 @@ def test_script_draws_every_device_and_port(tmp_path):
                    for line in result.stdout.splitlines() if " = " in line)
     assert printed["sg13_lv_nmos"] == "543"
     assert printed["sg13_lv_pmos fingers"] == "13"
-    assert printed["rppd"] == "103"
+    assert printed["rppd"] == "105"
     assert float(printed["area_um2"].split()[0]) > 0
     library = gdstk.read_gds(str(out))
     assert [cell.name for cell in library.top_level()] == ["pv_core"]

@@ -70,8 +70,9 @@ def test_fit_recovers_known_parameters(tmp_path):
 
 def test_r1_follows_the_code():
     print("checking R1 and the current shift at codes -2 and +1")
-    assert model.r1_units(-2) == pytest.approx(15.4) and model.r1_units(1) == pytest.approx(14.8)
-    assert model.shift(-2) == pytest.approx(math.log(15 / 15.4)) and model.shift(1) == pytest.approx(math.log(15 / 14.8))
+    assert model.r1_units(-2) == pytest.approx(15.444) and model.r1_units(1) == pytest.approx(14.844)
+    assert model.shift(-2) == pytest.approx(math.log(15.044 / 15.444))
+    assert model.shift(1) == pytest.approx(math.log(15.044 / 14.844))
 
 
 def test_code_fit_recovers_either_sign():

@@ -119,9 +119,11 @@ Most of the output noise is flicker noise of the core's transistors, and the pol
 ## Curvature trim
 
 At code 00 VREF05 against temperature is a convex bow that the process tilts. TRIM1 and TRIM0
-set a two's-complement code k from -2 to +1, and R1 becomes (15 - 0.2·k) rppd units, so each code
-adds about 10 uV/K to the slope of VREF05 and moves its level by about 0.6%. R1 is the one rppd
-unit in series and in parallel: twelve units, three branches that make 0.4 unit, one unit that a
+set a two's-complement code k from -2 to +1, and R1 becomes (15.044 - 0.2·k) rppd units, so each
+code adds about 10 uV/K to the slope of VREF05 and moves its level by about 0.6%. R1 is the one rppd
+unit in series and in parallel: twelve units, three branches of 1, 1 and 4 units that make 0.444
+unit (0.044 unit more than 0.4 holds the slope at code 00 about 2 uV/K lower, so that code -2
+reaches the steepest mismatch seeds at fast_hot), one unit that a
 shunt of four units through the TRIM0 switch takes to 0.8 unit, and two units that a shunt of
 eight units through the switch on TRIM1's complement takes to 1.6 units. At code 00 that second
 switch is closed. The switches are 1.5 um NMOS at the N2 end of R1, small because their gate
@@ -174,7 +176,7 @@ model/powvane.va is a Verilog-A model of VREF and the supply current against tem
 supply, EN, RSEL and the trim code, built with OpenVAF and continuous in time. Its ports are
 those of the top cell in the same order (VDD, VSS, EN, RSEL, TRIM1, TRIM0, VREF). It follows the
 equation above, with VGS1 as a threshold falling linearly with temperature plus n·VT·ln of M1's
-current density, ΔVGS = n·VT·ln 8, the resistor counts 15 - 0.2·k, 20 and 32 units, the tap at
+current density, ΔVGS = n·VT·ln 8, the resistor counts 15.044 - 0.2·k, 20 and 32 units, the tap at
 5/8, a gain and line term of the output mirror, and the supply current as kdd times the branch
 current. With EN low the model pulls VREF to 0 V through the same output resistance and draws
 the off current ioff.
