@@ -428,3 +428,42 @@ the other eleven runs and the same case with every block extracted ran through. 
 of KLU stopped at the same time. A largest step of 0.75 us or a tighter truncation error
 (trtol 1) each ran through, the second in the time of the others, so the settle and macro
 benches now hold trtol at 1.
+
+One mismatch seed at fast_hot trimmed past the limit
+----------------------------------------------------
+
+With every block drawn, the netlist holds other devices than before, so each fixed seed draws
+another mismatch, and sample 3 of 40 at fast_hot trimmed to 45.42 ppm/C against the 45 ppm/C of
+``tc05_trimmed`` in ``make test``. Its slope at code 00 was +30.2 uV/K, and code -2, the end of
+the two-bit range, left about +10 uV/K, which a curvature of 454 nV/K² at fast_hot turns into
+that box TC. The slopes at code 00 spread from -26 uV/K (slow_cold) to +30 uV/K (fast_hot) over
+the 120 seeds, and fast_hot bows the most, so the fast_hot seeds need the reach. Three changes of
+R1's trim were run on the extracted core with its netlist edited to match, with the trim bench
+over 40 seeds at fast_hot (signoff sim of the trim bench): steps of 0.25 unit (a shunt of three
+units on TRIM0 and of six on TRIM1, 12.3 uV/K at tt) trimmed the worst seed to 47.49 ppm/C, and
+steps of 0.222 unit (3.5 and 7 units, 10.9 uV/K) to 46.13 ppm/C, because each netlist draws other
+seeds and the steepest reached +38.9 and +34.9 uV/K. A third branch of four units in place of two
+makes the fixed part of R1's trim 0.444 unit, 0.044 unit more at every code, and moves the slope
+at code 00 2.2 uV/K lower at tt, so the range reaches further into the fast_hot seeds while
+slow_cold, which bows about half as much, takes the larger residue. On the edited netlist the
+worst of 40 seeds was 43.56 ppm/C at fast_hot, 39.73 at tt and 38.52 at slow_cold. The two new
+units stand on either side of R1X, so every centroid stays at the centre, and the array is 107
+units long; the tracks beside it are at 0.8 um in place of 0.9 um, which keeps the macro under
+0.045 mm². Drawn and extracted with every other block (``signoff run signoff/powvane.toml``), the
+worst of 40 seeds is 43.48 ppm/C at fast_hot (sample 16, +30.0 uV/K at code 00, code -2), 39.56
+ppm/C at tt and 39.03 ppm/C at slow_cold, and the step at tt is 9.80 uV/K.
+
+The changed core restarted the macro without end at slow_cold
+-------------------------------------------------------------
+
+With R1's third branch of four units drawn, ``settle_macro`` at slow_cold on the 10 us ramp with
+RSEL high never settled: VREF swung between 0.13 V and 0.88 V for the whole 250 us, as in the
+failure of the assembled macro above, and the settle bench with the leaf blocks extracted did the
+same (150 nA of injector at the end). The same drawing with the tracks at 0.9 um failed too, so
+the trigger is the core's own change, and the run at 12 um of XDEG had been close to the edge
+(34.4 us in the macro bench before the change). With the start-up's sizes changed one at a time
+and the core as drawn, a pull-up of 9 um or 10 um settled in 47.6 us and 63.3 us and one of
+12 um restarted, while XDEG at 13, 14, 15 and 17 um settled in 20.3, 20.7, 21.2 and 22.8 us,
+because the weaker injector lifts VTOP less past its release. XDEG is now 14 um, which leaves
+0.126 uA of ``startup_on`` at slow_cold against 0.1 uA, and every row of the start-up benches
+(settle, injector, startup, enable, dip) was met at the three corners in that run.
