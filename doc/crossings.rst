@@ -454,19 +454,67 @@ Trim over mismatch seeds
 
 ``make crossing-trim`` runs the trim bench over 20 mismatch seeds at sf_cold, sf_hot, fs_cold,
 fs_hot, ss_bcs_cold and ff_wcs_hot (``signoff sim tb/crossings.toml trim --samples 20``), with
-every block extracted, on the revision that drew the macro. Each seed reads code 00 at -40 C,
-27 C and 105 C, chooses its code and sweeps that code. The table gives the worst trimmed box TC
+every block extracted, on the revision whose R1 trim has a third branch of four units and whose
+start-up has XDEG at 14 um (design failures "One mismatch seed at fast_hot trimmed past the
+limit" and "The changed core restarted the macro without end at slow_cold"). Each seed reads
+code 00 at -40 C, 27 C and 105 C, chooses its code and sweeps that code. XDEG went to 13 um
+after this run, and the run was not repeated. The table gives the worst trimmed box TC
 over the seeds at each crossing, with its seed and code, and how many seeds exceed the 45 ppm/C
 of ``tc05_trimmed``.
 
 .. list-table::
    :header-rows: 1
 
-At sf_cold, sf_hot and fs_cold every seed holds 45 ppm/C. At fs_hot two seeds exceed it (48.5
-ppm/C at seed 1 and 45.0 ppm/C at seed 19, both at code +1). At ss_bcs_cold 15 of the 20 seeds
-exceed it, up to 77.3 ppm/C at code -2, and at ff_wcs_hot every seed does, from 69.2 to 126.3
-ppm/C at code +1, because there the tilt of the passives lies beyond the two bits, as without
-mismatch above. signoff/pending lists these crossings under ``crossing_trim``.
+   * - Crossing
+     - Seeds
+     - TC05 trimmed, worst (ppm/C)
+     - Seed
+     - Code
+     - Seeds above 45 ppm/C
+   * - sf_cold
+     - 20
+     - 29.4
+     - 19
+     - 0
+     - 0
+   * - sf_hot
+     - 20
+     - 33.1
+     - 8
+     - 0
+     - 0
+   * - fs_cold
+     - 20
+     - 38.7
+     - 8
+     - +1
+     - 0
+   * - fs_hot
+     - 20
+     - 44.1
+     - 8
+     - +1
+     - 0
+   * - ss_bcs_cold
+     - 20
+     - 83.1
+     - 16
+     - -2
+     - 15
+   * - ff_wcs_hot
+     - 20
+     - 118.7
+     - 12
+     - +1
+     - 20
+
+At sf_cold, sf_hot, fs_cold and fs_hot every seed holds 45 ppm/C (44.1 ppm/C at worst, fs_hot
+seed 8, code +1). At ss_bcs_cold 15 of the 20 seeds exceed it, up to 83.1 ppm/C at code -2, and
+at ff_wcs_hot every seed does, from 69.4 to 118.7 ppm/C at code +1, because there the tilt of the
+passives lies beyond the two bits, as without mismatch above. signoff/pending lists these
+crossings under ``crossing_trim``. Before the trim's third branch was lengthened, the same run
+gave 48.5 ppm/C at fs_hot (two seeds over), 77.3 ppm/C at ss_bcs_cold and 126.3 ppm/C at
+ff_wcs_hot.
 
 Power-down and brown-out
 ------------------------
@@ -587,12 +635,15 @@ ff_wcs_hot, and the start-up block's idle current of 6.4 nA at ff_wcs_hot. The l
 is lowest at ff_wcs_hot (57.7 dB), where line08 is still only 1.41 mV.
 
 The start-up was resized when it was drawn, to the kit's least width for thick oxide and with
-its injector split in two (doc/failures.rst), after this record was made. With every block
-extracted, the startup bench at the five cold crossings (``signoff sim tb/crossings.toml startup
---corner ff_cold_high,ff_cold_low,ss_bcs_cold,sf_cold,fs_cold --samples 0``) now gives the
-release 0.029 of VTOP after the 2 mV point at ss_bcs_cold and the latest release at 0.759 of
-VTOP at ff_cold_high, and the settle bench at ff_wcs_hot on the 10 us ramp with RSEL high gives
-the start-up block's idle current as 8.29 nA, with settling in 4.5 us. The rest of the record
+its injector split in two (doc/failures.rst), after this record was made, and later R1's trim
+took a third branch of four units and XDEG grew to 13 um. With every block extracted and those
+changes in, the startup and injector benches at the five cold crossings (``signoff sim
+tb/crossings.toml startup injector --corner ff_cold_high,ff_cold_low,ss_bcs_cold,sf_cold,fs_cold
+--samples 0``) give the release 0.029 of VTOP after the 2 mV point at ss_bcs_cold, the latest
+release at 0.760 of VTOP at ff_cold_high, and at least 0.137 uA of injector at zero core current
+(ss_bcs_cold). The settle bench on the 10 us ramp with RSEL high gives the start-up block's idle
+current at ff_wcs_hot as 8.39 nA, with settling in 4.7 us, and settles in 17.1 us at
+ss_bcs_cold. The rest of the record
 was not run again.
 
 Resistor steps

@@ -462,8 +462,14 @@ failure of the assembled macro above, and the settle bench with the leaf blocks 
 same (150 nA of injector at the end). The same drawing with the tracks at 0.9 um failed too, so
 the trigger is the core's own change, and the run at 12 um of XDEG had been close to the edge
 (34.4 us in the macro bench before the change). With the start-up's sizes changed one at a time
-and the core as drawn, a pull-up of 9 um or 10 um settled in 47.6 us and 63.3 us and one of
-12 um restarted, while XDEG at 13, 14, 15 and 17 um settled in 20.3, 20.7, 21.2 and 22.8 us,
-because the weaker injector lifts VTOP less past its release. XDEG is now 14 um, which leaves
-0.126 uA of ``startup_on`` at slow_cold against 0.1 uA, and every row of the start-up benches
-(settle, injector, startup, enable, dip) was met at the three corners in that run.
+and the core as drawn, a pull-up of 9 um or 10 um settled in 47.6 us and 63.3 us in the settle
+bench (the macro's bench restarted without end at 10 um) and one of 12 um restarted, while XDEG at 13, 14, 15 and 17 um settled in 20.3, 20.7, 21.2 and 22.8 us,
+because the weaker injector lifts VTOP less past its release. At 14 um, though, the DC operating
+points of the startup bench at ss, bcs, -40 C and of the output-impedance bench at slow_cold on
+the 0.8 V range failed gmin and source stepping, and ngspice's transient fallback ended with VREF
+near 0.15 V and the injector still on, so ``make datasheet`` stopped. XDEG is now 13 um, between
+the two edges. There the settle bench and the macro's bench at slow_cold settle in 20.3 us and
+20.6 us on the 10 us ramp with RSEL high, and the operating points of the startup bench at
+slow_cold and ss, bcs, -40 C and of the output-impedance bench at slow_cold converge to the
+running state. The window from 12 um to 14 um is narrow, so a later change of the core or the
+amplifier must run these cases again.

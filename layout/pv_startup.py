@@ -17,7 +17,7 @@ DEVICES = {
     "XSN5": ("sg13_hv_nmos", 0.76, 0.45),
     "XSN6": ("sg13_hv_nmos", 0.76, 0.45),
     "XINJ": ("sg13_hv_nmos", 0.3, 3.0),
-    "XDEG": ("sg13_hv_nmos", 0.3, 14.0),
+    "XDEG": ("sg13_hv_nmos", 0.3, 13.0),
     "XFOOT": ("sg13_hv_nmos", 0.76, 0.45),
     "XOFF": ("sg13_lv_pmos", 0.15, 2.0),
 }
