@@ -98,32 +98,32 @@ Whole macro
    * - vref_typ
      - VREF on the 0.5 V range at 1.2 V, 27 C, typical
      - 0.495 to 0.505 V
-     - 0.4998
-     - 0.4998
+     - 0.4991
+     - 0.4991
      - tt
      - extracted blocks
      - met
    * - vref_corners
      - VREF on the 0.5 V range, untrimmed, at every corner
      - 0.45 to 0.55 V
-     - 0.4998
-     - 0.5389
+     - 0.4991
+     - 0.5384
      - slow_cold
      - extracted blocks
      - met
    * - tc05
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C
      - at most 175 ppm/C
-     - 32.06
-     - 61.01
+     - 34.13
+     - 57.49
      - fast_hot
      - extracted blocks
      - met
    * - tc05_typ
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C, at typical
      - at most 60 ppm/C
-     - 32.06
-     - 32.06
+     - 34.13
+     - 34.13
      - tt
      - extracted blocks
      - met (stretch)
@@ -138,112 +138,112 @@ Whole macro
    * - spread05
      - Untrimmed mismatch spread of VREF at 27 C, 0.5 V range, as sigma over mean (3 sigma at most 5%)
      - at most 0.0166667
-     - 0.006614
-     - 0.006614
+     - 0.008895
+     - 0.008895
      - tt, sigma/mean of 40 samples
      - extracted blocks
      - met
    * - line05
      - VREF change over 1.08 to 1.32 V, 0.5 V range
      - at most 10 mV
-     - 1.884
-     - 3.385
+     - 1.87
+     - 3.364
      - slow_cold
      - extracted blocks
      - met
    * - line08
      - VREF change over 1.08 to 1.32 V, 0.8 V range
      - at most 10 mV
-     - 3.007
-     - 5.403
+     - 2.985
+     - 5.37
      - slow_cold
      - extracted blocks
      - met
    * - idd
      - Supply current at 1.2 V, 27 C, typical
      - at most 12 uA
-     - 5.59
-     - 5.59
+     - 5.583
+     - 5.583
      - tt
      - extracted blocks
      - met
    * - idd_hot
      - Supply current at 1.2 V, 105 C, typical
      - at most 6 uA
-     - 5.515
-     - 5.515
+     - 5.506
+     - 5.506
      - tt temp=105
      - extracted blocks
      - met (stretch)
    * - settle
      - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state
      - at most 200 us
-     - 8.459
-     - 21.23
+     - 8.68
+     - 20.31
      - slow_cold ramp_us=10 rsel=1
      - extracted blocks
      - met
    * - mirror_headroom
      - Voltage across the output mirror M12 (VDD - VTOP), at least 0.28 V
      - at least 0.28 V
-     - 0.4003
-     - 0.2177
+     - 0.4014
+     - 0.2185
      - slow_cold
      - extracted blocks
      - unmet, listed in signoff/pending
    * - pm
      - Loop phase margin, loop broken at the amplifier output
      - at least 50 deg
-     - 64.9
-     - 57.77
+     - 64.72
+     - 57.66
      - slow_cold
      - extracted blocks
      - met
    * - model
      - Verilog-A model against the transistors on VREF over -40 to 105 C, both ranges
      - at most 3 mV
-     - 1.438
-     - 1.695
+     - 1.434
+     - 1.692
      - fast_hot
      - model against transistors
      - met
    * - m12_saturation
      - VSD of M12 above its Vdsat at 1.08 V
      - at least 50 mV
-     - 146.5
-     - 105.7
+     - 147.6
+     - 106.5
      - slow_cold vdd=1.08
      - extracted blocks
      - met
    * - tail_saturation
      - VSD of the amplifier's tail above its Vdsat at 1.08 V
      - at least 50 mV
-     - 317.7
-     - 194.6
+     - 318
+     - 194.8
      - slow_cold vdd=1.08
      - extracted blocks
      - met
    * - pair_saturation
      - VSD of the amplifier's input pair above its Vdsat at 1.08 V
      - at least 50 mV
-     - 188.7
-     - 71.16
+     - 188.6
+     - 71.05
      - fast_hot vdd=1.08
      - extracted blocks
      - met
    * - sink_saturation
      - Drop across the amplifier's folding sinks above their Vdsat at 1.08 V
      - at least 50 mV
-     - 186.3
-     - 70.36
+     - 186.2
+     - 70.23
      - fast_hot vdd=1.08
      - extracted blocks
      - met
    * - startup_on
      - Injector current at zero core current, so that the start-up fires from the zero state
      - at least 0.1 uA
-     - 0.344
-     - 0.1498
+     - 0.3187
+     - 0.1371
      - slow_cold
      - extracted blocks
      - met
@@ -251,8 +251,8 @@ Whole macro
      - Injector current at zero core current over 40 mismatch seeds at fast_hot
      - at least 0.1 uA
      - 
-     - 0.5398
-     - fast_hot sample 7
+     - 0.5043
+     - fast_hot sample 9
      - extracted blocks
      - met
    * - pullup_leak
@@ -266,8 +266,8 @@ Whole macro
    * - startup_idle
      - Supply current of the start-up block after release
      - at most 10 nA
-     - 0.007206
-     - 5.304
+     - 0.007392
+     - 5.39
      - fast_hot ramp_us=10 rsel=1
      - extracted blocks
      - met
@@ -276,22 +276,22 @@ Whole macro
      - at most 0.5 nA
      - 0.0001567
      - 0.05558
-     - fast_hot ramp_us=10 rsel=0
+     - fast_hot ramp_us=1000 rsel=1
      - extracted blocks
      - met
    * - startup_release_late
      - VTOP at which the injector falls to 10 nA, as a share of the corner's own closed-loop VTOP, so that the injector is off in steady state
      - at most 0.85 V/V
-     - 0.6597
-     - 0.6597
+     - 0.6604
+     - 0.6604
      - tt
      - extracted blocks
      - met
    * - startup_release_margin
      - Share of VTOP at release less the share at which the open loop's own drive (VAT - VBT) exceeds 2 mV, so that the loop holds the start against three sigma of amplifier offset
      - at least 0 V/V
-     - 0.3401
-     - 0.04061
+     - 0.3404
+     - 0.04055
      - slow_cold
      - extracted blocks
      - met
@@ -306,8 +306,8 @@ Whole macro
    * - model_codes
      - Verilog-A model against the transistors on VREF over -40 to 105 C, both ranges, at trim codes -2, -1 and +1
      - at most 3 mV
-     - 1.51
-     - 1.911
+     - 1.504
+     - 1.888
      - slow_cold
      - model fit
      - met
@@ -322,47 +322,47 @@ Whole macro
    * - tc05_trimmed
      - Box TC of VREF on the 0.5 V range at the code that the production procedure chooses from three reads
      - at most 45 ppm/C
-     - 38.01
-     - 45.42
-     - fast_hot sample 3
+     - 39.56
+     - 43.43
+     - fast_hot sample 16
      - extracted blocks
-     - unmet, listed in signoff/pending
+     - met
    * - trim_step
      - Slope of VREF05 added by one step of the trim code, mean of the three steps
      - 7.5 to 12.5 uV/K
-     - 9.863
-     - 9.863
+     - 9.802
+     - 9.802
      - tt
      - extracted blocks
      - met
    * - trim_step_spread
      - Largest over smallest of the three steps of the trim code, equal within 20%
      - at most 1.2
-     - 1.058
-     - 1.058
+     - 1.057
+     - 1.057
      - tt
      - extracted blocks
      - met
    * - trim_monotonic
      - Smallest slope step between neighbouring codes, positive when the codes are monotonic
      - at least 0 uV/K
-     - 9.564
-     - 8.742
+     - 9.508
+     - 8.722
      - slow_cold
      - extracted blocks
      - met
    * - idd_off_typ
      - Supply current with EN low, from the transient 100 us after EN falls
      - at most 10 nA
-     - 2.904
-     - 2.904
+     - 2.905
+     - 2.905
      - tt rsel=0 seq=2
      - extracted blocks
      - met
    * - idd_off
      - Supply current with EN low, from the transient 100 us after EN falls
      - at most 100 nA
-     - 2.904
+     - 2.905
      - 48.77
      - fast_hot rsel=0 seq=0
      - extracted blocks
@@ -370,8 +370,8 @@ Whole macro
    * - wake_settle
      - Settling within 1% after EN rises, or after the supply ramp where EN rose first, printed only for a complete start
      - at most 200 us
-     - 10.49
-     - 46.25
+     - 10.75
+     - 33.99
      - slow_cold rsel=1 seq=2
      - extracted blocks
      - met
@@ -386,8 +386,8 @@ Whole macro
    * - dip_settle
      - VREF back within 1% of its level before the dip, from the supply's return after 18 us at 0.5 V, printed only for a complete restart
      - at most 200 us
-     - 2.794
-     - 18.58
+     - 2.813
+     - 18.2
      - slow_cold rsel=1
      - extracted blocks
      - met
@@ -411,8 +411,8 @@ Drawn core
    * - tc05_core
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C, with the core drawn and extracted
      - at most 175 ppm/C
-     - 32.07
-     - 61.05
+     - 34.14
+     - 57.53
      - fast_hot
      - extracted block
      - met
@@ -459,8 +459,8 @@ Drawn amplifier
    * - pm_amp
      - Loop phase margin, loop broken at the amplifier output, with the amplifier drawn and extracted
      - at least 50 deg
-     - 67.81
-     - 61.91
+     - 67.72
+     - 61.85
      - slow_cold
      - extracted block
      - met
@@ -515,8 +515,8 @@ Drawn start-up
    * - settle_startup
      - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state, with the start-up drawn and extracted
      - at most 200 us
-     - 7.393
-     - 16.67
+     - 7.669
+     - 17.44
      - slow_cold ramp_us=10 rsel=1
      - extracted block
      - met
@@ -563,8 +563,8 @@ Assembled macro
    * - settle_macro
      - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state, with the whole macro drawn and extracted
      - at most 200 us
-     - 8.514
-     - 34.42
+     - 8.717
+     - 20.61
      - slow_cold ramp_us=10 rsel=1
      - extracted macro
      - met
@@ -618,11 +618,11 @@ Curves
 
 .. figure:: loop.png
 
-   Loop gain and phase, broken at the amplifier output (loop bench). Unity gain and phase margin are 313 kHz and 64.9 deg at tt, 416 kHz and 57.8 deg at slow_cold, 226 kHz and 73.8 deg at fast_hot. Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
+   Loop gain and phase, broken at the amplifier output (loop bench). Unity gain and phase margin are 313 kHz and 64.7 deg at tt, 415 kHz and 57.7 deg at slow_cold, 226 kHz and 73.7 deg at fast_hot. Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: mismatch.png
 
-   VREF on the 0.5 V range over 40 mismatch samples at tt (vref bench), with a mean of 499.29 mV and a sigma of 3.30 mV (0.66% of the mean). Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
+   VREF on the 0.5 V range over 40 mismatch samples at tt (vref bench), with a mean of 499.06 mV and a sigma of 4.44 mV (0.89% of the mean). Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: powvane.png
 
@@ -652,18 +652,18 @@ the transmission gate, so VREF must drive a gate and no DC load.
    * - Output noise density at 1 kHz, 0.5 V range
      - nV/sqrt(Hz)
      - 1591
-     - 1614
-     - 1599
+     - 1615
+     - 1598
    * - Output noise density at 1 kHz, 0.8 V range
      - nV/sqrt(Hz)
      - 2544
      - 2581
-     - 2557
+     - 2555
    * - Output noise from 0.1 Hz to 10 Hz, 0.5 V range
      - uV rms
-     - 84
+     - 83.9
      - 88.5
-     - 81.2
+     - 81.1
    * - Output noise from 0.1 Hz to 10 Hz, 0.8 V range
      - uV rms
      - 134
@@ -676,7 +676,7 @@ the transmission gate, so VREF must drive a gate and no DC load.
      - 8.28
    * - Share of the noise power at 1 kHz from the core's transistors, 0.5 V range
      - %
-     - 73.8
+     - 73.9
      - 81.5
      - 64.9
    * - Share of the noise power at 1 kHz from the amplifier, 0.5 V range
@@ -686,23 +686,23 @@ the transmission gate, so VREF must drive a gate and no DC load.
      - 26.8
    * - Supply rejection at 1 kHz, 0.5 V range
      - dB
-     - -42.7
-     - -31.5
-     - -50.3
+     - -42.8
+     - -31.6
+     - -50.4
    * - Supply rejection at 100 kHz, 0.5 V range
      - dB
-     - -35.3
-     - -33.1
+     - -35.4
+     - -33.2
      - -33.4
    * - Supply rejection at 1 kHz, 0.8 V range
      - dB
      - -38.7
-     - -27.4
-     - -46.4
+     - -27.5
+     - -46.5
    * - Supply rejection at 100 kHz, 0.8 V range
      - dB
-     - -32.6
-     - -29.8
+     - -32.7
+     - -29.9
      - -30.5
    * - Output impedance at 1 Hz, 0.5 V range
      - kohm
@@ -723,7 +723,7 @@ lies between 0.4382 V (ff_wcs_hot) and 0.5547 V (ss_bcs_cold), which is -12.4% t
 Layout
 ------
 
-The macro is 260.35 um by 171.05 um (44533 um², from build/gds/powvane.gds,
+The macro is 264.35 um by 169.25 um (44741 um², from build/gds/powvane.gds,
 made by ``make gds``). The core lies across the top. Under it, VSS and then VDD run as 2 um
 Metal3 rails across the whole macro, and a channel of Metal3 tracks joins the core's pads on its
 bottom edge to the amplifier, the start-up and the selector, which stand side by side under the
@@ -740,7 +740,7 @@ origin is the lower left corner, and positions run along the edge from there, in
    * - pv_core
      - top, above the rails
      - 3.00, 48.91
-     - 256.85 x 122.14
+     - 260.85 x 120.34
    * - pv_select
      - under the rails, at the right
      - 223.33, 25.05
@@ -748,7 +748,7 @@ origin is the lower left corner, and positions run along the edge from there, in
    * - pv_startup
      - under the rails, at the left
      - 13.00, 22.38
-     - 21.82 x 14.53
+     - 22.82 x 14.53
    * - pv_amp
      - under the rails, in the middle
      - 39.33, 1.50
@@ -791,11 +791,11 @@ origin is the lower left corner, and positions run along the edge from there, in
      - Metal3
    * - TRIM1
      - left
-     - 58.81
+     - 58.31
      - Metal3
    * - TRIM0
      - left
-     - 62.41
+     - 61.91
      - Metal3
 
 VDD and VSS have a pin at each end of their rails. ``make lef`` writes build/lef/powvane.lef with
@@ -848,13 +848,13 @@ loop was closed (doc/failures.rst).
      - 1.85
    * - Settling to 1% after EN rises, slowest of the four sequences and both ranges
      - us
-     - 10.5
-     - 46.2
-     - 6.74
+     - 10.8
+     - 34
+     - 6.9
    * - Back within 1% of the level before a dip to 0.5 V for 18 us, both ranges
      - us
-     - 2.79
-     - 18.6
+     - 2.81
+     - 18.2
      - 2.2
    * - Leakage of the PG pull-up into PG while the macro runs
      - nA
@@ -864,7 +864,7 @@ loop was closed (doc/failures.rst).
    * - Off current of the model (ioff), settled
      - nA
      - 0.914
-     - 0.031
+     - 0.0311
      - 48.8
 
 Curvature trim
@@ -888,26 +888,26 @@ production procedure fits it.
      - Slope at 32.5 C (uV/K)
    * - -2
      - 10
-     - 15.4
-     - 0.4940
-     - -21.7
+     - 15.444
+     - 0.4934
+     - -23.8
    * - -1
      - 11
-     - 15.2
-     - 0.4969
-     - -12.2
+     - 15.244
+     - 0.4962
+     - -14.3
    * - 0
      - 00
-     - 15
-     - 0.4998
-     - -2.3
+     - 15.044
+     - 0.4991
+     - -4.5
    * - +1
      - 01
-     - 14.8
-     - 0.5028
-     - 7.8
+     - 14.844
+     - 0.5021
+     - 5.6
 
-The mean step there is 9.86 uV/K, between 9.56 and 10.12 uV/K from
+The mean step there is 9.80 uV/K, between 9.51 and 10.05 uV/K from
 one code to the next. The rows ``trim_step``,
 ``trim_step_spread`` and ``trim_monotonic`` above hold the step at tt and the order of the codes
 at every corner, and ``tc05_trimmed`` holds the box TC at the chosen code in every one of 40
@@ -939,7 +939,7 @@ comes from all three reads, so the procedure holds for slow and fast parts alike
 curvature would not.
 
 In the trim bench of the same run the procedure chooses, on the nominal transistors,
-code 0 at tt (32.1 ppm/C), code +1 at slow_cold (19.2 ppm/C), code -2 at fast_hot (35.2 ppm/C).
+code 0 at tt (34.1 ppm/C), code +1 at slow_cold (21.1 ppm/C), code -2 at fast_hot (37.3 ppm/C).
 The trim reaches the tilt of matched process and passives. At the crossings of fast transistors
 with slow passives and the reverse the tilt lies beyond two bits, and the crossing record
 (``make crossings``) gives these trimmed box TCs above 45 ppm/C:
@@ -956,8 +956,8 @@ trim code k, in continuous time. With VT = kT/q, dT = T - 27 C and r the rppd un
 
 .. code-block:: text
 
-   R1     = (15 - 0.2 k) r
-   shift  = ln(15 / (15 - 0.2 k))
+   R1     = (15.044 - 0.2 k) r
+   shift  = ln(15.044 / (15.044 - 0.2 k))
    n      = n0 + n1 dT + n2 dT^2
    dVGS   = n VT ln 8 (1 + kdvgs shift)
    I1     = dVGS / R1
@@ -1000,60 +1000,60 @@ parameters of that run are below.
      - 3.9873e-07
      - 3.9845e-07
    * - n0
-     - 1.7522
-     - 1.6801
-     - 1.7984
+     - 1.7509
+     - 1.6788
+     - 1.7969
    * - n1
-     - -0.00041443
-     - -0.00028524
-     - -0.00045531
+     - -0.00041429
+     - -0.00028503
+     - -0.00045538
    * - n2
-     - 7.8937e-06
-     - 7.0842e-06
-     - 8.1468e-06
+     - 7.8772e-06
+     - 7.069e-06
+     - 8.1278e-06
    * - vth0
-     - 0.11732
-     - 0.1791
-     - 0.061092
+     - 0.11747
+     - 0.17924
+     - 0.061261
    * - kvt
-     - 0.00043411
-     - 0.00044229
-     - 0.00043822
+     - 0.00043488
+     - 0.00044295
+     - 0.00043916
    * - xti
-     - 6.1765
-     - 6.1259
-     - 6.14
+     - 6.1722
+     - 6.1222
+     - 6.1345
    * - kdvgs
-     - 0.26
-     - 0.25401
-     - 0.26739
+     - 0.25949
+     - 0.25353
+     - 0.26684
    * - kvgs
-     - 0.32468
-     - 0.31043
-     - 0.34048
+     - 0.32405
+     - 0.30984
+     - 0.33984
    * - mirror
-     - 0.99229
-     - 0.9873
-     - 0.99432
+     - 0.99231
+     - 0.98736
+     - 0.99433
    * - tcmirror
-     - 1.4322e-05
-     - 1.885e-05
-     - 7.8129e-06
+     - 1.4325e-05
+     - 1.9191e-05
+     - 7.8049e-06
    * - kline
-     - 0.016215
-     - 0.023885
-     - 0.012008
+     - 0.016114
+     - 0.023671
+     - 0.01194
    * - vfit
      - 1.2
      - 1.08
      - 1.32
    * - kdd
      - 4.4426
-     - 4.4146
-     - 4.4818
+     - 4.4147
+     - 4.4819
    * - ioff
-     - 9.1386e-10
-     - 3.0977e-11
+     - 9.141e-10
+     - 3.1147e-11
      - 4.8771e-08
 
 Open items
@@ -1062,10 +1062,9 @@ Open items
 The rows below stand in signoff/pending, each with its reason.
 
 - ``powvane:spec:mirror_headroom``: out of reach, best figure 0.218 V of VSD across M12 at slow_cold against 0.28 V (0.192 V at ss, bcs, -40 C, 1.08 V in make crossings); VSD12 is VDD - VTOP, so 0.28 V at 1.08 V needs VTOP at most 0.80 V, while the untrimmed process spread puts VREF08 up to 7.8% above nominal at ss, and the curvature trim moves the slope, not the level; M12 stays in saturation there (106 mV above Vdsat at slow_cold); the three attempts in doc/attempts (R2 one unit longer 0.250 V, wider diode units 0.234 V, a wider mirror 0.217 V) each leave the row unmet or move VREF05 out of vref_typ
-- ``powvane:spec:tc05_trimmed``: one of 40 mismatch seeds at fast_hot (sample 3) trims to 45.42 ppm/C against 45 ppm/C in make test with every block extracted; its slope at code 00 is +30.2 uV/K, and code -2, the end of the two-bit range, leaves about +10 uV/K; the other 119 seeds trim to 15.2 to 43.7 ppm/C (38.0 at tt, 36.8 at slow_cold); with the blocks drawn the netlist holds other devices, so each fixed seed draws another mismatch than before, when the worst of 40 was 43.3 ppm/C; no attempt is recorded yet
 - ``crossing_vref``: vref_corners is unmet at three crossings in make crossings: 0.5547 V at ss, bcs, -40 C, 1.08 V, 0.5527 V at ss, 105 C, 1.32 V and 0.4382 V at ff, wcs, 105 C, 1.32 V, against 0.45 to 0.55 V; the spread comes from the NMOS threshold through VGS1 and from the passives through the branch current, and the level of VREF is untrimmed, because the curvature trim moves the slope and only 0.6% of the level a code
 - ``crossing_m12``: m12_saturation is unmet at ss, 105 C, 1.08 V in make crossings, with M12 35 mV above its Vdsat against 50 mV; line08 is still 6.57 mV there
-- ``crossing_trim``: the trimmed box TC exceeds tc05_trimmed's 45 ppm/C at three of the six crossings of make crossing-trim (20 mismatch seeds each, every block extracted): at fs, 105 C, 1.32 V two seeds (48.5 and 45.0 ppm/C, code +1); at ss, bcs, -40 C, 1.08 V 15 seeds, up to 77.3 ppm/C (code -2); at ff, wcs, 105 C, 1.32 V all 20 seeds, 69.2 to 126.3 ppm/C (code +1); without mismatch make crossings gave 52.4 ppm/C at ss, bcs, -40 C and 96.1 ppm/C at ff, wcs, 105 C; there the passives tilt VREF against the transistors, four to five codes beyond the reach of two bits, while the rows' corners pair ss with wcs and ff with bcs passives
+- ``crossing_trim``: the trimmed box TC exceeds tc05_trimmed's 45 ppm/C at two of the six crossings of make crossing-trim (20 mismatch seeds each, every block extracted): at ss, bcs, -40 C, 1.08 V 15 seeds, up to 83.1 ppm/C (code -2); at ff, wcs, 105 C, 1.32 V all 20 seeds, 69.4 to 118.7 ppm/C (code +1); sf_cold, sf_hot, fs_cold and fs_hot hold it (44.1 ppm/C at worst, fs_hot); without mismatch make crossings gave 52.4 ppm/C at ss, bcs, -40 C and 96.1 ppm/C at ff, wcs, 105 C before the trim's third branch was lengthened; there the passives tilt VREF against the transistors, four to five codes beyond the reach of two bits, while the rows' corners pair ss with wcs and ff with bcs passives
 - ``amp_gain``: the loop gain at DC is 58.1 dB at fast_hot and 57.7 dB at ff, wcs, 105 C in make crossings, because gate tunnelling of the PMOS gates on PG (M10 to M12 and the tail) loads the amplifier's output; line08 is 1.5 to 2 mV there, and no row measures the amplifier alone
 - ``pg_gate_leak``: M10 to M12 draw about 0.1 nA of gate current each from PG at tt, and more at fast_hot, which adds about 0.07 mV of amplifier input error there; the power-down pull-up adds its leakage to PG whenever the macro runs, 0.057 nA at fast_hot (pullup_leak_na of the injector bench, held by the row pullup_leak at 0.1 nA); the released injector's own 0.5 nA budget counts neither
 - ``kit_deck_rules``: tool: the kit's DRC deck that signoff runs flags LU.b only for an N+ area that no substrate tie reaches at all, and checks wide-metal spacing with shielding on, which hides a pair of two wide lines (two 0.5 um Metal1 lines 0.20 um apart), as read in the deck's source; the project's tests do not run the deck on those cases, and the deck is not the project's file to change; powvane.rules stands in, measuring both rules on the drawn core, on the drawn amplifier and on the whole macro (rows latchup_*, latchup_distance_* and wide_space_* of pv_core, pv_amp and powvane_macro)

@@ -449,9 +449,10 @@ slow_cold, which bows about half as much, takes the larger residue. On the edite
 worst of 40 seeds was 43.56 ppm/C at fast_hot, 39.73 at tt and 38.52 at slow_cold. The two new
 units stand on either side of R1X, so every centroid stays at the centre, and the array is 107
 units long; the tracks beside it are at 0.8 um in place of 0.9 um, which keeps the macro under
-0.045 mm². Drawn and extracted with every other block (``signoff run signoff/powvane.toml``), the
-worst of 40 seeds is 43.48 ppm/C at fast_hot (sample 16, +30.0 uV/K at code 00, code -2), 39.56
-ppm/C at tt and 39.03 ppm/C at slow_cold, and the step at tt is 9.80 uV/K.
+0.045 mm². Drawn and extracted with every other block, and with XDEG at 13 um (below), the worst
+of 40 seeds in CI's ``signoff run signoff/powvane.toml`` is 43.43 ppm/C at fast_hot (sample 16,
++29.9 uV/K at code 00, code -2), 39.56 ppm/C at tt and 39.03 ppm/C at slow_cold, and the step at
+tt is 9.80 uV/K.
 
 The changed core restarted the macro without end at slow_cold
 -------------------------------------------------------------

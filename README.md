@@ -45,64 +45,64 @@ a register, so the project has no SystemVerilog and no logic flow.
 
 The full table of every row, with the worst value of each and where it was, is in
 doc/datasheet.rst, which `make datasheet` writes from the last sign-off runs. The figures below
-follow it. They come from the test command of CI on a clean clone of the revision that drew the
-macro, that is `signoff run signoff/powvane.toml` (SIGNOFF OPEN, with `mirror_headroom` and
-`tc05_trimmed` listed) and the runs of pv_core, pv_amp, pv_startup, pv_select and
-powvane_macro (each SIGNOFF PASS), whose benches print more figures than their rows judge
-(VREF08, the unity-gain frequency, the loop gain at DC, the supply current at every corner).
-signoff/powvane.toml took 1475 s on 8 cores, and the five drawn configurations 249 s. Every row but
-the trim's is taken at trim code 00. The last four lines come from the benches of
-tb/datasheet.toml, run by `make datasheet`.
+follow it. They come from the test command of CI on a clean clone of the revision whose R1 trim
+has a third branch of four units and whose start-up has XDEG at 13 um, that is `signoff run
+signoff/powvane.toml` (SIGNOFF OPEN, with `mirror_headroom` listed) and the runs of pv_core,
+pv_amp, pv_startup, pv_select and powvane_macro (each SIGNOFF PASS), whose benches print more
+figures than their rows judge (VREF08, the unity-gain frequency, the loop gain at DC, the supply
+current at every corner). signoff/powvane.toml took 1382 s on 8 cores, and the five drawn
+configurations 190 s. Every row but the trim's is taken at trim code 00. The last four lines
+come from the benches of tb/datasheet.toml, run by `make datasheet`.
 Every block is simulated from its extraction by Magic, with wiring capacitance and the drawn
 junction areas, and the amplifier's fingers merged into multi-finger devices. The model row
 compares the Verilog-A model with those transistors. The corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The
 figures at the ten crossings of process, supply, temperature and passives are in
 doc/crossings.rst, from the revision that added EN, with the core extracted and the other blocks
-from their schematics, except the trim over mismatch seeds, which ran on this revision.
+from their schematics, except the trim over mismatch seeds (with XDEG at 14 um) and the start-up
+at the cold crossings, which ran with the third trim branch of four units.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| VREF, 0.5 V range | 0.495 to 0.505 V at tt, 0.45 to 0.55 V | 0.4998 V | 0.5389 V | 0.4650 V |
-| VREF, 0.8 V range | | 0.7997 V | 0.8623 V | 0.7440 V |
+| VREF, 0.5 V range | 0.495 to 0.505 V at tt, 0.45 to 0.55 V | 0.4991 V | 0.5384 V | 0.4641 V |
+| VREF, 0.8 V range | | 0.7986 V | 0.8615 V | 0.7425 V |
 | Ratio of the ranges | 1.584 to 1.616 | 1.6000 | 1.6000 | 1.5999 |
-| Box TC, 0.5 V range, -40 to 105 C, code 00 | 175 ppm/C (60 at tt, stretch) | 32.1 ppm/C | 28.9 ppm/C | 61.0 ppm/C |
+| Box TC, 0.5 V range, -40 to 105 C, code 00 | 175 ppm/C (60 at tt, stretch) | 34.1 ppm/C | 31.2 ppm/C | 57.5 ppm/C |
 | Trim code that the procedure chooses | | 0 | +1 | -2 |
-| Box TC at that code | | 32.1 ppm/C | 19.2 ppm/C | 35.2 ppm/C |
-| Box TC at the chosen code, 40 seeds, worst | 45 ppm/C (project's own) | 38.0 ppm/C | 36.8 ppm/C | 45.4 ppm/C (unmet, one seed) |
-| Slope step of one trim code | 7.5 to 12.5 uV/K at tt (project's own) | 9.86 uV/K | 8.89 uV/K | 10.16 uV/K |
-| Smallest step between neighbouring codes | above 0 (project's own) | 9.57 uV/K | 8.74 uV/K | 9.71 uV/K |
-| VREF change, 1.08 to 1.32 V, 0.5 V range | 10 mV | 1.88 mV | 3.38 mV | 1.19 mV |
-| VREF change, 1.08 to 1.32 V, 0.8 V range | 10 mV | 3.01 mV | 5.40 mV | 1.88 mV |
-| Supply current | 12 uA at tt | 5.59 uA | 5.54 uA | 5.71 uA |
-| Supply current at 105 C | 6 uA at tt (stretch) | 5.52 uA | | |
-| Mismatch sigma over mean of VREF at tt, 40 seeds | 1.67% (3 sigma at most 5%) | 0.77% (3 sigma 2.3%) | | |
-| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 8.5 us | 21.2 us | 4.4 us |
+| Box TC at that code | | 34.1 ppm/C | 21.1 ppm/C | 37.3 ppm/C |
+| Box TC at the chosen code, 40 seeds, worst | 45 ppm/C (project's own) | 39.6 ppm/C | 39.0 ppm/C | 43.4 ppm/C |
+| Slope step of one trim code | 7.5 to 12.5 uV/K at tt (project's own) | 9.80 uV/K | 8.88 uV/K | 10.09 uV/K |
+| Smallest step between neighbouring codes | above 0 (project's own) | 9.51 uV/K | 8.72 uV/K | 9.64 uV/K |
+| VREF change, 1.08 to 1.32 V, 0.5 V range | 10 mV | 1.87 mV | 3.36 mV | 1.18 mV |
+| VREF change, 1.08 to 1.32 V, 0.8 V range | 10 mV | 2.99 mV | 5.37 mV | 1.86 mV |
+| Supply current | 12 uA at tt | 5.58 uA | 5.53 uA | 5.70 uA |
+| Supply current at 105 C | 6 uA at tt (stretch) | 5.51 uA | | |
+| Mismatch sigma over mean of VREF at tt, 40 seeds | 1.67% (3 sigma at most 5%) | 0.89% (3 sigma 2.7%) | | |
+| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 8.7 us | 20.3 us | 4.5 us |
 | Settling after a 1 ms ramp, 40 seeds, worst | 200 us | | 0 us (40 of 40 start) | 0 us (40 of 40 start) |
-| Loop phase margin | 50 deg | 64.9 deg | 57.8 deg | 73.8 deg |
-| Loop unity-gain frequency | | 313 kHz | 416 kHz | 226 kHz |
-| Loop gain at DC | | 68.3 dB | 76.2 dB | 58.2 dB |
-| VDS of M2 over VT at 105 C | | 6.9 | 8.4 | 5.5 |
-| VSD of M12 | 0.28 V (out of reach, see below) | 0.400 V | 0.218 V | 0.576 V |
-| M12 above its Vdsat at 1.08 V | 50 mV | 147 mV | 106 mV | 176 mV |
+| Loop phase margin | 50 deg | 64.7 deg | 57.7 deg | 73.7 deg |
+| Loop unity-gain frequency | | 313 kHz | 415 kHz | 226 kHz |
+| Loop gain at DC | | 68.3 dB | 76.2 dB | 58.1 dB |
+| VSD of M12 | 0.28 V (out of reach, see below) | 0.401 V | 0.218 V | 0.577 V |
+| M12 above its Vdsat at 1.08 V | 50 mV | 148 mV | 107 mV | 177 mV |
 | Input pair above its Vdsat at 1.08 V | 50 mV | 189 mV | 280 mV | 71 mV |
 | Folding sinks above their Vdsat at 1.08 V | 50 mV | 186 mV | 292 mV | 70 mV |
-| Start-up block current after release | 10 nA | 0.01 nA | 0.00 nA | 5.30 nA |
-| Injector current at zero core current | at least 0.1 uA | 0.34 uA | 0.15 uA | 0.55 uA |
-| Start-up release, share of VTOP | at most 0.85 | 0.660 | 0.581 | 0.646 |
+| Start-up block current after release | 10 nA | 0.01 nA | 0.00 nA | 5.39 nA |
+| Injector current at zero core current | at least 0.1 uA | 0.32 uA | 0.14 uA | 0.52 uA |
+| Start-up release, share of VTOP | at most 0.85 | 0.660 | 0.581 | 0.648 |
 | Loop's 2 mV point, share of VTOP | below the release | 0.320 | 0.540 | 0.078 |
-| Model against transistors, largest VREF difference, code 00 | 3 mV | 1.44 mV | 1.34 mV | 1.70 mV |
-| The same at codes -2, -1 and +1 | 3 mV (project's own) | 1.51 mV | 1.91 mV | 1.62 mV |
+| Model against transistors, largest VREF difference, code 00 | 3 mV | 1.43 mV | 1.33 mV | 1.69 mV |
+| The same at codes -2, -1 and +1 | 3 mV (project's own) | 1.50 mV | 1.89 mV | 1.62 mV |
 | Supply current over branch current, model's fit | 5 (project's own) | 4.44 | 4.41 | 4.48 |
 | Supply current 100 us after EN falls, worst of 8 runs | 10 nA at tt, 100 nA (project's own) | 2.90 nA | 3.77 nA | 48.8 nA |
 | VREF 100 us after EN falls, worst of 8 runs | 10 mV (project's own) | 0.039 mV | 0.004 mV | 1.85 mV |
-| Settling within 1% after EN rises, four sequences, worst | 200 us (project's own) | 10.5 us | 46.2 us | 6.7 us |
-| Back within 1% after 18 us at 0.5 V, worst | 200 us (project's own) | 2.8 us | 18.6 us | 2.2 us |
-| Leakage of the PG pull-up into PG while running | 0.1 nA (project's own) | 0.0002 nA | 0.000003 nA | 0.057 nA |
+| Settling within 1% after EN rises, four sequences, worst | 200 us (project's own) | 10.8 us | 34.0 us | 6.9 us |
+| Back within 1% after 18 us at 0.5 V, worst | 200 us (project's own) | 2.8 us | 18.2 us | 2.2 us |
+| Leakage of the PG pull-up into PG while running | 0.1 nA (project's own) | 0.0002 nA | 0.000002 nA | 0.056 nA |
 | Off current of the model, settled (ioff) | | 0.91 nA | 0.031 nA | 48.8 nA |
 | Output noise at 1 kHz, 0.5 / 0.8 V range | | 1.59 / 2.54 uV/√Hz | 1.61 / 2.58 uV/√Hz | 1.60 / 2.56 uV/√Hz |
-| Output noise, 0.1 Hz to 10 Hz, 0.5 / 0.8 V range | | 84 / 134 uV rms | 88.5 / 142 uV rms | 81.2 / 130 uV rms |
-| Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.7 / -35.3 dB | -31.5 / -33.1 dB | -50.3 / -33.4 dB |
+| Output noise, 0.1 Hz to 10 Hz, 0.5 / 0.8 V range | | 83.9 / 134 uV rms | 88.5 / 142 uV rms | 81.1 / 130 uV rms |
+| Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.8 / -35.4 dB | -31.6 / -33.2 dB | -50.4 / -33.4 dB |
 | Output impedance at 1 Hz, 0.5 / 0.8 V range | | 399 / 629 kohm | 543 / 660 kohm | 365 / 580 kohm |
 
 Settling is counted from the end of the supply ramp, so 0 us means that VREF was within 1% when
@@ -205,7 +205,7 @@ to build/model/CORNER.params.
 
 The macro is drawn block by block with gdstk and assembled by layout/powvane.py, which places
 the four blocks as references and joins their pads with straight Metal2 and Metal3 wires. It
-measures 260.35 um by 171.05 um (44533 um², within the 45000 um² allowed). The core lies across
+measures 264.35 um by 169.25 um (44741 um², within the 45000 um² allowed). The core lies across
 the top. Under it, VSS and then VDD run as 2 um Metal3 rails from edge to edge, 1 um apart, and
 a channel of five Metal3 tracks (PG, VTOP, VAT, VBT, VTAP) joins the core's pads on its bottom
 edge to the start-up, the amplifier and the selector, which stand side by side under the
@@ -216,9 +216,9 @@ xschem/powvane.sym is the symbol, whose pins follow the ports of the top subcirc
 
 | Block | Script | Size | Contents |
 |---|---|---|---|
-| pv_core | layout/pv_core.py | 256.85 x 122.14 um | stack column with M1 at the centre of the eight M2 stacks, 103 rppd units in an order that mirrors about its centre unit, mirror M10 to M12 as A B C C B A twice in one n-well, trim row, pads for the top cell on its bottom edge |
+| pv_core | layout/pv_core.py | 260.85 x 120.34 um | stack column with M1 at the centre of the eight M2 stacks, 105 rppd units in an order that mirrors about its centre unit, mirror M10 to M12 as A B C C B A twice in one n-well, trim row, pads for the top cell on its bottom edge |
 | pv_amp | layout/pv_amp.py | 180.00 x 35.41 um | input pair as A B B A and B A A B in two rows with end dummies in an n-well ring, mirror load, folding sinks, sink diodes and cascodes as interdigitated pairs with dummies, all in substrate rings |
-| pv_startup | layout/pv_startup.py | 21.82 x 14.54 um | sense stack and foot on one strip, the injector pair above, in a substrate ring, pull-ups in one n-well with its tie ring |
+| pv_startup | layout/pv_startup.py | 22.82 x 14.54 um | sense stack and foot on one strip, the injector pair above, in a substrate ring, pull-ups in one n-well with its tie ring |
 | pv_select | layout/pv_select.py | 8.12 x 11.86 um | RSEL inverter and the two transmission gates sharing their VREF diffusion, NMOS row in a substrate ring, PMOS row in an n-well ring |
 
 layout/devices.py holds the primitives that the block scripts share: a MOS finger row with its
