@@ -630,8 +630,8 @@ trim code k, in continuous time. With VT = kT/q, dT = T - 27 C and r the rppd un
 
 .. code-block:: text
 
-   R1     = (15.044 - 0.2 k) r
-   shift  = ln(15.044 / (15.044 - 0.2 k))
+   R1     = ({model.UNITS['r1']:g} - {model.TRIM_STEP:g} k) r
+   shift  = ln({model.UNITS['r1']:g} / ({model.UNITS['r1']:g} - {model.TRIM_STEP:g} k))
    n      = n0 + n1 dT + n2 dT^2
    dVGS   = n VT ln 8 (1 + kdvgs shift)
    I1     = dVGS / R1
