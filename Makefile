@@ -17,7 +17,7 @@ JOBS ?= 8
 comma := ,
 space := $(subst ,, )
 
-.PHONY: netlist gds merged lef png tables typ corners crossings crossing-trim steps widths trim mc test pytest signoff layout model datasheet venv clean
+.PHONY: netlist gds merged lef png tables typ corners crossings crossing-trim starts steps widths trim mc test pytest signoff layout model datasheet venv clean
 
 # virtual environment with the packages that the scripts import
 venv: $(PYTHON)
@@ -103,6 +103,14 @@ crossing-trim: merged
 		echo "make crossing-trim: a row was missed or a run failed, see build/crossing_trim/run.log"
 	grep -v "^trim: \|^OSDI" build/crossing_trim/run.log
 	$(PYTHON) -m powvane.crossings build/crossing_trim/run $(TRIM_CROSSINGS) --trim $(TRIM_SEEDS)
+
+# settling over the whole supply and temperature range at tt, ss with wcs passives and ff with bcs
+# passives, on both ranges, with 2 pF and with no load on VREF (outside CI)
+starts: merged
+	mkdir -p build/starts
+	signoff sim -j $(JOBS) tb/starts.toml settle --samples 0 --out build/starts/run > build/starts/run.log 2>&1 || \
+		echo "make starts: a row was missed or a run failed, see build/starts/run.log"
+	grep "^row\|failed" build/starts/run.log
 
 # tc and vref at tt on the schematic, with R1 or R2 one unit longer (steps) or the width of the
 # M1 and M2 units swept (widths), each as NAME:OPTION of spice/pv_core.py

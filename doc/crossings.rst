@@ -635,16 +635,31 @@ ff_wcs_hot, and the start-up block's idle current of 6.4 nA at ff_wcs_hot. The l
 is lowest at ff_wcs_hot (57.7 dB), where line08 is still only 1.41 mV.
 
 The start-up was resized when it was drawn, to the kit's least width for thick oxide and with
-its injector split in two (doc/failures.rst), after this record was made, and later R1's trim
-took a third branch of four units and XDEG grew to 13 um. With every block extracted and those
-changes in, the startup and injector benches at the five cold crossings (``signoff sim
-tb/crossings.toml startup injector --corner ff_cold_high,ff_cold_low,ss_bcs_cold,sf_cold,fs_cold
---samples 0``) give the release 0.029 of VTOP after the 2 mV point at ss_bcs_cold, the latest
-release at 0.760 of VTOP at ff_cold_high, and at least 0.137 uA of injector at zero core current
-(ss_bcs_cold). The settle bench on the 10 us ramp with RSEL high gives the start-up block's idle
-current at ff_wcs_hot as 8.39 nA, with settling in 4.7 us, and settles in 17.1 us at
-ss_bcs_cold. The rest of the record
+its injector split in two (doc/failures.rst), after this record was made. Later R1's trim took a
+third branch of four units, XDEG grew to 13 um, and the core took a 1.5 pF MIM capacitor on VA.
+With every block extracted and those changes in, the startup and injector benches at the five
+cold crossings (``signoff sim tb/crossings.toml startup injector loop --corner
+ff_cold_low,ff_cold_high,sf_cold,fs_cold,ss_bcs_cold,ff_wcs_hot --samples 0``) give the release
+0.029 of VTOP after the 2 mV point at ss_bcs_cold, the latest release at 0.760 of VTOP at
+ff_cold_high, and at least 0.137 uA of injector at zero core current (ss_bcs_cold). The phase
+margin is 62.2 deg at sf_cold, 64.4 deg at ss_bcs_cold, 67.4 deg at fs_cold, 69.6 deg at
+ff_cold_low and 69.5 deg at ff_cold_high, and 89.9 deg at ff_wcs_hot. The settle bench on both
+ramps and both ranges at the same six crossings settles in at most 16.6 us (ss_bcs_cold, 10 us
+ramp, RSEL high), and the start-up block's idle current at ff_wcs_hot is 8.39 nA. Every run fires
+the injector once, or never on the 1 ms ramp at ff_wcs_hot, except at ff_cold_high on the 10 us
+ramp with RSEL high. There the sense inverter lets go latest (0.760 of VTOP), VTOP falls back to
+0.518 V after its first rise, 72% of its final value, the injector fires briefly a second time,
+and the start completes in 9.5 us (``inj_pulses`` of the settle bench). The rest of the record
 was not run again.
+
+``make starts`` (tb/starts.toml) runs the settle bench at tt, at ss with wcs passives and at ff
+with bcs passives, each at -40 C, 27 C and 105 C and at 1.08 V, 1.2 V and 1.32 V, on both ranges
+with 2 pF and with no load on VREF after the 10 us ramp, and on the 0.8 V range after the 1 ms
+ramp, with every block extracted. Every one of the 135 runs is a complete start. The slowest is
+18.2 us, at ss, wcs, -40 C, 1.08 V on the 0.5 V range with no load, and every run on the 1 ms
+ramp was within 1% when the ramp ended. No run fired the injector twice (``inj_pulses``), and on
+the 1 ms ramp at 105 C at tt and ff it never passed 10 nA. VTOP rose at most 15.7% over its final
+value (``vtop_over_pct``), at ff, 27 C, 1.32 V on the 10 us ramp with RSEL high.
 
 Resistor steps
 --------------

@@ -186,6 +186,11 @@ and the figures quoted are from the extracted core.
      - None in the untrimmed design. The misses (0.4384 V, 0.5548 V and 0.5527 V) are listed
        in signoff/pending and stated as the untrimmed process spread.
      - ``vref`` in ``make crossings``.
+   * - D8
+     - The macro restarted without end on the 10 us ramp with RSEL high at -40 C above 1.08 V.
+     - high
+     - A 1.5 pF MIM capacitor on VA slows VA to VB's pace.
+     - ``settle_cold`` in signoff/powvane_cold.toml.
 
 Review of the curvature trim
 ----------------------------

@@ -474,3 +474,71 @@ the two edges. There the settle bench and the macro's bench at slow_cold settle 
 slow_cold and ss, bcs, -40 C and of the output-impedance bench at slow_cold converge to the
 running state. The window from 12 um to 14 um is narrow, so a later change of the core or the
 amplifier must run these cases again.
+
+The macro restarted without end at -40 C above 1.08 V on the 0.8 V range
+-------------------------------------------------------------------------
+
+On the 10 us ramp with RSEL high and every block extracted, the macro never settled at tt,
+-40 C, 1.32 V (VREF swinging between 0.07 V and 0.93 V every 6.5 us) nor at ss, wcs, -40 C at
+1.2 V and 1.32 V. The locked corners pair ss only with 1.08 V, and the cold crossing at 1.32 V
+uses ff transistors, so no bench had run these cases. signoff/powvane_cold.toml now holds them
+as the row ``settle_cold``.
+
+The waveforms of the internal nodes show the cause. The M2 array puts about eight times M1's
+gate area on N2, so when the branch current falls, VA follows at once while N2 holds its
+charge and keeps VB up through R1. After the injector let go with VTOP at 0.93 V,
+VA fell from 0.5 V to near 0 V while VB stayed about 0.1 V above it, so the amplifier went on
+raising PG for 3 us after the current had passed its final value. PG also biases the
+amplifier's tail and its booster legs, so the amplifier lost the current to pull PG back, VTOP
+fell below the release, and the injector fired again. A higher supply lifts the sense
+inverter's release, and the 2 pF on VTOP delays it further, which is why the 0.8 V range above
+1.08 V failed first.
+
+Three changes were run in scratch decks of the extracted blocks with the settle bench's solver
+settings, at tt, -40 C, 1.32 V and at ss, wcs, -40 C, 1.32 V:
+
+- A tail floor for the amplifier of 0.1 uA or 0.3 uA from an ideal source still restarted, and
+  drove PG up harder after the release.
+- An ideal capacitor from PG to VDD slows every move of PG. 3 pF settled at tt and restarted at ss,
+  5 pF settled at both, but it slows every start and wake-up in proportion.
+- An ideal capacitor from VA to VSS slows VA to VB's pace. 0.5 pF still restarted at ss, 1 pF settled
+  with VTOP 9% over its final value, and 2 pF settled with no overshoot. The loop's phase margin
+  at slow_cold (``loop``) was 67.7, 59.1, 52.5 and 44.4 deg with 1, 1.5, 2 and 3 pF, against
+  57.7 deg without, because a large capacitor leaves VB's whole signal at high frequency.
+
+A MIM capacitor of 28.2 um square (1.2 pF) was drawn over the stack column of the core, centred
+on M1 so that it covers the M2 units evenly, and extracted with the core. The settle bench ran
+over 40 mismatch seeds at ss, wcs, -40 C, 1.32 V on the 10 us ramp with RSEL high, with that
+extraction and with the capacitor's size changed in it. At 1.2 pF every seed settled, in at most
+17.5 us, but 12 of them fired the injector a second time after VTOP fell back, to as low as
+0.47 V (55% of its final value). At 31.6 um square (1.5 pF) every seed fired
+it once, with VTOP at most 1.5% over its final value, and at 36.5 um square (2 pF) with no
+overshoot. The phase margin at slow_cold is 62.0, 56.7 and 50.3 deg at the three sizes.
+
+The core now holds the 1.5 pF capacitor from VA to VSS. Its plate reaches the VSS channel wire
+along its lower edge and its top plate the VA wire along its upper edge. As drawn and extracted,
+over 40 mismatch seeds on the 10 us ramp with RSEL high, every seed starts with a single
+injector pulse, in 10.7 us to 11.8 us at ss, wcs, -40 C, 1.32 V (VTOP at most 1.0% over its final
+value) and in 15.5 us to 17.6 us at slow_cold (3.7%). The pulses were counted from the injector
+current in each run's waveform, and the slowest run of each case was read as a plot. The settle
+bench now prints that count (``inj_pulses``) and VTOP's peak over its final value. At ff, -40 C,
+1.32 V with typical passives, where the sense inverter lets go latest, VTOP still falls back to
+72% of its final value after its first rise on the 10 us ramp with RSEL high, the injector fires
+briefly a second time, and the start completes in 9.5 us (doc/crossings.rst). ``settle_cold``
+settles in 9.7 us at tt, -40 C, 1.32 V and in 13.4, 12.4 and 11.2 us at ss, wcs, -40 C at 1.14,
+1.2 and 1.32 V.
+
+The capacitor is a device with a mismatch draw of its own, so every fixed seed of
+``signoff run`` now draws other mismatch for the devices after it. The nominal runs are
+unchanged, but on the new draw sample 4 at fast_hot reads +32.7 uV/K at code 00 and trims to
+46.94 ppm/C at code -2, over the 45 ppm/C of ``tc05_trimmed``, which signoff/pending lists.
+
+The operating point on the 0.8 V range failed at slow_cold with the VA capacitor
+--------------------------------------------------------------------------------
+
+With the capacitor on VA extracted, the second operating point of the supply-rejection and
+output-impedance benches (RSEL moved to VDD) failed gmin and source stepping at slow_cold, and
+ngspice's transient fallback of 10 us ended in a partial start with VREF at 0.194 V, so
+``make datasheet`` stopped. The noise bench, which solves the same two operating points, still
+converged, so the Newton path is what changed. Both benches now run the fallback for 1 ms, as
+the loop bench does, and give VREF08 as 0.8616 V at slow_cold, the level of the other benches.

@@ -24,10 +24,18 @@ METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
+MIM = (36, 0)
 THICKGATEOX = (44, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 HEATRES = (52, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
 EXTBLOCK = (111, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 POLYRES = (128, 0)
+VMIM = (129, 0)
 PR_BOUNDARY = (189, 4)
 
 GRID = 0.005
@@ -159,6 +167,32 @@ def rppd_unit(cell, left, width, length, head):
         box(cell, CONT, left + 0.07, cut, right - 0.07, cut + CUT)
         metal = bottom if bottom < 0 else top - WIRE
         box(cell, METAL1, left + 0.02, metal, right - 0.02, metal + WIRE)
+
+
+# MIM capacitor, as the kit's cmim cell draws it
+MIM_PLATE_ENCLOSURE = 0.6
+MIM_TOP_INSET = 0.14
+VMIM_CUT = 0.42
+VMIM_PITCH = 1.26
+VMIM_IN_MIM = 0.56
+
+
+def mim_capacitor(cell, left, bottom, side):
+    """Draw a square MIM capacitor with its Vmim array; return its Metal5 plate as (left, bottom, right, top)."""
+    box(cell, MIM, left, bottom, left + side, bottom + side)
+    plate = (left - MIM_PLATE_ENCLOSURE, bottom - MIM_PLATE_ENCLOSURE,
+             left + side + MIM_PLATE_ENCLOSURE, bottom + side + MIM_PLATE_ENCLOSURE)
+    box(cell, METAL5, *plate)
+    box(cell, TOPMETAL1, left + MIM_TOP_INSET, bottom + MIM_TOP_INSET, left + side - MIM_TOP_INSET,
+        bottom + side - MIM_TOP_INSET)
+    count = int((side - 2 * VMIM_IN_MIM - VMIM_CUT) / VMIM_PITCH) + 1
+    start = (side - (count - 1) * VMIM_PITCH - VMIM_CUT) / 2
+    for row in range(count):
+        for column in range(count):
+            x = left + start + column * VMIM_PITCH
+            y = bottom + start + row * VMIM_PITCH
+            box(cell, VMIM, x, y, x + VMIM_CUT, y + VMIM_CUT)
+    return plate
 
 
 def run(draw, name, description, area_format="{:.0f}"):

@@ -4,8 +4,9 @@
 import gdstk
 
 from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, END, GATE_OVERHANG, GATPOLY, INNER, METAL1, METAL1_TEXT, METAL2,
-                     METAL2_TEXT, METAL3, METAL3_TEXT, NWELL, PSD, STRAP, TIE_WIDTH, TRACK, VIA1, VIA2, WIRE, box,
-                     contact_column, contact_row, finger_row, gate_strap, label, rppd_unit, run, tap, tie_ring, via)
+                     METAL2_TEXT, METAL3, METAL3_TEXT, METAL4, METAL5, NWELL, PSD, STRAP, TIE_WIDTH, TOPMETAL1, TOPVIA1,
+                     TRACK, VIA1, VIA2, VIA3, VIA4, WIRE, box, contact_column, contact_row, finger_row, gate_strap, label,
+                     mim_capacitor, rppd_unit, run, tap, tie_ring, via)
 
 TRACK_PITCH = 0.8
 
@@ -21,6 +22,12 @@ STACK_PITCH = 7.0
 STACK_COLUMN = ["dummy", "M2A", "M2B", "M2C", "M2D", "M1", "M2E", "M2F", "M2G", "M2H", "dummy"]
 STACK_DRAIN = {"M1": "VA", "M2A": "N2", "M2B": "N2", "M2C": "N2", "M2D": "N2",
                "M2E": "N2", "M2F": "N2", "M2G": "N2", "M2H": "N2"}
+
+# VA capacitor, 31.6 um square for 1.5 pF
+CAPACITOR_SIDE = 31.6
+FINGER = 2.0
+TOP_VIA = 0.42
+TOP_ENCLOSURE = 0.42
 
 # output mirror
 MIRROR_WIDTH = 8.0
@@ -426,6 +433,32 @@ def channel_wire(cell, x, ys):
         via(cell, VIA2, x, y)
 
 
+def va_capacitor(cell, centre, channel):
+    """Draw the VA capacitor centred over M1, its plate down to the VSS wire and its top plate to the VA wire."""
+    x, y = centre
+    half = CAPACITOR_SIDE / 2
+    plate = mim_capacitor(cell, x - half, y - half, CAPACITOR_SIDE)
+
+    # bottom plate to VSS along its lower edge
+    vss = channel["VSS"]
+    box(cell, METAL5, plate[2], plate[1], vss + 0.5, plate[1] + FINGER)
+    finger_y = plate[1] + FINGER / 2
+    box(cell, METAL4, vss - 0.2, finger_y - 0.2, vss + 0.2, finger_y + 0.2)
+    via(cell, VIA4, vss, finger_y)
+    via(cell, VIA3, vss, finger_y)
+
+    # top plate to VA along its upper edge, through a Metal5 island clear of the plate
+    va = channel["VA"]
+    top = y + half - 0.14
+    finger_y = top - FINGER / 2
+    box(cell, TOPMETAL1, x + half - 0.14 - FINGER, top - FINGER, va + TOP_VIA / 2 + TOP_ENCLOSURE + 0.2, top)
+    box(cell, METAL5, va - 0.5, finger_y - 0.5, va + 0.5, finger_y + 0.5)
+    box(cell, TOPVIA1, va - TOP_VIA / 2, finger_y - TOP_VIA / 2, va + TOP_VIA / 2, finger_y + TOP_VIA / 2)
+    box(cell, METAL4, va - 0.2, finger_y - 0.2, va + 0.2, finger_y + 0.2)
+    via(cell, VIA4, va, finger_y)
+    via(cell, VIA3, va, finger_y)
+
+
 def draw():
     """Place the mirror, the resistor array, the stacks and the trim row, and join them; return the library and counts."""
     library = gdstk.Library("pv_core")
@@ -498,6 +531,10 @@ def draw():
     for net, ys in spurs.items():
         channel_wire(top, channel[net], ys)
 
+    # VA capacitor over the stack column, centred on M1 so that it covers the M2 units evenly
+    m1_y = stack_pins["VA"][0][1] + stack_origin[1]
+    va_capacitor(top, (stack_origin[0] + stack_length() / 2, m1_y), channel)
+
     top.flatten()
     for cell in (stacks, mirror, resistors, trim):
         library.remove(cell)
@@ -539,6 +576,7 @@ def draw():
         "sg13_lv_pmos fingers": sum(1 for island in MIRROR_ROW for gate in island[1::2] if gate != "dummy")
         + sum(1 for device in TRIM_DEVICES.values() if device[0] == "sg13_lv_pmos"),
         "rppd": sum(1 for name in UNIT_ORDER if name != "dummy"),
+        "cap_cmim": 1,
         "dummy stack strips": STACK_COLUMN.count("dummy"),
         "dummy mirror fingers": sum(1 for island in MIRROR_ROW for gate in island[1::2] if gate == "dummy"),
         "dummy rppd units": UNIT_ORDER.count("dummy"),

@@ -108,6 +108,23 @@ def settle_time(times, values, start, band):
     return recovery_time(times, values, start, values[-1], band)
 
 
+def pulses(values, threshold):
+    """Number of times values rise above threshold, a first sample above it counting as one."""
+    if not values:
+        raise MeasureError("no samples to count pulses in")
+    above = [value > threshold for value in values]
+    return int(above[0]) + sum(1 for before, after in zip(above, above[1:]) if after and not before)
+
+
+def overshoot(values):
+    """Peak of values over their final value, less one."""
+    if not values:
+        raise MeasureError("no samples to take an overshoot from")
+    if values[-1] <= 0:
+        raise MeasureError(f"the final value is {values[-1]:g}, not positive")
+    return max(values) / values[-1] - 1
+
+
 def release_fraction(times, injector, sensed, threshold):
     """Sensed value, as a share of its final value, when the injector last falls below threshold.
 
@@ -220,9 +237,13 @@ def run_settle(folder, ramp_end, nominal):
         print("settle: the injector never exceeded 10 nA, so no release figure is printed", flush=True)
     else:
         figure("release_frac", release)
+
+    # Count every firing of the injector, so that a start that restarts before it settles shows.
+    figure("inj_pulses", pulses([abs(value) for value in data["inj"]], 10e-9))
     if not complete:
         print("settle: no time printed, because the start is incomplete", flush=True)
         return
+    figure("vtop_over_pct", overshoot(data["vtop"]) * 100)
     figure("settle_us", settle_time(data["time"], data["vref"], ramp_end, 0.01) * 1e6)
 
 

@@ -18,6 +18,7 @@ INVERTER_P = "sg13_lv_pmos w=0.6u l=0.5u"
 R2_UNITS = 20
 R2_TAP_UNITS = 16
 R3_GROUP_UNITS = 4
+CAPACITOR = "cap_cmim w=31.6u l=31.6u"
 
 # rppd as the kit models it: sheet resistance over the drawn width plus 0.006 um, and a head of
 # 35 ohm um at each end
@@ -119,6 +120,14 @@ def netlist(r1_units=R1_UNITS, r2_units=R2_UNITS, width=DIODE_WIDTH_UM):
           f"{DIODE_UNITS} units in series give {area:.0f} um2, the width centres the TC", width)
     for letter in "ABCDEFGH":
         stack(lines, f"M2{letter}", "N2", f"diode array, unit {letter}", "same stack as M1", width)
+
+    lines += [
+        "* VA capacitor",
+        "* The M2 array's gate area holds N2, so after a fast change of the branch current VB lags VA,",
+        "* and the amplifier drives PG the wrong way for microseconds. A capacitor on VA slows VA to match.",
+        f"XCA VA VSS {CAPACITOR} $ 1.5 pF, because 1.2 pF restarted once on 12 of 40 mismatch seeds at ss, wcs, -40 C, 1.32 V, and 2 pF leaves 50 deg of phase margin at slow_cold",
+        "",
+    ]
 
     lines.append("* PTAT resistor")
     lines.append("* Every resistor is the same rppd unit of 20 kohm, so the ratios hold over process and temperature.")

@@ -568,6 +568,11 @@ XM2H_58 m2h_57 N2 m2h_58 VSS sg13_lv_nmos w=5.67u l=0.3u
 XM2H_59 m2h_58 N2 m2h_59 VSS sg13_lv_nmos w=5.67u l=0.3u
 XM2H_60 m2h_59 N2 VSS VSS sg13_lv_nmos w=5.67u l=0.3u
 
+* VA capacitor
+* The M2 array's gate area holds N2, so after a fast change of the branch current VB lags VA,
+* and the amplifier drives PG the wrong way for microseconds. A capacitor on VA slows VA to match.
+XCA VA VSS cap_cmim w=31.6u l=31.6u $ 1.5 pF, because 1.2 pF restarted once on 12 of 40 mismatch seeds at ss, wcs, -40 C, 1.32 V, and 2 pF leaves 50 deg of phase margin at slow_cold
+
 * PTAT resistor
 * Every resistor is the same rppd unit of 20 kohm, so the ratios hold over process and temperature.
 XR1_1 VB r1_1 VSS rppd w=1u l=77.6u b=0 $ 12 units of 20 kohm and the trim's 3.044 at code 00 set the PTAT share

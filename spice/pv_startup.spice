@@ -14,12 +14,11 @@ XSN6 SN5 VTOP VSS VSS sg13_hv_nmos w=0.76u l=0.45u $ same unit
 
 * injector
 * Keep the injector weak. Drawn 0.15 um wide, one 2 um long drives PG to VSS during a 1 ms ramp at slow_cold, and the core and amplifier then latch at full current.
-* With the later release one 10 um long overshoots at slow_cold on a 10 us ramp with RSEL high, and the core and amplifier then collapse to zero and restart without end.
 * Split the injector's length between a short device on SENSE and a long one on EN. A single
 * 0.3 um by 14 um device loads SENSE with 4.2 um2 of gate, which the weak sense stack slews so
 * slowly that the assembled macro restarted without end at slow_cold with RSEL high.
 XINJ PG SENSE MID VSS sg13_hv_nmos w=0.3u l=3u $ the kit's least width for thick oxide, 0.9 um2 of gate on SENSE, well below 1 pA from PG at fast_hot once released
-XDEG MID EN FOOT VSS sg13_hv_nmos w=0.3u l=13u $ on whenever EN is, sets the injector's current together with XINJ; at 12 um the drawn macro overshot and restarted at slow_cold, and at 14 um the operating points of the startup and output-impedance benches failed to converge at slow_cold and at ss, bcs, -40 C
+XDEG MID EN FOOT VSS sg13_hv_nmos w=0.3u l=13u $ on whenever EN is, sets the injector's current together with XINJ; at 14 um the operating points of the startup and output-impedance benches failed to converge at slow_cold and at ss, bcs, -40 C
 
 * power-down
 XFOOT FOOT EN VSS VSS sg13_hv_nmos w=0.76u l=0.45u $ thick oxide for pA of leakage when off, over 60 times the W/L of the injector's pair so it drops a few mV, as wide as the sense units that share its strip

@@ -26,6 +26,10 @@ Xselect vdd 0 rsel vtap vtop vref pv_select
 Cload vref 0 2p
 
 .control
+* Run the transient that ngspice falls back on for 1 ms, not 10 us, because gmin and source
+* stepping fail at slow_cold on the 0.8 V range, and a short fallback ends in a partial start.
+optran 1 1 1 1u 1m 0
+
 * Rejection is printed as 20*log10(|VREF|/|VDD|), so it is negative and better when more negative.
 save v(vref) v(vdd)
 

@@ -2,7 +2,7 @@
 .include ../spice/powvane.spice
 
 * supply ramp through 1 ohm
-.param ramp_us=10 rsel=0
+.param ramp_us=10 rsel=0 cload=2p
 Vsup vsup 0 pwl(0 0 {ramp_us*1u} {vdd})
 Rsup vsup vdd 1
 
@@ -25,7 +25,7 @@ Xselect vdd 0 rsel vtap vtop vref pv_select
 .probe i(Xstart,1) i(Xstart,3)
 
 * load
-Cload vref 0 2p
+Cload vref 0 {cload}
 
 * Solve with KLU, which halves the run time against Sparse with the same waveforms. Hold the
 * truncation error tighter (trtol 1), because with the start-up drawn one run of the 1 ms ramp at

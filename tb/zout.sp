@@ -29,6 +29,10 @@ Cload vref 0 2p
 Iout 0 vref dc 0 ac 1
 
 .control
+* Run the transient that ngspice falls back on for 1 ms, not 10 us, because gmin and source
+* stepping fail at slow_cold on the 0.8 V range, and a short fallback ends in a partial start.
+optran 1 1 1 1u 1m 0
+
 save v(vref) v(vtap) v(vtop)
 
 * 0.5 V range, operating point

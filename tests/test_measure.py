@@ -103,9 +103,38 @@ def test_settle_bench_prints_time_and_release(read_figures):
     assert printed["release_frac"] == pytest.approx((0.32 + 0.16 * (1e-6 - 10e-9) / 1e-6) / 0.8, rel=1e-4)
     assert printed["inj_na"] == pytest.approx(0.2, rel=1e-4)
     assert printed["istart_na"] == pytest.approx(3.0, rel=1e-4)
+    # one firing, and VTOP never above its final 0.8 V
+    assert printed["inj_pulses"] == 1
+    assert printed["vtop_over_pct"] == pytest.approx(0.0, abs=1e-9)
     # 1% of 0.5 V is entered between 50 us and 100 us
     entry = 50e-6 + 50e-6 * 0.045 / 0.046
     assert printed["settle_us"] == pytest.approx((entry - 10e-6) * 1e6, rel=1e-4)
+
+
+def test_pulses_count_each_rise():
+    print("counting two firings, and a third that starts above the threshold")
+    assert measure.pulses([0, 20e-9, 30e-9, 0, 0, 15e-9, 1e-9], 10e-9) == 2
+    assert measure.pulses([20e-9, 0, 15e-9, 0], 10e-9) == 2
+    assert measure.pulses([0, 5e-9, 10e-9, 0], 10e-9) == 0
+
+
+def test_pulses_of_nothing_fail():
+    with pytest.raises(measure.MeasureError, match="no samples"):
+        measure.pulses([], 10e-9)
+
+
+def test_overshoot_known_answer_in_both_orders():
+    print("peak 10% over the final value, early and late")
+    assert measure.overshoot([0, 0.5, 1.1, 1.0]) == pytest.approx(0.1)
+    assert measure.overshoot([1.1, 0.5, 0.9, 1.0]) == pytest.approx(0.1)
+    assert measure.overshoot([0, 0.5, 0.9, 1.0]) == pytest.approx(0.0)
+
+
+def test_overshoot_of_a_dead_branch_fails():
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.overshoot([0.2, 0.1, 0.0])
+    with pytest.raises(measure.MeasureError, match="no samples"):
+        measure.overshoot([])
 
 
 def test_settle_withheld_on_partial_start(read_figures):
