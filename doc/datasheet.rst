@@ -42,7 +42,7 @@ Pins
      - curvature trim code, two's complement from -2 to +1, 00 untrimmed
    * - VREF
      - output
-     - drives a MOS gate, at most 2 pF, no DC load
+     - drives a capacitor or a thick-oxide MOS gate, at most 2 pF, no DC load
 
 Operating conditions
 --------------------
@@ -61,7 +61,7 @@ Operating conditions
    * - RSEL
      - held at VSS or VDD
    * - Load on VREF
-     - a MOS gate and at most 2 pF, because VREF is the resistor tap itself
+     - a capacitor or a thick-oxide MOS gate, at most 2 pF, because VREF is the resistor tap itself. The gate current of a thin-oxide gate is a DC load, and each nA of it lowers VREF by the output impedance given under Figures for integration
    * - TRIM1, TRIM0
      - held at VSS or VDD, code 00 for every row unless the row names the trim
 
@@ -138,15 +138,15 @@ Whole macro
    * - spread05
      - Untrimmed mismatch spread of VREF at 27 C, 0.5 V range, as sigma over mean (3 sigma at most 5%)
      - at most 0.0166667
-     - 0.008895
-     - 0.008895
+     - 0.008523
+     - 0.008523
      - tt, sigma/mean of 40 samples
      - extracted blocks
      - met
    * - line05
      - VREF change over 1.08 to 1.32 V, 0.5 V range
      - at most 10 mV
-     - 1.87
+     - 1.871
      - 3.364
      - slow_cold
      - extracted blocks
@@ -154,7 +154,7 @@ Whole macro
    * - line08
      - VREF change over 1.08 to 1.32 V, 0.8 V range
      - at most 10 mV
-     - 2.985
+     - 2.986
      - 5.37
      - slow_cold
      - extracted blocks
@@ -178,8 +178,8 @@ Whole macro
    * - settle
      - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state
      - at most 200 us
-     - 8.68
-     - 20.31
+     - 7.418
+     - 16.72
      - slow_cold ramp_us=10 rsel=1
      - extracted blocks
      - met
@@ -194,8 +194,8 @@ Whole macro
    * - pm
      - Loop phase margin, loop broken at the amplifier output
      - at least 50 deg
-     - 64.72
-     - 57.66
+     - 78.27
+     - 56.72
      - slow_cold
      - extracted blocks
      - met
@@ -276,21 +276,21 @@ Whole macro
      - at most 0.5 nA
      - 0.0001567
      - 0.05558
-     - fast_hot ramp_us=1000 rsel=1
+     - fast_hot ramp_us=10 rsel=0
      - extracted blocks
      - met
    * - startup_release_late
      - VTOP at which the injector falls to 10 nA, as a share of the corner's own closed-loop VTOP, so that the injector is off in steady state
      - at most 0.85 V/V
-     - 0.6604
-     - 0.6604
+     - 0.6605
+     - 0.6605
      - tt
      - extracted blocks
      - met
    * - startup_release_margin
      - Share of VTOP at release less the share at which the open loop's own drive (VAT - VBT) exceeds 2 mV, so that the loop holds the start against three sigma of amplifier offset
      - at least 0 V/V
-     - 0.3404
+     - 0.3405
      - 0.04055
      - slow_cold
      - extracted blocks
@@ -322,11 +322,11 @@ Whole macro
    * - tc05_trimmed
      - Box TC of VREF on the 0.5 V range at the code that the production procedure chooses from three reads
      - at most 45 ppm/C
-     - 39.56
-     - 43.43
-     - fast_hot sample 16
+     - 42.51
+     - 46.94
+     - fast_hot sample 4
      - extracted blocks
-     - met
+     - unmet, listed in signoff/pending
    * - trim_step
      - Slope of VREF05 added by one step of the trim code, mean of the three steps
      - 7.5 to 12.5 uV/K
@@ -347,22 +347,22 @@ Whole macro
      - Smallest slope step between neighbouring codes, positive when the codes are monotonic
      - at least 0 uV/K
      - 9.508
-     - 8.722
+     - 8.723
      - slow_cold
      - extracted blocks
      - met
    * - idd_off_typ
      - Supply current with EN low, from the transient 100 us after EN falls
      - at most 10 nA
-     - 2.905
-     - 2.905
+     - 2.911
+     - 2.911
      - tt rsel=0 seq=2
      - extracted blocks
      - met
    * - idd_off
      - Supply current with EN low, from the transient 100 us after EN falls
      - at most 100 nA
-     - 2.905
+     - 2.911
      - 48.77
      - fast_hot rsel=0 seq=0
      - extracted blocks
@@ -370,8 +370,8 @@ Whole macro
    * - wake_settle
      - Settling within 1% after EN rises, or after the supply ramp where EN rose first, printed only for a complete start
      - at most 200 us
-     - 10.75
-     - 33.99
+     - 9.48
+     - 19.49
      - slow_cold rsel=1 seq=2
      - extracted blocks
      - met
@@ -386,9 +386,37 @@ Whole macro
    * - dip_settle
      - VREF back within 1% of its level before the dip, from the supply's return after 18 us at 0.5 V, printed only for a complete restart
      - at most 200 us
-     - 2.813
-     - 18.2
+     - 2.552
+     - 9.345
      - slow_cold rsel=1
+     - extracted blocks
+     - met
+
+Start at -40 C above 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/powvane_cold.toml`` (verdict SIGNOFF PASS) starts the macro, with the same
+four extracted blocks, on the 10 us ramp with RSEL high at -40 C, at tt with 1.32 V (tt_cold_high)
+and at ss with wcs passives at 1.14 V, 1.2 V and 1.32 V (ss_cold_114, ss_cold_120, ss_cold_132).
+The locked corners pair ss only with 1.08 V, and a higher supply makes the sense inverter let go later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - What
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - View
+     - Status
+   * - settle_cold
+     - Settling within 1% after the end of a 10 us supply ramp on the 0.8 V range at -40 C, printed only for a complete start
+     - at most 200 us
+     - 
+     - 13.44
+     - ss_cold_114 ramp_us=10 rsel=1
      - extracted blocks
      - met
 
@@ -412,7 +440,7 @@ Drawn core
      - Box-method TC of VREF, 0.5 V range, -40 to 105 C, with the core drawn and extracted
      - at most 175 ppm/C
      - 34.14
-     - 57.53
+     - 57.54
      - fast_hot
      - extracted block
      - met
@@ -459,8 +487,8 @@ Drawn amplifier
    * - pm_amp
      - Loop phase margin, loop broken at the amplifier output, with the amplifier drawn and extracted
      - at least 50 deg
-     - 67.72
-     - 61.85
+     - 79.21
+     - 56.1
      - slow_cold
      - extracted block
      - met
@@ -515,9 +543,9 @@ Drawn start-up
    * - settle_startup
      - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state, with the start-up drawn and extracted
      - at most 200 us
-     - 7.669
-     - 17.44
-     - slow_cold ramp_us=10 rsel=1
+     - 7.869
+     - 15.76
+     - slow_cold ramp_us=10 rsel=0
      - extracted block
      - met
 Drawn selector
@@ -563,8 +591,8 @@ Assembled macro
    * - settle_macro
      - Settling within 1% after the end of a 10 us or 1 ms supply ramp, with no stuck state, with the whole macro drawn and extracted
      - at most 200 us
-     - 8.717
-     - 20.61
+     - 7.302
+     - 16.91
      - slow_cold ramp_us=10 rsel=1
      - extracted macro
      - met
@@ -618,11 +646,11 @@ Curves
 
 .. figure:: loop.png
 
-   Loop gain and phase, broken at the amplifier output (loop bench). Unity gain and phase margin are 313 kHz and 64.7 deg at tt, 415 kHz and 57.7 deg at slow_cold, 226 kHz and 73.7 deg at fast_hot. Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
+   Loop gain and phase, broken at the amplifier output (loop bench). Unity gain and phase margin are 487 kHz and 78.3 deg at tt, 779 kHz and 56.7 deg at slow_cold, 283 kHz and 89.9 deg at fast_hot. Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: mismatch.png
 
-   VREF on the 0.5 V range over 40 mismatch samples at tt (vref bench), with a mean of 499.06 mV and a sigma of 4.44 mV (0.89% of the mean). Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
+   VREF on the 0.5 V range over 40 mismatch samples at tt (vref bench), with a mean of 499.65 mV and a sigma of 4.26 mV (0.85% of the mean). Simulated with pv_core, pv_amp, pv_startup and pv_select from layout extraction. Runs of signoff run in build/signoff/powvane.
 
 .. figure:: powvane.png
 
@@ -640,6 +668,8 @@ poly resistors make noise in these runs. ngspice's noise of each device gives th
 and most of the noise is flicker noise of the core's transistors. Supply rejection is VREF over a small signal on VDD,
 so a more negative number is better. The output impedance is that of the resistor tap behind
 the transmission gate, so VREF must drive a gate and no DC load.
+These figures leave out the top cell's wiring, which couples the supply into VREF, so the drawn
+macro rejects less at 100 kHz than the table gives.
 
 .. list-table::
    :header-rows: 1
@@ -691,9 +721,9 @@ the transmission gate, so VREF must drive a gate and no DC load.
      - -50.4
    * - Supply rejection at 100 kHz, 0.5 V range
      - dB
-     - -35.4
-     - -33.2
-     - -33.4
+     - -35.6
+     - -32.6
+     - -34
    * - Supply rejection at 1 kHz, 0.8 V range
      - dB
      - -38.7
@@ -701,9 +731,9 @@ the transmission gate, so VREF must drive a gate and no DC load.
      - -46.5
    * - Supply rejection at 100 kHz, 0.8 V range
      - dB
-     - -32.7
-     - -29.9
-     - -30.5
+     - -32.8
+     - -29.3
+     - -31.1
    * - Output impedance at 1 Hz, 0.5 V range
      - kohm
      - 399
@@ -728,7 +758,9 @@ made by ``make gds``). The core lies across the top. Under it, VSS and then VDD 
 Metal3 rails across the whole macro, and a channel of Metal3 tracks joins the core's pads on its
 bottom edge to the amplifier, the start-up and the selector, which stand side by side under the
 rails. These three blocks keep Metal3 free, and every pin is on Metal3 at the boundary. The
-origin is the lower left corner, and positions run along the edge from there, in um.
+core's 1.5 pF MIM capacitor on VA stands over its stack column on Metal5 and TopMetal1, with via
+pads on Metal4, and the LEF obstructs those layers. The origin is the lower left corner, and
+positions run along the edge from there, in um.
 
 .. list-table::
    :header-rows: 1
@@ -838,7 +870,7 @@ loop was closed (doc/failures.rst).
      - fast_hot
    * - Supply current 100 us after EN falls
      - nA
-     - 2.9
+     - 2.91
      - 3.77
      - 48.8
    * - VREF 100 us after EN falls
@@ -848,14 +880,14 @@ loop was closed (doc/failures.rst).
      - 1.85
    * - Settling to 1% after EN rises, slowest of the four sequences and both ranges
      - us
-     - 10.8
-     - 34
-     - 6.9
+     - 9.48
+     - 19.5
+     - 8.33
    * - Back within 1% of the level before a dip to 0.5 V for 18 us, both ranges
      - us
-     - 2.81
-     - 18.2
-     - 2.2
+     - 2.55
+     - 9.34
+     - 3.07
    * - Leakage of the PG pull-up into PG while the macro runs
      - nA
      - 0.000158
@@ -864,7 +896,7 @@ loop was closed (doc/failures.rst).
    * - Off current of the model (ioff), settled
      - nA
      - 0.914
-     - 0.0311
+     - 0.0313
      - 48.8
 
 Curvature trim
@@ -1004,8 +1036,8 @@ parameters of that run are below.
      - 1.6788
      - 1.7969
    * - n1
-     - -0.00041429
-     - -0.00028503
+     - -0.0004143
+     - -0.00028504
      - -0.00045538
    * - n2
      - 7.8772e-06
@@ -1022,23 +1054,23 @@ parameters of that run are below.
    * - xti
      - 6.1722
      - 6.1222
-     - 6.1345
+     - 6.1344
    * - kdvgs
-     - 0.25949
+     - 0.2595
      - 0.25353
      - 0.26684
    * - kvgs
      - 0.32405
-     - 0.30984
+     - 0.30983
      - 0.33984
    * - mirror
      - 0.99231
      - 0.98736
      - 0.99433
    * - tcmirror
-     - 1.4325e-05
+     - 1.4324e-05
      - 1.9191e-05
-     - 7.8049e-06
+     - 7.8048e-06
    * - kline
      - 0.016114
      - 0.023671
@@ -1052,9 +1084,9 @@ parameters of that run are below.
      - 4.4147
      - 4.4819
    * - ioff
-     - 9.141e-10
-     - 3.1147e-11
-     - 4.8771e-08
+     - 9.1412e-10
+     - 3.1271e-11
+     - 4.877e-08
 
 Open items
 ----------
@@ -1068,3 +1100,5 @@ The rows below stand in signoff/pending, each with its reason.
 - ``amp_gain``: the loop gain at DC is 58.1 dB at fast_hot and 57.7 dB at ff, wcs, 105 C in make crossings, because gate tunnelling of the PMOS gates on PG (M10 to M12 and the tail) loads the amplifier's output; line08 is 1.5 to 2 mV there, and no row measures the amplifier alone
 - ``pg_gate_leak``: M10 to M12 draw about 0.1 nA of gate current each from PG at tt, and more at fast_hot, which adds about 0.07 mV of amplifier input error there; the power-down pull-up adds its leakage to PG whenever the macro runs, 0.057 nA at fast_hot (pullup_leak_na of the injector bench, held by the row pullup_leak at 0.1 nA); the released injector's own 0.5 nA budget counts neither
 - ``kit_deck_rules``: tool: the kit's DRC deck that signoff runs flags LU.b only for an N+ area that no substrate tie reaches at all, and checks wide-metal spacing with shielding on, which hides a pair of two wide lines (two 0.5 um Metal1 lines 0.20 um apart), as read in the deck's source; the project's tests do not run the deck on those cases, and the deck is not the project's file to change; powvane.rules stands in, measuring both rules on the drawn core, on the drawn amplifier and on the whole macro (rows latchup_*, latchup_distance_* and wide_space_* of pv_core, pv_amp and powvane_macro)
+- ``powvane:spec:tc05_trimmed``: unmet on one mismatch seed of 120: sample 4 at fast_hot trims to 46.94 ppm/C at code -2, the end of the two-bit range, against 45 ppm/C, because its slope at code 00 is +32.7 uV/K (curvature 421 nV/K2); the 1.5 pF MIM capacitor on VA added a device with a mismatch draw of its own, so every fixed seed now draws other mismatch than before, while the nominal runs are unchanged (tc05 34.1, 31.2 and 57.5 ppm/C at tt, slow_cold and fast_hot); the procedure's parabola through the three reads of these 120 seeds finds no shift of code 00's slope that holds all three corners under 45 ppm/C (a shift of 0, -1.5 and -2.8 uV/K gives 48.5, 46.5 and 46.8 ppm/C at the worst corner), so the two bits fall short of the spread of fast_hot and slow_cold together
+- ``powvane:faults:injector_wide``: listed miss: with the 1.5 pF capacitor on VA the macro starts with the injector 20 times wider too, so no settle run of the fault fails (every one completes, in at most 20.1 us at slow_cold, 10 us ramp, RSEL low); tests/faults/va_capacitor_small.patch in signoff/powvane_cold.toml plants the start-up fault that settle_cold refuses

@@ -12,7 +12,7 @@ from powvane import model, plots, trim
 from powvane.trim_bench import code_name
 from powvane.measure import MeasureError
 
-CONFIGS = ["powvane", "pv_core", "pv_amp", "pv_startup", "pv_select", "powvane_macro"]
+CONFIGS = ["powvane", "powvane_cold", "pv_core", "pv_amp", "pv_startup", "pv_select", "powvane_macro"]
 BLOCKS = {"pv_core": "Drawn core", "pv_amp": "Drawn amplifier", "pv_startup": "Drawn start-up",
           "pv_select": "Drawn selector", "powvane_macro": "Assembled macro"}
 TRIM_LIMIT = 45
@@ -112,7 +112,7 @@ def limit_text(row):
 def view(config, row):
     if row["figure"].startswith("model."):
         return "model against transistors" if row["name"] == "model" else "model fit"
-    if config == "powvane":
+    if config in ("powvane", "powvane_cold"):
         return "extracted blocks"
     return "extracted macro" if config == "powvane_macro" else "extracted block"
 
@@ -267,14 +267,16 @@ PINS = [
     ("EN", "static CMOS input", "high runs the reference, low powers it down with VREF at 0 V"),
     ("RSEL", "static CMOS input", "low selects 0.5 V, high selects 0.8 V"),
     ("TRIM1, TRIM0", "static CMOS inputs", "curvature trim code, two's complement from -2 to +1, 00 untrimmed"),
-    ("VREF", "output", "drives a MOS gate, at most 2 pF, no DC load"),
+    ("VREF", "output", "drives a capacitor or a thick-oxide MOS gate, at most 2 pF, no DC load"),
 ]
 CONDITIONS = [
     ("Supply", "1.08 V to 1.32 V"),
     ("Temperature", "-40 C to 105 C"),
     ("EN", "held at VDD for every row but the power-down rows, which drive it"),
     ("RSEL", "held at VSS or VDD"),
-    ("Load on VREF", "a MOS gate and at most 2 pF, because VREF is the resistor tap itself"),
+    ("Load on VREF", "a capacitor or a thick-oxide MOS gate, at most 2 pF, because VREF is the resistor tap "
+                     "itself. The gate current of a thin-oxide gate is a DC load, and each nA of it lowers VREF by "
+                     "the output impedance given under Figures for integration"),
     ("TRIM1, TRIM0", "held at VSS or VDD, code 00 for every row unless the row names the trim"),
 ]
 # trim codes as (code, TRIM1, TRIM0), in order of R1
@@ -445,6 +447,15 @@ Whole macro
 ~~~~~~~~~~~
 
 {spec_table("powvane", load_rows("signoff/powvane.toml"), read_values(signoff / "powvane" / "spec" / "values.csv"), pending)}
+Start at -40 C above 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/powvane_cold.toml`` (verdict SIGNOFF {verdicts["powvane_cold"][0]}) starts the macro, with the same
+four extracted blocks, on the 10 us ramp with RSEL high at -40 C, at tt with 1.32 V (tt_cold_high)
+and at ss with wcs passives at 1.14 V, 1.2 V and 1.32 V (ss_cold_114, ss_cold_120, ss_cold_132).
+The locked corners pair ss only with 1.08 V, and a higher supply makes the sense inverter let go later.
+
+{spec_table("powvane_cold", load_rows("signoff/powvane_cold.toml"), read_values(signoff / "powvane_cold" / "spec" / "values.csv"), pending)}
 {"".join(block_table(signoff, config, title, verdicts[config], pending) for config, title in BLOCKS.items())}"""
 
 
@@ -485,6 +496,8 @@ poly resistors make noise in these runs. ngspice's noise of each device gives th
 and most of the noise is flicker noise of the core's transistors. Supply rejection is VREF over a small signal on VDD,
 so a more negative number is better. The output impedance is that of the resistor tap behind
 the transmission gate, so VREF must drive a gate and no DC load.
+These figures leave out the top cell's wiring, which couples the supply into VREF, so the drawn
+macro rejects less at 100 kHz than the table gives.
 
 {integrator_table(runs)}
 The level of VREF is untrimmed, so it carries the process spread of the NMOS threshold and the
@@ -513,7 +526,9 @@ made by ``make gds``). The core lies across the top. Under it, VSS and then VDD 
 Metal3 rails across the whole macro, and a channel of Metal3 tracks joins the core's pads on its
 bottom edge to the amplifier, the start-up and the selector, which stand side by side under the
 rails. These three blocks keep Metal3 free, and every pin is on Metal3 at the boundary. The
-origin is the lower left corner, and positions run along the edge from there, in um.
+core's 1.5 pF MIM capacitor on VA stands over its stack column on Metal5 and TopMetal1, with via
+pads on Metal4, and the LEF obstructs those layers. The origin is the lower left corner, and
+positions run along the edge from there, in um.
 
 {table(["Block", "Place", "Lower left (um)", "Size (um)"], placed)}
 {table(["Pin", "Edge", "Position (um)", "Layer"], listed)}

@@ -35,7 +35,7 @@ Every resistor is the same rppd unit, so the sheet resistance and its temperatur
 | EN | static CMOS input | 1 runs the reference, 0 powers it down with VREF at VSS |
 | RSEL | static CMOS input | 0 selects 0.5 V, 1 selects 0.8 V |
 | TRIM1, TRIM0 | static CMOS inputs | curvature trim code k, two's complement from -2 to +1, 00 untrimmed |
-| VREF | output | to a MOS gate, 2 pF at most, no DC load |
+| VREF | output | to a capacitor or a thick-oxide MOS gate, 2 pF at most, no DC load |
 
 The macro holds no logic. EN, RSEL, TRIM1 and TRIM0 are static pins that drive transistor-level
 gates (RSEL and TRIM1 through an inverter each, EN directly), and the host chip holds the trim code in fuses or
@@ -45,13 +45,13 @@ a register, so the project has no SystemVerilog and no logic flow.
 
 The full table of every row, with the worst value of each and where it was, is in
 doc/datasheet.rst, which `make datasheet` writes from the last sign-off runs. The figures below
-follow it. They come from the test command of CI on a clean clone of the revision whose R1 trim
-has a third branch of four units and whose start-up has XDEG at 13 um, that is `signoff run
-signoff/powvane.toml` (SIGNOFF OPEN, with `mirror_headroom` listed) and the runs of pv_core,
-pv_amp, pv_startup, pv_select and powvane_macro (each SIGNOFF PASS), whose benches print more
-figures than their rows judge (VREF08, the unity-gain frequency, the loop gain at DC, the supply
-current at every corner). signoff/powvane.toml took 1382 s on 8 cores, and the five drawn
-configurations 190 s. Every row but the trim's is taken at trim code 00. The last four lines
+follow it. They come from `signoff run` of every configuration on the revision with the 1.5 pF
+capacitor on VA, as the test command of CI runs it: signoff/powvane.toml (SIGNOFF OPEN, with
+`mirror_headroom`, `tc05_trimmed` and the planted fault `injector_wide` listed),
+signoff/powvane_cold.toml and the runs of pv_core, pv_amp, pv_startup, pv_select and
+powvane_macro (each SIGNOFF PASS), whose benches print more figures than their rows judge
+(VREF08, the unity-gain frequency, the loop gain at DC, the supply current at every corner).
+signoff/powvane.toml took 1439 s on 8 cores, with other runs sharing the machine. Every row but the trim's is taken at trim code 00. The last four lines
 come from the benches of tb/datasheet.toml, run by `make datasheet`.
 Every block is simulated from its extraction by Magic, with wiring capacitance and the drawn
 junction areas, and the amplifier's fingers merged into multi-finger devices. The model row
@@ -59,8 +59,8 @@ compares the Verilog-A model with those transistors. The corners are tt (1.2 V, 
 slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The
 figures at the ten crossings of process, supply, temperature and passives are in
 doc/crossings.rst, from the revision that added EN, with the core extracted and the other blocks
-from their schematics, except the trim over mismatch seeds (with XDEG at 14 um) and the start-up
-at the cold crossings, which ran with the third trim branch of four units.
+from their schematics, except the trim over mismatch seeds (with XDEG at 14 um), and the start-up,
+loop and settle runs at the five cold crossings and ff_wcs_hot, which ran on this revision.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -70,18 +70,19 @@ at the cold crossings, which ran with the third trim branch of four units.
 | Box TC, 0.5 V range, -40 to 105 C, code 00 | 175 ppm/C (60 at tt, stretch) | 34.1 ppm/C | 31.2 ppm/C | 57.5 ppm/C |
 | Trim code that the procedure chooses | | 0 | +1 | -2 |
 | Box TC at that code | | 34.1 ppm/C | 21.1 ppm/C | 37.3 ppm/C |
-| Box TC at the chosen code, 40 seeds, worst | 45 ppm/C (project's own) | 39.6 ppm/C | 39.0 ppm/C | 43.4 ppm/C |
+| Box TC at the chosen code, 40 seeds, worst | 45 ppm/C (project's own) | 42.5 ppm/C | 42.5 ppm/C | 46.9 ppm/C (unmet, listed) |
 | Slope step of one trim code | 7.5 to 12.5 uV/K at tt (project's own) | 9.80 uV/K | 8.88 uV/K | 10.09 uV/K |
 | Smallest step between neighbouring codes | above 0 (project's own) | 9.51 uV/K | 8.72 uV/K | 9.64 uV/K |
 | VREF change, 1.08 to 1.32 V, 0.5 V range | 10 mV | 1.87 mV | 3.36 mV | 1.18 mV |
 | VREF change, 1.08 to 1.32 V, 0.8 V range | 10 mV | 2.99 mV | 5.37 mV | 1.86 mV |
 | Supply current | 12 uA at tt | 5.58 uA | 5.53 uA | 5.70 uA |
 | Supply current at 105 C | 6 uA at tt (stretch) | 5.51 uA | | |
-| Mismatch sigma over mean of VREF at tt, 40 seeds | 1.67% (3 sigma at most 5%) | 0.89% (3 sigma 2.7%) | | |
-| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 8.7 us | 20.3 us | 4.5 us |
+| Mismatch sigma over mean of VREF at tt, 40 seeds | 1.67% (3 sigma at most 5%) | 0.85% (3 sigma 2.6%) | | |
+| Settling within 1% after a 10 us or 1 ms ramp, worst | 200 us | 7.4 us | 16.7 us | 5.9 us |
+| Settling at -40 C, 10 us ramp, RSEL high, tt at 1.32 V and ss, wcs at 1.14 to 1.32 V | 200 us (project's own) | 9.7 us | 13.4 us | |
 | Settling after a 1 ms ramp, 40 seeds, worst | 200 us | | 0 us (40 of 40 start) | 0 us (40 of 40 start) |
-| Loop phase margin | 50 deg | 64.7 deg | 57.7 deg | 73.7 deg |
-| Loop unity-gain frequency | | 313 kHz | 415 kHz | 226 kHz |
+| Loop phase margin | 50 deg | 78.3 deg | 56.7 deg | 89.9 deg |
+| Loop unity-gain frequency | | 487 kHz | 779 kHz | 283 kHz |
 | Loop gain at DC | | 68.3 dB | 76.2 dB | 58.1 dB |
 | VSD of M12 | 0.28 V (out of reach, see below) | 0.401 V | 0.218 V | 0.577 V |
 | M12 above its Vdsat at 1.08 V | 50 mV | 148 mV | 107 mV | 177 mV |
@@ -94,19 +95,23 @@ at the cold crossings, which ran with the third trim branch of four units.
 | Model against transistors, largest VREF difference, code 00 | 3 mV | 1.43 mV | 1.33 mV | 1.69 mV |
 | The same at codes -2, -1 and +1 | 3 mV (project's own) | 1.50 mV | 1.89 mV | 1.62 mV |
 | Supply current over branch current, model's fit | 5 (project's own) | 4.44 | 4.41 | 4.48 |
-| Supply current 100 us after EN falls, worst of 8 runs | 10 nA at tt, 100 nA (project's own) | 2.90 nA | 3.77 nA | 48.8 nA |
+| Supply current 100 us after EN falls, worst of 8 runs | 10 nA at tt, 100 nA (project's own) | 2.91 nA | 3.77 nA | 48.8 nA |
 | VREF 100 us after EN falls, worst of 8 runs | 10 mV (project's own) | 0.039 mV | 0.004 mV | 1.85 mV |
-| Settling within 1% after EN rises, four sequences, worst | 200 us (project's own) | 10.8 us | 34.0 us | 6.9 us |
-| Back within 1% after 18 us at 0.5 V, worst | 200 us (project's own) | 2.8 us | 18.2 us | 2.2 us |
+| Settling within 1% after EN rises, four sequences, worst | 200 us (project's own) | 9.5 us | 19.5 us | 8.3 us |
+| Back within 1% after 18 us at 0.5 V, worst | 200 us (project's own) | 2.6 us | 9.3 us | 3.1 us |
 | Leakage of the PG pull-up into PG while running | 0.1 nA (project's own) | 0.0002 nA | 0.000002 nA | 0.056 nA |
 | Off current of the model, settled (ioff) | | 0.91 nA | 0.031 nA | 48.8 nA |
 | Output noise at 1 kHz, 0.5 / 0.8 V range | | 1.59 / 2.54 uV/√Hz | 1.61 / 2.58 uV/√Hz | 1.60 / 2.56 uV/√Hz |
 | Output noise, 0.1 Hz to 10 Hz, 0.5 / 0.8 V range | | 83.9 / 134 uV rms | 88.5 / 142 uV rms | 81.1 / 130 uV rms |
-| Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.8 / -35.4 dB | -31.6 / -33.2 dB | -50.4 / -33.4 dB |
+| Supply rejection at 1 kHz / 100 kHz, 0.5 V range | | -42.8 / -35.6 dB | -31.6 / -32.6 dB | -50.4 / -34.0 dB |
 | Output impedance at 1 Hz, 0.5 / 0.8 V range | | 399 / 629 kohm | 543 / 660 kohm | 365 / 580 kohm |
 
 Settling is counted from the end of the supply ramp, so 0 us means that VREF was within 1% when
-the ramp ended. The rows of 50 mV above Vdsat and the start-up window are the project's own.
+the ramp ended. The noise, supply-rejection and output-impedance lines leave out the top cell's
+wiring, which couples the supply into VREF, so the drawn macro rejects less at 100 kHz than the
+table gives. VREF is the resistor tap itself, so load it with a capacitor or a thick-oxide MOS
+gate. The gate current of a thin-oxide gate is a DC load, and each nA of it lowers VREF by the
+output impedance in the table. The rows of 50 mV above Vdsat and the start-up window are the project's own.
 VSD12 of 0.28 V follows the specification's words on the mirror and is unmet at slow_cold,
 because VSD12 is VDD - VTOP and the untrimmed spread lifts VTOP to 0.862 V at ss. It is locked as
 out of reach, with its three attempts in doc/attempts/, and stays listed in signoff/pending with
@@ -243,7 +248,7 @@ metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). On the whole macro the farthest
 
 | Block | File | Contents |
 |---|---|---|
-| Core | spice/pv_core.spice | M1 and eight M2 units as stacks of 60 short NMOS, R1 with its trim switches and TRIM1 inverter, R2A, R2B, R3 of one rppd unit, mirror M10 to M12 |
+| Core | spice/pv_core.spice | M1 and eight M2 units as stacks of 60 short NMOS, R1 with its trim switches and TRIM1 inverter, R2A, R2B, R3 of one rppd unit, mirror M10 to M12, a 1.5 pF MIM capacitor on VA |
 | Amplifier | spice/pv_amp.spice | PMOS input pair with its tail on PG, boosted NMOS cascodes over folding sinks, PMOS mirror load |
 | Start-up | spice/pv_startup.spice | inverter sensing VTOP with six thick-oxide NMOS in series, thick-oxide NMOS injector on PG (a short device on SENSE in series with a long one on EN) with a foot switch on EN, PMOS pull-up of PG on EN |
 | Output selector | spice/pv_select.spice | RSEL inverter and two CMOS transmission gates |
@@ -252,6 +257,8 @@ metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). On the whole macro the farthest
 The core's netlist is typed out by spice/pv_core.py from its sizes (`make netlist`), because its stacks hold 540 transistors and R1 is a network of 31 units, and the other block files are hand-written. Each block is drawn by its own script under layout/ (`make gds`).
 
 The amplifier senses taps at 0.8 of R2A and R2B (VAT and VBT), which lowers its input level to about 0.30 V at tt and keeps the input stack inside 1.08 V at slow_cold. The start-up senses VTOP, which is the branch current times R3, so its inverter is on at zero current. Its thick-oxide sense stack lets go at 0.56 to 0.76 of the corner's own VTOP, always after the point where the open loop's own drive (VAT - VBT) passes 2 mV, so the loop can finish the start against three sigma of amplifier offset. Once released, its thick-oxide pull-up sees only VDD - VTOP of gate drive and draws a few nA at most.
+
+The M2 array puts eight times M1's gate area on N2, so after a fast change of the branch current VB would lag VA, and the amplifier would drive PG the wrong way for microseconds. After a late release at -40 C that was enough to cut the branch current and the amplifier's own tail, and the start-up fired again without end. A 1.5 pF MIM capacitor from VA to VSS, drawn over the stack column, slows VA to VB's pace, so the loop takes over from the injector without collapsing. It leaves the loop's phase margin at slow_cold about where it was without it, and raises it at tt and fast_hot. signoff/powvane_cold.toml holds the start at -40 C with the supply at 1.14 V to 1.32 V on the 0.8 V range (row `settle_cold`).
 
 ## Setting up
 
@@ -278,6 +285,7 @@ Run the unit tests and then `signoff run` on every configuration in signoff/ (th
 | `make png` | draws doc/powvane.png from the macro's GDS |
 | `make layout` | draws and extracts the core, then runs vref and tc at tt on the extracted blocks |
 | `make crossings JOBS=8` | the shortest benches, the trim bench and the power-down and brown-out benches at the ten crossings, with the tables of doc/crossings.rst (outside CI) |
+| `make starts` | the settle bench over tt, ss with wcs passives and ff with bcs passives at -40 C, 27 C and 105 C and at 1.08 V, 1.2 V and 1.32 V, on both ranges, with 2 pF and with no load on VREF after the 10 us ramp, and on the 0.8 V range after the 1 ms ramp (tb/starts.toml, outside CI) |
 | `make steps` | vref and tc at tt with R1 and then R2 one unit longer, and with R1 changed by -7.2, -4 and +8 kohm, on the schematic core |
 | `make trim SEEDS=40` | the trim bench at the three corners over the given number of mismatch seeds |
 | `make crossing-trim` | the trim bench over 20 mismatch seeds at sf_cold, sf_hot, fs_cold, fs_hot, ss_bcs_cold and ff_wcs_hot, with its table for doc/crossings.rst (outside CI) |
@@ -285,7 +293,7 @@ Run the unit tests and then `signoff run` on every configuration in signoff/ (th
 | `make model` | fits the model at the three corners and writes build/model/CORNER.params (about 1 minute) |
 | `make datasheet` | after `make test`, runs the noise, supply-rejection and output-impedance benches (tb/datasheet.toml) at the three corners and writes doc/datasheet.rst and its plots (about 5 minutes) |
 
-The benches are plain ngspice decks in tb/. Each feeds VDD through 1 ohm, drives RSEL through 10 kohm, ties EN to VDD through 10 kohm unless it exercises the power-down, ties TRIM1 and TRIM0 to VSS through 10 kohm (code 00, at which every row of the specification is taken) and loads VREF with 2 pF. The decks vref and settle set no initial conditions, and take the supply current from a transient. Python in powvane/measure.py turns the waveform files of tc, line, settle and loop into figures, and settle prints its time only when the injector carries at most 0.5 nA, VB - VA is within 3 mV, the start-up block draws at most 10 nA and VREF is within 15% of nominal.
+The benches are plain ngspice decks in tb/. Each feeds VDD through 1 ohm, drives RSEL through 10 kohm, ties EN to VDD through 10 kohm unless it exercises the power-down, ties TRIM1 and TRIM0 to VSS through 10 kohm (code 00, at which every row of the specification is taken) and loads VREF with 2 pF. The decks vref and settle set no initial conditions, and take the supply current from a transient. Python in powvane/measure.py turns the waveform files of tc, line, settle and loop into figures, and settle prints its time only when the injector carries at most 0.5 nA, VB - VA is within 3 mV, the start-up block draws at most 10 nA and VREF is within 15% of nominal. It also prints how many times the injector passed 10 nA (`inj_pulses`) and, for a complete start, VTOP's peak over its final value (`vtop_over_pct`).
 
 Four planted faults are patches under tests/faults/ that `signoff run` applies to a copy of
 the project. In tests/faults/injector_wide.patch the start-up injector is 20 times wider in the
