@@ -4,9 +4,9 @@
 import gdstk
 
 from devices import (ACTIV, CONT, CUT, CUT_IN_ACTIV, END, GATE_OVERHANG, GATPOLY, INNER, METAL1, METAL1_TEXT, METAL2,
-                     METAL2_TEXT, METAL3, METAL3_TEXT, METAL4, METAL5, NWELL, PSD, STRAP, TIE_WIDTH, TOPMETAL1, TOPVIA1,
-                     TRACK, VIA1, VIA2, VIA3, VIA4, WIRE, box, contact_column, contact_row, finger_row, gate_strap, label,
-                     mim_capacitor, rppd_unit, run, tap, tie_ring, via)
+                     METAL2_TEXT, METAL3, METAL3_TEXT, METAL4, METAL5, MIM_TOP_INSET, NWELL, PSD, STRAP, TIE_WIDTH, TOPMETAL1,
+                     TOPVIA1, TRACK, VIA1, VIA2, VIA3, VIA4, WIRE, box, contact_column, contact_row, finger_row, gate_strap,
+                     label, mim_capacitor, rppd_unit, run, tap, tie_ring, via)
 
 TRACK_PITCH = 0.8
 
@@ -433,6 +433,13 @@ def channel_wire(cell, x, ys):
         via(cell, VIA2, x, y)
 
 
+def up_to_metal5(cell, x, y):
+    """Join a Metal3 wire at (x, y) to Metal5 through a Metal4 pad."""
+    box(cell, METAL4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    via(cell, VIA4, x, y)
+    via(cell, VIA3, x, y)
+
+
 def va_capacitor(cell, centre, channel):
     """Draw the VA capacitor centred over M1, its plate down to the VSS wire and its top plate to the VA wire."""
     x, y = centre
@@ -442,21 +449,16 @@ def va_capacitor(cell, centre, channel):
     # bottom plate to VSS along its lower edge
     vss = channel["VSS"]
     box(cell, METAL5, plate[2], plate[1], vss + 0.5, plate[1] + FINGER)
-    finger_y = plate[1] + FINGER / 2
-    box(cell, METAL4, vss - 0.2, finger_y - 0.2, vss + 0.2, finger_y + 0.2)
-    via(cell, VIA4, vss, finger_y)
-    via(cell, VIA3, vss, finger_y)
+    up_to_metal5(cell, vss, plate[1] + FINGER / 2)
 
     # top plate to VA along its upper edge, through a Metal5 island clear of the plate
     va = channel["VA"]
-    top = y + half - 0.14
+    top = y + half - MIM_TOP_INSET
     finger_y = top - FINGER / 2
-    box(cell, TOPMETAL1, x + half - 0.14 - FINGER, top - FINGER, va + TOP_VIA / 2 + TOP_ENCLOSURE + 0.2, top)
+    box(cell, TOPMETAL1, x + half - MIM_TOP_INSET - FINGER, top - FINGER, va + TOP_VIA / 2 + TOP_ENCLOSURE + 0.2, top)
     box(cell, METAL5, va - 0.5, finger_y - 0.5, va + 0.5, finger_y + 0.5)
     box(cell, TOPVIA1, va - TOP_VIA / 2, finger_y - TOP_VIA / 2, va + TOP_VIA / 2, finger_y + TOP_VIA / 2)
-    box(cell, METAL4, va - 0.2, finger_y - 0.2, va + 0.2, finger_y + 0.2)
-    via(cell, VIA4, va, finger_y)
-    via(cell, VIA3, va, finger_y)
+    up_to_metal5(cell, va, finger_y)
 
 
 def draw():
